@@ -1,0 +1,118 @@
+"""Schematic netlister"""
+
+from pathlib import Path
+
+from . import design
+
+# Bias lines from the column base to the pixel, in port order
+BIAS_LINES = ["VBP_FOLD", "VBP_CAS", "VBN_OUT", "VBP_KRUM", "VBN_SINK"]
+REFERENCES = ["IREF_FOLD", "IREF_CAS", "IREF_OUT", "IREF_KRUM", "IREF_SINK"]
+
+PORTS = {
+    "csa": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES],
+    "column_bias": ["VDDA", "VSS", *REFERENCES, *BIAS_LINES],
+    "channel": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES],
+}
+
+# Terminals of each device: drain gate source bulk, or a MIM capacitor's top and bottom plate
+CONNECTIONS = {
+    "csa": {
+        "input": ("X", "IN", "VSS", "VSS"),
+        "fold": ("X", "VBP_FOLD", "VDDA", "VDDA"),
+        "cascode": ("OUT", "VBP_CAS", "X", "VDDA"),
+        "output_sink": ("OUT", "VBN_OUT", "VSS", "VSS"),
+        "krummenacher_tail": ("KT", "VBP_KRUM", "VDDA", "VDDA"),
+        "krummenacher_out": ("VSS", "OUT", "KT", "VDDA"),
+        "krummenacher_ref": ("IN", "VREF", "KT", "VDDA"),
+        "input_sink": ("IN", "VBN_SINK", "VSS", "VSS"),
+        "loop_tail": ("LT", "VBP_KRUM", "VDDA", "VDDA"),
+        "loop_out": ("LD", "OUT", "LT", "VDDA"),
+        "loop_ref": ("LG", "VREF", "LT", "VDDA"),
+        "loop_diode": ("LD", "LD", "VSS", "VSS"),
+        "loop_mirror": ("LG", "LD", "VSS", "VSS"),
+        "comp_drive": ("PD", "LG", "VSS", "VSS"),
+        "comp_diode": ("PD", "PD", "VDDA", "VDDA"),
+        "comp_source": ("IN", "PD", "VDDA", "VDDA"),
+        "feedback_cap": ("OUT", "IN"),
+        "loop_cap": ("LG", "VSS"),
+    },
+    "column_bias": {
+        "fold_ref": ("IREF_FOLD", "IREF_FOLD", "VSS", "VSS"),
+        "fold_mirror": ("VBP_FOLD", "IREF_FOLD", "VSS", "VSS"),
+        "fold_diode": ("VBP_FOLD", "VBP_FOLD", "VDDA", "VDDA"),
+        "cascode_ref": ("IREF_CAS", "IREF_CAS", "VSS", "VSS"),
+        "cascode_mirror": ("VBP_CAS", "IREF_CAS", "VSS", "VSS"),
+        "cascode_upper": ("CASM", "CASM", "VDDA", "VDDA"),
+        "cascode_lower": ("VBP_CAS", "VBP_CAS", "CASM", "VDDA"),
+        "output_ref": ("IREF_OUT", "IREF_OUT", "VDDA", "VDDA"),
+        "output_mirror": ("VBN_OUT", "IREF_OUT", "VDDA", "VDDA"),
+        "output_diode": ("VBN_OUT", "VBN_OUT", "VSS", "VSS"),
+        "krummenacher_ref": ("IREF_KRUM", "IREF_KRUM", "VSS", "VSS"),
+        "krummenacher_mirror": ("VBP_KRUM", "IREF_KRUM", "VSS", "VSS"),
+        "krummenacher_diode": ("VBP_KRUM", "VBP_KRUM", "VDDA", "VDDA"),
+        "sink_ref": ("IREF_SINK", "IREF_SINK", "VDDA", "VDDA"),
+        "sink_mirror": ("VBN_SINK", "IREF_SINK", "VDDA", "VDDA"),
+        "sink_diode": ("VBN_SINK", "VBN_SINK", "VSS", "VSS"),
+    },
+}
+
+# Cells placed inside other cells
+SUBCELLS = {"channel": [("csa", "xcsa")]}
+
+
+def _fmt(value):
+    return f"{value:.4g}u"
+
+
+def device_line(dev, nets):
+    # Check the terminal count against the device kind
+    wanted = 2 if dev.kind == "cmim" else 4
+    if len(nets) != wanted:
+        raise design.DesignError(f"{dev.name} is a {dev.kind} with {len(nets)} terminals, not {wanted}")
+    if dev.kind == "cmim":
+        return f"X{dev.name} {' '.join(nets)} {dev.model} w={_fmt(dev.w)} l={_fmt(dev.l)}"
+    return f"X{dev.name} {' '.join(nets)} {dev.model} w={_fmt(dev.w)} l={_fmt(dev.l)} ng={dev.ng}"
+
+
+def subckt(data, cell):
+    lines = [f".subckt {cell} {' '.join(PORTS[cell])}"]
+    for sub, instance in SUBCELLS.get(cell, []):
+        lines.append(f"{instance.upper()} {' '.join(PORTS[sub])} {sub}")
+    if cell in CONNECTIONS:
+        sizes = design.devices(data, cell)
+        if set(sizes) != set(CONNECTIONS[cell]):
+            missing = sorted(set(CONNECTIONS[cell]) - set(sizes))
+            extra = sorted(set(sizes) - set(CONNECTIONS[cell]))
+            raise design.DesignError(f"{cell}: devices without sizes {missing}, sizes without devices {extra}")
+        for name, nets in CONNECTIONS[cell].items():
+            lines.append(device_line(sizes[name], nets))
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def cell_netlist(data, cell):
+    """A cell's subcircuit with every subcircuit it places, leaves first."""
+    parts, seen = [], set()
+
+    def add(name):
+        for sub, _ in SUBCELLS.get(name, []):
+            add(sub)
+        if name not in seen:
+            seen.add(name)
+            parts.append(subckt(data, name))
+
+    add(cell)
+    return f"* {cell}, written by ometra netlist from design/channel.toml\n" + "\n\n".join(parts) + "\n"
+
+
+def write_all(out_dir, sizing=design.DEFAULT):
+    data = design.load(sizing)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in PORTS:
+        path = out_dir / f"{cell}.spice"
+        path.write_text(cell_netlist(data, cell))
+        print(f"netlist: wrote {path}")
+        written.append(path)
+    return written
