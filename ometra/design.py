@@ -67,16 +67,19 @@ def device(data, cell, name):
     # Scale a mirror output from its unit device
     if "unit" in entry:
         unit = _lookup(data, entry["unit"])
-        ratio = entry["ratio"]
+        ratio = entry.get("ratio", entry.get("fingers"))
         ratio = _lookup(data, ratio) if isinstance(ratio, str) else ratio
         if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
-            raise DesignError(f"{where}.ratio must be a whole number of units, not {ratio!r}")
+            raise DesignError(f"{where} must scale its unit by a whole number, not {ratio!r}")
         if unit.get("kind") != kind:
             raise DesignError(f"{where} mirrors {entry['unit']}, which is not a {kind}")
-        w = _number(unit.get("w"), f"{entry['unit']}.w") * ratio
+        unit_ng = int(_number(unit.get("ng", 1), f"{entry['unit']}.ng"))
+        finger = _number(unit.get("w"), f"{entry['unit']}.w") / unit_ng
         l = _number(unit.get("l"), f"{entry['unit']}.l")
-        ng = int(_number(unit.get("ng", 1), f"{entry['unit']}.ng")) * ratio
-        return Device(name, kind, w, l, ng)
+
+        # Ratio counts whole unit devices, fingers counts single fingers of the unit
+        ng = ratio * unit_ng if "ratio" in entry else ratio
+        return Device(name, kind, round(finger * ng, 6), l, ng)
 
     w = _number(entry.get("w"), f"{where}.w")
     l = _number(entry.get("l"), f"{where}.l")

@@ -1,0 +1,43 @@
+# Ometra build, test and sign-off
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+CONFIGS := signoff/channel.toml
+
+.PHONY: all install build netlist layout test pytest signoff pending clean
+
+all: install build
+
+install:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -e '.[test]'
+
+build: netlist layout
+
+netlist:
+	$(PYTHON) -m ometra.cli netlist --out build/netlist
+
+layout: netlist
+	$(PYTHON) -m ometra.cli layout --out build/gds
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# Run every configuration whole; any FAIL or ERROR stops make
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
+		signoff run $$config || exit 1; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "(empty)"
+
+test: install build pytest signoff pending
+
+clean:
+	rm -rf build

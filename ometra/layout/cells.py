@@ -1,0 +1,386 @@
+"""Cell recipes"""
+
+import dataclasses
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import design
+from . import route
+from .primitives import LayoutError, Pin, label, mim, mirror_pair, mos, new_layout, rect, ringed, snap, tap_strip
+
+# Device terminals as drawn: drain gate source bulk, or a MIM capacitor's top and bottom plate
+DEVICES = {
+    "csa": {
+        "input": ("X", "IN", "VSS", "VSS"),
+        "fold": ("X", "VBP_FOLD", "VDDA", "VDDA"),
+        "cascode": ("OUT", "VBP_CAS", "X", "VDDA"),
+        "output_sink": ("OUT", "VBN_OUT", "VSS", "VSS"),
+        "krummenacher_tail": ("KT", "VBP_KRUM", "VDDA", "VDDA"),
+        "krummenacher_out": ("LD", "OUT", "KT", "VDDA"),
+        "krummenacher_ref": ("IN", "VREF", "KT", "VDDA"),
+        "loop_diode_upper": ("LD", "LD", "LDM", "VSS"),
+        "loop_diode_lower": ("LDM", "LD", "VSS", "VSS"),
+        "loop_mirror_upper": ("LG", "LD", "LGM", "VSS"),
+        "loop_mirror_lower": ("LGM", "LD", "VSS", "VSS"),
+        "loop_source": ("LG", "VBP_KRUM", "VDDA", "VDDA"),
+        "input_sink": ("IN", "VBN_SINK", "VSS", "VSS"),
+        "comp_drive": ("PD", "LG", "ND", "VSS"),
+        "comp_degen": ("ND", "ND", "VSS", "VSS"),
+        "comp_diode": ("PD", "PD", "VDDA", "VDDA"),
+        "comp_source": ("IN", "PD", "VDDA", "VDDA"),
+        "feedback_cap": ("OUT", "IN"),
+        "loop_cap": ("LG", "VSS"),
+    },
+    "column_bias": {
+        "fold_ref": ("IREF_FOLD", "IREF_FOLD", "VSS", "VSS"),
+        "fold_mirror": ("VBP_FOLD", "IREF_FOLD", "VSS", "VSS"),
+        "fold_diode": ("VBP_FOLD", "VBP_FOLD", "VDDA", "VDDA"),
+        "cascode_ref": ("IREF_CAS", "IREF_CAS", "VSS", "VSS"),
+        "cascode_mirror": ("VBP_CAS", "IREF_CAS", "VSS", "VSS"),
+        "cascode_upper": ("CASM", "CASM", "VDDA", "VDDA"),
+        "cascode_lower": ("VBP_CAS", "VBP_CAS", "CASM", "VDDA"),
+        "output_ref": ("IREF_OUT", "IREF_OUT", "VDDA", "VDDA"),
+        "output_mirror": ("VBN_OUT", "IREF_OUT", "VDDA", "VDDA"),
+        "output_diode": ("VBN_OUT", "VBN_OUT", "VSS", "VSS"),
+        "krummenacher_ref": ("IREF_KRUM", "IREF_KRUM", "VSS", "VSS"),
+        "krummenacher_mirror": ("VBP_KRUM", "IREF_KRUM", "VSS", "VSS"),
+        "krummenacher_diode": ("VBP_KRUM", "VBP_KRUM", "VDDA", "VDDA"),
+        "sink_ref": ("IREF_SINK", "IREF_SINK", "VDDA", "VDDA"),
+        "sink_mirror": ("VBN_SINK", "IREF_SINK", "VDDA", "VDDA"),
+        "sink_diode": ("VBN_SINK", "VBN_SINK", "VSS", "VSS"),
+    },
+}
+
+BIAS_LINES = ["VBP_FOLD", "VBP_CAS", "VBN_OUT", "VBP_KRUM", "VBN_SINK"]
+PORTS = {
+    "csa": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES],
+    "column_bias": ["VDDA", "VSS", "IREF_FOLD", "IREF_CAS", "IREF_OUT", "IREF_KRUM", "IREF_SINK", *BIAS_LINES],
+    "channel": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES],
+}
+SUPPLY, GROUND = "VDDA", "VSS"
+
+
+@dataclasses.dataclass
+class Recipe:
+    """Floorplan of a cell: NMOS groups below the channel, PMOS groups above it, caps over both.
+    A group is placed side by side in one orientation; a matched pair is one group."""
+    lower: list
+    upper: list
+    lower_rows: int = 1
+    upper_rows: int = 1
+    caps: list = dataclasses.field(default_factory=list)
+    width: float = 0.0
+    ringed: tuple = ()
+    near: tuple = ()
+    alone: tuple = ()
+    first: tuple = ()
+    last: tuple = ()
+
+
+RECIPES = {
+    "csa": Recipe(
+        lower=[["input"], ["output_sink"], ["input_sink"],
+               ["loop_diode_upper"], ["loop_mirror_upper"], ["loop_mirror_lower"], ["loop_diode_lower"],
+               ["comp_drive"], ["comp_degen"]],
+        upper=[["fold"], ["cascode"], ["krummenacher_out", "krummenacher_ref"],
+               ["krummenacher_tail", "loop_source"], ["comp_diode", "comp_source"]],
+        width=46.0,
+        caps=["feedback_cap", "loop_cap"],
+        ringed=("input",),
+        near=("input", "krummenacher_ref", "comp_source"),
+        alone=("IN",),
+        first=("IN", "VSS"),
+        last=("OUT",),
+    ),
+    "column_bias": Recipe(
+        lower=[["fold_ref", "fold_mirror"], ["cascode_ref", "cascode_mirror"], ["output_diode"],
+               ["krummenacher_ref", "krummenacher_mirror"], ["sink_diode"]],
+        upper=[["fold_diode"], ["cascode_upper", "cascode_lower"], ["output_ref", "output_mirror"],
+               ["krummenacher_diode"], ["sink_ref", "sink_mirror"]],
+        lower_rows=3,
+        upper_rows=3,
+    ),
+}
+
+DEVICE_GAP = 500
+GROUP_GAP = 800
+ROW_GAP = 600
+ZONE_GAP = 400
+TAP_GAP = 600
+CAP_GAP = 2400
+
+
+def _check_sizes(cell, sizes):
+    table = DEVICES[cell]
+    if set(sizes) != set(table):
+        missing = sorted(set(table) - set(sizes))
+        extra = sorted(set(sizes) - set(table))
+        raise design.DesignError(f"{cell}: the sizing file and the layout disagree: no sizes for {missing}, "
+                                 f"no drawing for {extra}")
+    for name, device in sizes.items():
+        wanted = "cmim" if len(table[name]) == 2 else None
+        if (device.kind == "cmim") != (wanted == "cmim"):
+            raise design.DesignError(f"{cell}.{name} is drawn as a {'capacitor' if wanted else 'transistor'}, "
+                                     f"but sized as {device.kind}")
+
+
+def _rows(groups, count, widths, near):
+    """Deal groups to rows, widest first onto the shortest row; groups holding a near device go to row 0."""
+    rows = [[] for _ in range(count)]
+    load = [0] * count
+    order = sorted(range(len(groups)), key=lambda i: (not any(n in near for n in groups[i]), -widths[i], i))
+    for index in order:
+        pinned = any(n in near for n in groups[index])
+        row = 0 if pinned else min(range(count), key=lambda r: (load[r], r))
+        rows[row].append(index)
+        load[row] += widths[index] + GROUP_GAP
+    return [[groups[i] for i in sorted(row)] for row in rows if row]
+
+
+def _pack(rows, blocks, gap):
+    """x offsets of every block, each row centred on the widest."""
+    offsets, widths = {}, []
+    for row in rows:
+        x = 0
+        for group in row:
+            for name in group:
+                offsets[name] = x - blocks[name].box.left
+                x += blocks[name].box.width() + DEVICE_GAP
+            x += gap - DEVICE_GAP
+        widths.append(x - gap)
+    full = max(widths, default=0)
+    for row, width in zip(rows, widths):
+        shift = snap((full - width) / 2)
+        for group in row:
+            for name in group:
+                offsets[name] += shift
+    return offsets, full
+
+
+def _widest(rows, blocks, gap):
+    return _pack(rows, blocks, gap)[1]
+
+
+def _group_width(group, blocks):
+    return sum(blocks[n].box.width() for n in group) + DEVICE_GAP * (len(group) - 1)
+
+
+def _placement(recipe, blocks, gap):
+    """Rows, x offsets and columns for one spacing between groups; raises LayoutError when the pins do not fit."""
+    zones = {}
+    for side, groups, count in (("lower", recipe.lower, recipe.lower_rows), ("upper", recipe.upper, recipe.upper_rows)):
+        widths = [_group_width(g, blocks) for g in groups]
+        zones[side] = _rows(groups, count, widths, recipe.near)
+        while recipe.width and count < len(groups) and _widest(zones[side], blocks, gap) > recipe.width * 1000:
+            count += 1
+            zones[side] = _rows(groups, count, widths, recipe.near)
+
+    # Pack each zone and centre it on the wider one
+    packed = {side: _pack(zones[side], blocks, gap) for side in zones}
+    width = max(full for _, full in packed.values())
+    offsets = {}
+    for found, full in packed.values():
+        for name, x in found.items():
+            offsets[name] = x + snap((width - full) / 2)
+    left, right = 0, width
+
+    # Place the caps side by side, centred over the rows
+    caps = recipe.caps
+    cap_width = sum(blocks[n].box.width() for n in caps) + CAP_GAP * max(len(caps) - 1, 0)
+    x = snap((width - cap_width) / 2)
+    for name in caps:
+        offsets[name] = x - blocks[name].box.left
+        x += blocks[name].box.width() + CAP_GAP
+    if caps:
+        left = min(left, min(offsets[n] + blocks[n].box.left for n in caps))
+        right = max(right, max(offsets[n] + blocks[n].box.right for n in caps))
+
+    # Give every pin, the two tap straps included, a column
+    pins = [(name, pin) for name, block in blocks.items() for pin in block.pins]
+    pins += [(None, Pin(GROUND, "Metal2", left, right, 0, "ptap")), (None, Pin(SUPPLY, "Metal2", left, right, 0, "ntap"))]
+    flat = [Pin(p.net, p.metal, p.x0 + offsets.get(n, 0), p.x1 + offsets.get(n, 0), p.y, p.owner) for n, p in pins]
+    columns = route.assign_columns(flat, snap(left))
+    return zones, offsets, (left, right), pins, flat, columns
+
+
+def _draw_groups(layout, cell_name, recipe, groups, sizes, blocks, members):
+    """Draw the transistors of one zone. A pair of one gate and source is interdigitated when it fits the
+    recipe's width; a device wider than that is cut into equal units of whole fingers, each its own group."""
+    table = DEVICES[cell_name]
+    limit = recipe.width * 1000 if recipe.width else None
+    drawn = []
+    for group in groups:
+        kinds = {sizes[n].kind for n in group}
+        if len(kinds) != 1 or kinds & {"cmim"}:
+            raise LayoutError(f"{cell_name}: group {group} mixes device kinds")
+
+        # Interdigitate a mirror pair where it fits
+        if len(group) == 2:
+            first, second = group
+            (d1, g1, s1, _), (d2, g2, s2, _) = table[first], table[second]
+            same = (g1, s1) == (g2, s2) and sizes[first].l == sizes[second].l
+            same = same and abs(sizes[first].finger_w - sizes[second].finger_w) < 1e-9
+            if same:
+                name = f"{cell_name}_{first}_{second}"
+                block = mirror_pair(layout, name, sizes[first], sizes[second], d1, d2, g1, s1, recipe.alone)
+                if limit is None or block.box.width() <= limit:
+                    blocks[name], members[name] = block, (first, second)
+                    drawn.append([name])
+                    continue
+                layout.delete_cell(block.cell.cell_index())
+
+        # Otherwise draw each device, cut into units if too wide
+        together = []
+        for device_name in group:
+            for name, block in _units(layout, cell_name, recipe, device_name, sizes[device_name], limit):
+                blocks[name], members[name] = block, (device_name,)
+                together.append(name)
+        wide = sum(blocks[n].box.width() + DEVICE_GAP for n in together) - DEVICE_GAP
+        if len(together) == len(group) and (limit is None or wide <= limit):
+            drawn.append(together)
+        else:
+            drawn.extend([name] for name in together)
+    return drawn
+
+
+def _units(layout, cell_name, recipe, device_name, device, limit):
+    drain, gate, source, bulk = DEVICES[cell_name][device_name]
+    well = GROUND if device.kind == "nmos" else SUPPLY
+    if bulk != well:
+        raise LayoutError(f"{cell_name}.{device_name}: bulk {bulk} is not the {well} of its well or substrate")
+    for count in range(1, device.ng + 1):
+        if device.ng % count:
+            continue
+        unit = dataclasses.replace(device, w=round(device.w / count, 6), ng=device.ng // count)
+        names = [f"{cell_name}_{device_name}"] if count == 1 else [f"{cell_name}_{device_name}_{i}" for i in range(count)]
+        block = mos(layout, names[0], unit, drain, gate, source, recipe.alone)
+        if limit is not None and block.box.width() > limit and count < device.ng:
+            layout.delete_cell(block.cell.cell_index())
+            continue
+        found = [(names[0], block)] + [(n, mos(layout, n, unit, drain, gate, source, recipe.alone)) for n in names[1:]]
+        if device_name in recipe.ringed:
+            found = [(f"{n}_ring", ringed(layout, b, f"{n}_ring", GROUND)) for n, b in found]
+        return found
+    raise LayoutError(f"{cell_name}.{device_name}: no way to draw it")
+
+
+def build(layout, cell_name, data, tries=12):
+    """Draw one cell into layout; returns (cell, {port: (x0, x1, y)} of its labelled Metal2 tracks)."""
+    recipe = RECIPES[cell_name]
+    sizes = design.devices(data, cell_name)
+    _check_sizes(cell_name, sizes)
+    table = DEVICES[cell_name]
+    placed = [n for side in (recipe.lower, recipe.upper) for g in side for n in g] + list(recipe.caps)
+    if sorted(placed) != sorted(table):
+        raise LayoutError(f"{cell_name}: the recipe places {sorted(placed)}, the table has {sorted(table)}")
+
+    # Draw the caps, then every group of transistors
+    blocks, members = {}, {}
+    for name in recipe.caps:
+        blocks[name] = mim(layout, f"{cell_name}_{name}", sizes[name], *table[name])
+        members[name] = (name,)
+    for side, groups, kind in (("lower", recipe.lower, "nmos"), ("upper", recipe.upper, "pmos")):
+        for name in (n for g in groups for n in g):
+            if sizes[name].kind != kind:
+                raise LayoutError(f"{cell_name}.{name} is a {sizes[name].kind}, which the {side} rows cannot hold")
+    lower = _draw_groups(layout, cell_name, recipe, recipe.lower, sizes, blocks, members)
+    upper = _draw_groups(layout, cell_name, recipe, recipe.upper, sizes, blocks, members)
+    layout_recipe = dataclasses.replace(recipe, lower=lower, upper=upper,
+                                        near=tuple(b for b, m in members.items() if set(m) & set(recipe.near)))
+
+    # Widen the gaps between groups until every pin has a column
+    for attempt in range(tries):
+        try:
+            zones, offsets, (left, right), pins, flat, columns = _placement(
+                layout_recipe, blocks, GROUP_GAP + attempt * route.PITCH)
+            break
+        except LayoutError as error:
+            if "no free column" not in str(error) or attempt == tries - 1:
+                raise
+    top = layout.create_cell(cell_name)
+
+    # Assign tracks and size the channel
+    spans = route.net_spans(flat, columns)
+    tracks = route.assign_tracks(spans, recipe.alone, recipe.first, recipe.last)
+    for index, track in enumerate(tracks):
+        track.y = ZONE_GAP + route.PITCH // 2 + index * route.PITCH
+    height = 2 * ZONE_GAP + len(tracks) * route.PITCH
+    track_y = {net: track.y for track in tracks for net in track.nets}
+
+    # Place rows below and above the channel, caps over its middle
+    trans = {}
+    line = 0
+    for row in zones["lower"]:
+        names = [n for g in row for n in g]
+        for name in names:
+            trans[name] = kdb.Trans(offsets[name], line - blocks[name].box.top)
+        line = min(trans[n].disp.y + blocks[n].box.bottom for n in names) - ROW_GAP
+    lower_edge = line + ROW_GAP
+    line = height
+    for row in zones["upper"]:
+        names = [n for g in row for n in g]
+        for name in names:
+            trans[name] = kdb.Trans(kdb.Trans.M0, offsets[name], line + blocks[name].box.top)
+        line = max(trans[n].disp.y - blocks[n].box.bottom for n in names) + ROW_GAP
+    upper_edge = line - ROW_GAP
+    for name in recipe.caps:
+        trans[name] = kdb.Trans(offsets[name], snap(height / 2) - blocks[name].pins[0].y)
+    for name, t in trans.items():
+        top.insert(kdb.CellInstArray(blocks[name].cell.cell_index(), t))
+
+    # Draw the taps and the well over the PMOS rows
+    lower_y = lower_edge - TAP_GAP - 360
+    upper_y = upper_edge + TAP_GAP
+    tap_strip(top, left, right, lower_y, "p")
+    tap_strip(top, left, right, upper_y, "n")
+    well = kdb.Box(left, upper_y, right, upper_y + 360)
+    for row in zones["upper"]:
+        for name in (n for g in row for n in g):
+            well += blocks[name].box.transformed(trans[name])
+    well = well.enlarged(310, 310)
+    rect(top, "NWell", well.left, well.bottom, well.right, well.top)
+    tap_y = {"ptap": lower_y + 180, "ntap": upper_y + 180}
+
+    # Route every pin to its track and label the ports
+    for index, (name, pin) in enumerate(pins):
+        if name is None:
+            moved = Pin(pin.net, pin.metal, left, right, tap_y[pin.owner], pin.owner)
+        else:
+            moved = pin.moved(trans[name])
+        route.draw_stub(top, moved, columns[index], track_y[pin.net])
+    placed_tracks = route.draw_tracks(top, tracks)
+    ports = route.label_ports(top, placed_tracks, PORTS[cell_name])
+    return top, ports
+
+
+def channel(layout, csa, ports):
+    """The channel: the CSA placed once, every port labelled again on Metal2 in the top cell."""
+    top = layout.create_cell("channel")
+    top.insert(kdb.CellInstArray(csa.cell_index(), kdb.Trans()))
+    for port in PORTS["channel"]:
+        x0, x1, y = ports[port]
+        rect(top, "Metal2", x0, y - route.WIRE // 2, x1, y + route.WIRE // 2)
+        label(top, "Metal2", port, snap((x0 + x1) / 2), y)
+    return top
+
+
+def write_all(out_dir, sizing=design.DEFAULT):
+    """Write csa, column_bias and channel as GDS into out_dir; returns the paths."""
+    data = design.load(sizing)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in ("csa", "column_bias", "channel"):
+        layout = new_layout()
+        if name == "channel":
+            csa, ports = build(layout, "csa", data)
+            cell = channel(layout, csa, ports)
+        else:
+            cell, _ = build(layout, name, data)
+        path = out_dir / f"{name}.gds"
+        cell.write(str(path))
+        box = cell.dbbox()
+        print(f"layout: wrote {path} ({box.width():.2f} x {box.height():.2f} um)")
+        written.append(path)
+    return written

@@ -1,0 +1,73 @@
+"""Schematic netlister"""
+
+import re
+
+import pytest
+
+from ometra import design, netlist
+
+DEVICE_COUNT = {"csa": 19, "column_bias": 16, "channel": 0}
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    out = tmp_path_factory.mktemp("netlist")
+    return {path.stem: path.read_text() for path in netlist.write_all(out)}
+
+
+def subckt_body(text, cell):
+    match = re.search(rf"^\.subckt {cell} (.*?)\n(.*?)^\.ends", text, re.S | re.M)
+    assert match, f"no subcircuit {cell}"
+    return match.group(1).split(), match.group(2).splitlines()
+
+
+@pytest.mark.parametrize("cell", sorted(DEVICE_COUNT))
+def test_ports_and_devices(written, cell):
+    print(f"check the ports and device count of {cell}")
+    ports, body = subckt_body(written[cell], cell)
+    assert ports == netlist.PORTS[cell]
+    devices = [line for line in body if line.split()[-1] not in netlist.PORTS and "=" in line]
+    assert len(devices) == DEVICE_COUNT[cell]
+
+
+def test_only_kit_devices_and_no_multiplier(written):
+    print("check that only sg13_lv transistors and cap_cmim are used, without m=")
+    for text in written.values():
+        for line in text.splitlines():
+            if line.startswith("X") and "=" in line:
+                model = [word for word in line.split() if "=" not in word][-1]
+                assert model in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim")
+                assert not re.search(r"\bm=", line)
+
+
+def test_channel_places_csa(written):
+    print("check that channel places csa on its own ports")
+    ports, body = subckt_body(written["channel"], "channel")
+    assert body == ["XCSA " + " ".join(netlist.PORTS["csa"]) + " csa"]
+    assert ".subckt csa " in written["channel"]
+
+
+def test_fold_carries_mirror_ratio(written):
+    print("check the fold source against the column-base diode and the mirror ratio")
+    data = design.load()
+    ratio = data["mirror"]["input_ratio"]
+    unit = design.device(data, "column_bias", "fold_diode")
+    fold = design.device(data, "csa", "fold")
+    assert fold.w == pytest.approx(unit.w * ratio) and fold.l == unit.l
+    assert f"w={fold.w:.4g}u l={fold.l:.4g}u ng={fold.ng}" in written["csa"]
+
+
+def test_missing_size_fails(tmp_path):
+    print("refuse a sizing file without one of the devices")
+    text = design.DEFAULT.read_text().replace("[csa.cascode]", "[csa.unused]")
+    path = tmp_path / "channel.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match="without sizes"):
+        netlist.write_all(tmp_path / "out", path)
+
+
+def test_wrong_terminal_count_fails():
+    print("refuse a transistor given two terminals")
+    dev = design.Device("input", "nmos", 1.0, 0.3, 1)
+    with pytest.raises(design.DesignError, match="terminals"):
+        netlist.device_line(dev, ("X", "IN"))
