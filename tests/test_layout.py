@@ -6,9 +6,11 @@ import klayout.db as kdb
 import pytest
 
 from ometra import design, kit, layout, netlist
-from ometra.layout.primitives import LAYERS
+from ometra.layout import route
+from ometra.layout.primitives import LAYERS, Pin
 
 CELLS = ["csa", "column_bias", "channel"]
+PITCH_UM = 50.0
 
 
 @pytest.fixture(scope="module")
@@ -110,3 +112,23 @@ def test_device_count(built, cell):
     print(f"{cell}: {len(sizes)} devices, {gates.count()} gate fingers of {fingers}, {mims.count()} MIM of {caps}")
     assert gates.count() == fingers
     assert mims.count() == caps
+
+
+@pytest.mark.parametrize("cell", ["csa", "column_bias"])
+def test_fits_the_column_pitch(built, cell):
+    gds, top = read(built, cell)
+    box = top.dbbox()
+    print(f"{cell}: {box.width():.2f} um wide, {box.height():.2f} um high, pitch {PITCH_UM:g} um")
+    assert box.width() <= PITCH_UM
+    if cell == "csa":
+        assert box.height() <= PITCH_UM
+
+
+def test_shared_columns():
+    pins = [Pin("A", "Metal2", 0, 3000, 0, "a0"), Pin("A", "Metal2", 0, 3000, 5000, "a1"),
+            Pin("B", "Metal2", 0, 3000, 2500, "b0")]
+    alone = route.assign_columns(pins, 0)
+    shared = route.assign_columns(pins, 0, share=True)
+    print(f"columns: own {alone}, shared {shared}")
+    assert len(set(alone.values())) == 3
+    assert shared[0] == shared[1] != shared[2]

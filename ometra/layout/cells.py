@@ -64,7 +64,10 @@ SUPPLY, GROUND = "VDDA", "VSS"
 @dataclasses.dataclass
 class Recipe:
     """Floorplan of a cell: NMOS groups below the channel, PMOS groups above it, caps over both.
-    A group is placed side by side in one orientation; a matched pair is one group."""
+    A group is placed side by side in one orientation; a matched pair is one group, or one group per
+    interdigitated unit when it is wider than width allows. A narrow, tall cell such as the column
+    base sets share (pins of one net may share a stub), full_straps (every strap spans its device, so
+    the router can reach it anywhere) and tap_span (the tallest run of rows, in um, between tap strips)."""
     lower: list
     upper: list
     lower_rows: int = 1
@@ -76,6 +79,9 @@ class Recipe:
     alone: tuple = ()
     first: tuple = ()
     last: tuple = ()
+    share: bool = False
+    full_straps: bool = False
+    tap_span: float = 0.0
 
 
 RECIPES = {
@@ -100,6 +106,10 @@ RECIPES = {
                ["krummenacher_diode"], ["sink_ref", "sink_mirror"]],
         lower_rows=3,
         upper_rows=3,
+        width=46.0,
+        share=True,
+        full_straps=True,
+        tap_span=16.0,
     ),
 }
 
@@ -158,6 +168,19 @@ def _pack(rows, blocks, gap):
     return offsets, full
 
 
+def _tap_breaks(rows, blocks, limit):
+    """Indices of the rows that get a tap strip after them, so that no run of rows between taps is
+    taller than limit. The latch-up rules allow 20 um from any transistor to its tie."""
+    breaks, span = [], 0
+    for index, row in enumerate(rows):
+        height = max(blocks[n].box.height() for group in row for n in group)
+        if limit and span and span + ROW_GAP + height > limit:
+            breaks.append(index - 1)
+            span = 0
+        span = span + ROW_GAP + height if span else height
+    return breaks
+
+
 def _widest(rows, blocks, gap):
     return _pack(rows, blocks, gap)[1]
 
@@ -196,17 +219,21 @@ def _placement(recipe, blocks, gap):
         left = min(left, min(offsets[n] + blocks[n].box.left for n in caps))
         right = max(right, max(offsets[n] + blocks[n].box.right for n in caps))
 
-    # Give every pin, the two tap straps included, a column
+    # Give every pin, the tap straps included, a column
+    breaks = {side: _tap_breaks(zones[side], blocks, recipe.tap_span * 1000) for side in zones}
     pins = [(name, pin) for name, block in blocks.items() for pin in block.pins]
     pins += [(None, Pin(GROUND, "Metal2", left, right, 0, "ptap")), (None, Pin(SUPPLY, "Metal2", left, right, 0, "ntap"))]
+    pins += [(None, Pin(GROUND, "Metal2", left, right, 0, f"ptap{i}")) for i in breaks["lower"]]
+    pins += [(None, Pin(SUPPLY, "Metal2", left, right, 0, f"ntap{i}")) for i in breaks["upper"]]
     flat = [Pin(p.net, p.metal, p.x0 + offsets.get(n, 0), p.x1 + offsets.get(n, 0), p.y, p.owner) for n, p in pins]
-    columns = route.assign_columns(flat, snap(left))
-    return zones, offsets, (left, right), pins, flat, columns
+    columns = route.assign_columns(flat, snap(left), recipe.share)
+    return zones, breaks, offsets, (left, right), pins, flat, columns
 
 
 def _draw_groups(layout, cell_name, recipe, groups, sizes, blocks, members):
-    """Draw the transistors of one zone. A pair of one gate and source is interdigitated when it fits the
-    recipe's width; a device wider than that is cut into equal units of whole fingers, each its own group."""
+    """Draw the transistors of one zone. A pair of one gate and source is interdigitated, in as few equal
+    units as fit the recipe's width; any other device wider than that is cut into equal units of whole
+    fingers. Every unit is its own group."""
     table = DEVICES[cell_name]
     limit = recipe.width * 1000 if recipe.width else None
     drawn = []
@@ -221,14 +248,12 @@ def _draw_groups(layout, cell_name, recipe, groups, sizes, blocks, members):
             (d1, g1, s1, _), (d2, g2, s2, _) = table[first], table[second]
             same = (g1, s1) == (g2, s2) and sizes[first].l == sizes[second].l
             same = same and abs(sizes[first].finger_w - sizes[second].finger_w) < 1e-9
-            if same:
-                name = f"{cell_name}_{first}_{second}"
-                block = mirror_pair(layout, name, sizes[first], sizes[second], d1, d2, g1, s1, recipe.alone)
-                if limit is None or block.box.width() <= limit:
+            units = _pair_units(layout, cell_name, recipe, first, second, sizes, limit) if same else None
+            if units:
+                for name, block in units:
                     blocks[name], members[name] = block, (first, second)
                     drawn.append([name])
-                    continue
-                layout.delete_cell(block.cell.cell_index())
+                continue
 
         # Otherwise draw each device, cut into units if too wide
         together = []
@@ -244,6 +269,29 @@ def _draw_groups(layout, cell_name, recipe, groups, sizes, blocks, members):
     return drawn
 
 
+def _pair_units(layout, cell_name, recipe, first, second, sizes, limit):
+    """Cut a pair into the fewest equal interdigitated units that fit the width, or return None."""
+    (d1, g1, s1, _), (d2, _, _, _) = DEVICES[cell_name][first], DEVICES[cell_name][second]
+    one, two = sizes[first], sizes[second]
+    for count in range(1, min(one.ng, two.ng) + 1):
+        if one.ng % count or two.ng % count:
+            continue
+        unit_one = dataclasses.replace(one, w=round(one.w / count, 6), ng=one.ng // count)
+        unit_two = dataclasses.replace(two, w=round(two.w / count, 6), ng=two.ng // count)
+        stem = f"{cell_name}_{first}_{second}"
+        names = [stem] if count == 1 else [f"{stem}_{i}" for i in range(count)]
+
+        def draw(name):
+            return mirror_pair(layout, name, unit_one, unit_two, d1, d2, g1, s1, recipe.alone, recipe.full_straps)
+
+        block = draw(names[0])
+        if limit is not None and block.box.width() > limit:
+            layout.delete_cell(block.cell.cell_index())
+            continue
+        return [(names[0], block)] + [(name, draw(name)) for name in names[1:]]
+    return None
+
+
 def _units(layout, cell_name, recipe, device_name, device, limit):
     drain, gate, source, bulk = DEVICES[cell_name][device_name]
     well = GROUND if device.kind == "nmos" else SUPPLY
@@ -254,11 +302,15 @@ def _units(layout, cell_name, recipe, device_name, device, limit):
             continue
         unit = dataclasses.replace(device, w=round(device.w / count, 6), ng=device.ng // count)
         names = [f"{cell_name}_{device_name}"] if count == 1 else [f"{cell_name}_{device_name}_{i}" for i in range(count)]
-        block = mos(layout, names[0], unit, drain, gate, source, recipe.alone)
+
+        def draw(name):
+            return mos(layout, name, unit, drain, gate, source, recipe.alone, recipe.full_straps)
+
+        block = draw(names[0])
         if limit is not None and block.box.width() > limit and count < device.ng:
             layout.delete_cell(block.cell.cell_index())
             continue
-        found = [(names[0], block)] + [(n, mos(layout, n, unit, drain, gate, source, recipe.alone)) for n in names[1:]]
+        found = [(names[0], block)] + [(name, draw(name)) for name in names[1:]]
         if device_name in recipe.ringed:
             found = [(f"{n}_ring", ringed(layout, b, f"{n}_ring", GROUND)) for n, b in found]
         return found
@@ -292,7 +344,7 @@ def build(layout, cell_name, data, tries=12):
     # Widen the gaps between groups until every pin has a column
     for attempt in range(tries):
         try:
-            zones, offsets, (left, right), pins, flat, columns = _placement(
+            zones, breaks, offsets, (left, right), pins, flat, columns = _placement(
                 layout_recipe, blocks, GROUP_GAP + attempt * route.PITCH)
             break
         except LayoutError as error:
@@ -308,47 +360,57 @@ def build(layout, cell_name, data, tries=12):
     height = 2 * ZONE_GAP + len(tracks) * route.PITCH
     track_y = {net: track.y for track in tracks for net in track.nets}
 
-    # Place rows below and above the channel, caps over its middle
-    trans = {}
+    # Place rows below and above the channel, with a tap strip after every break
+    trans, tap_y = {}, {}
     line = 0
-    for row in zones["lower"]:
+    for index, row in enumerate(zones["lower"]):
         names = [n for g in row for n in g]
         for name in names:
             trans[name] = kdb.Trans(offsets[name], line - blocks[name].box.top)
         line = min(trans[n].disp.y + blocks[n].box.bottom for n in names) - ROW_GAP
+        if index in breaks["lower"]:
+            tap_y[f"ptap{index}"] = line + ROW_GAP - TAP_GAP - 360
+            line = tap_y[f"ptap{index}"] - TAP_GAP
     lower_edge = line + ROW_GAP
     line = height
-    for row in zones["upper"]:
+    for index, row in enumerate(zones["upper"]):
         names = [n for g in row for n in g]
         for name in names:
             trans[name] = kdb.Trans(kdb.Trans.M0, offsets[name], line + blocks[name].box.top)
         line = max(trans[n].disp.y - blocks[n].box.bottom for n in names) + ROW_GAP
+        if index in breaks["upper"]:
+            tap_y[f"ntap{index}"] = line - ROW_GAP + TAP_GAP
+            line = tap_y[f"ntap{index}"] + 360 + TAP_GAP
     upper_edge = line - ROW_GAP
+
+    # Place the caps over the middle of the channel
     for name in recipe.caps:
         trans[name] = kdb.Trans(offsets[name], snap(height / 2) - blocks[name].pins[0].y)
     for name, t in trans.items():
         top.insert(kdb.CellInstArray(blocks[name].cell.cell_index(), t))
 
     # Draw the taps and the well over the PMOS rows
-    lower_y = lower_edge - TAP_GAP - 360
-    upper_y = upper_edge + TAP_GAP
-    tap_strip(top, left, right, lower_y, "p")
-    tap_strip(top, left, right, upper_y, "n")
-    well = kdb.Box(left, upper_y, right, upper_y + 360)
+    tap_y["ptap"] = lower_edge - TAP_GAP - 360
+    tap_y["ntap"] = upper_edge + TAP_GAP
+    for owner, y in tap_y.items():
+        tap_strip(top, left, right, y, "p" if owner.startswith("ptap") else "n")
+    well = kdb.Box(left, tap_y["ntap"], right, tap_y["ntap"] + 360)
     for row in zones["upper"]:
         for name in (n for g in row for n in g):
             well += blocks[name].box.transformed(trans[name])
     well = well.enlarged(310, 310)
     rect(top, "NWell", well.left, well.bottom, well.right, well.top)
-    tap_y = {"ptap": lower_y + 180, "ntap": upper_y + 180}
 
-    # Route every pin to its track and label the ports
+    # Route the pins of every column to their track and label the ports
+    stubs = {}
     for index, (name, pin) in enumerate(pins):
         if name is None:
-            moved = Pin(pin.net, pin.metal, left, right, tap_y[pin.owner], pin.owner)
+            moved = Pin(pin.net, pin.metal, left, right, tap_y[pin.owner] + 180, pin.owner)
         else:
             moved = pin.moved(trans[name])
-        route.draw_stub(top, moved, columns[index], track_y[pin.net])
+        stubs.setdefault(columns[index], []).append(moved)
+    for x, found in stubs.items():
+        route.draw_stub(top, found, x, track_y[found[0].net])
     placed_tracks = route.draw_tracks(top, tracks)
     ports = route.label_ports(top, placed_tracks, PORTS[cell_name])
     return top, ports

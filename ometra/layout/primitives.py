@@ -215,13 +215,13 @@ def _param(value):
     return f"{round(value, 4):g}u"
 
 
-def mos(layout, name, device, drain, gate, source, short=()):
+def mos(layout, name, device, drain, gate, source, short=(), full=False):
     """One transistor: sources on the even strips, drains on the odd ones."""
     nets = [source if index % 2 == 0 else drain for index in range(device.ng + 1)]
-    return fingers(layout, name, device, gate, nets, short)
+    return fingers(layout, name, device, gate, nets, short, full)
 
 
-def mirror_pair(layout, name, first, second, first_drain, second_drain, gate, source, short=()):
+def mirror_pair(layout, name, first, second, first_drain, second_drain, gate, source, short=(), full=False):
     """Two transistors of one gate and source, interdigitated in one PCell. Drains sit on the even strips,
     dealt so that each device gets its own finger count and the two centroids lie closest."""
     if first.kind != second.kind or abs(first.l - second.l) > 1e-9 or abs(first.finger_w - second.finger_w) > 1e-9:
@@ -247,13 +247,14 @@ def mirror_pair(layout, name, first, second, first_drain, second_drain, gate, so
     chosen = best[1]
     nets = [source if index % 2 else (first_drain if index in chosen else second_drain) for index in range(total + 1)]
     merged = dataclasses.replace(first, name=name, w=round(first.w + second.w, 6), ng=total)
-    return fingers(layout, name, merged, gate, nets, short)
+    return fingers(layout, name, merged, gate, nets, short, full)
 
 
-def fingers(layout, name, device, gate, nets, short=()):
+def fingers(layout, name, device, gate, nets, short=(), full=False):
     """Draw a PCell transistor with a contacted poly gate bar below and one Metal2 strap above for
     every net on its source and drain strips, nets[i] being the net of strip i from the left. A strap
-    reaches at least to the device centre, to leave the router room, except for the nets in short."""
+    reaches at least to the device centre, to leave the router room, except for the nets in short.
+    With full, every strap runs the whole width of the device."""
     finger = device.w / device.ng
     if finger < 0.3 and round(finger * 1000) % 10:
         raise LayoutError(f"{name}: fingers of {finger:g} um are no multiple of 10 nm, so the kit's PCell draws no contacts")
@@ -301,7 +302,9 @@ def fingers(layout, name, device, gate, nets, short=()):
             via(cell, "Via1", centre, y)
         x0 = chosen[0].center().x - 145
         x1 = chosen[-1].center().x + 145
-        if net not in short:
+        if full and net not in short:
+            x0, x1 = min(x0, strips[0].bbox().center().x - 145), max(x1, strips[-1].bbox().center().x + 145)
+        elif net not in short:
             x0, x1 = min(x0, activ.center().x), max(x1, activ.center().x)
         pins.append(_strap_pin(cell, net, x0, x1, y, f"sd{level}"))
 

@@ -18,8 +18,9 @@ class Track:
     y: int = 0
 
 
-def assign_columns(pins, origin):
-    """Give every pin its own column, earliest closing range first, so no two stubs share an x."""
+def assign_columns(pins, origin, share=False):
+    """Give every pin a column, earliest closing range first, so no two nets share an x. With share,
+    a pin takes a column that its net already holds where one is in reach, and one stub serves both."""
     ranges = []
     for index, pin in enumerate(pins):
         first = -(-(pin.x0 + MARGIN - origin) // PITCH)
@@ -27,12 +28,17 @@ def assign_columns(pins, origin):
         if last < first:
             raise LayoutError(f"pin {pin.owner} ({pin.net}) is too short for a column")
         ranges.append((last, first, pin.owner, index))
-    taken, columns = set(), {}
-    for last, first, owner, index in sorted(ranges):
-        column = next((c for c in range(first, last + 1) if c not in taken), None)
+    owner, columns = {}, {}
+    for last, first, _, index in sorted(ranges):
+        net = pins[index].net
+        column = None
+        if share:
+            column = next((c for c in range(first, last + 1) if owner.get(c) == net), None)
         if column is None:
-            raise LayoutError(f"no free column for pin {owner} ({pins[index].net}) between columns {first} and {last}")
-        taken.add(column)
+            column = next((c for c in range(first, last + 1) if c not in owner), None)
+        if column is None:
+            raise LayoutError(f"no free column for pin {pins[index].owner} ({net}) between columns {first} and {last}")
+        owner[column] = net
         columns[index] = origin + column * PITCH
     return columns
 
@@ -93,17 +99,19 @@ def draw_tracks(cell, tracks):
     return placed
 
 
-def draw_stub(cell, pin, x, track_y):
-    """A vertical Metal3 stub from a pin down or up to its net's track."""
-    low, high = sorted((pin.y, track_y))
+def draw_stub(cell, pins, x, track_y):
+    """A vertical Metal3 stub at x from the pins of one net down or up to the net's track."""
+    heights = [pin.y for pin in pins] + [track_y]
+    low, high = min(heights), max(heights)
     short = max(0, LEAST - (high - low + 290))
     low, high = low - short // 2, high + short - short // 2
     rect(cell, "Metal3", x - WIRE // 2, low - 145, x + WIRE // 2, high + 145)
     via(cell, "Via2", x, track_y)
-    if pin.metal == "Metal2":
-        via(cell, "Via2", x, pin.y)
-    else:
-        via_stack(cell, x, pin.y, "Metal3", pin.metal)
+    for pin in pins:
+        if pin.metal == "Metal2":
+            via(cell, "Via2", x, pin.y)
+        else:
+            via_stack(cell, x, pin.y, "Metal3", pin.metal)
 
 
 def label_ports(cell, placed, ports):

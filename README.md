@@ -95,7 +95,25 @@ out of it) and drives the five bias lines.
 
 ## Sign-off status
 
-RESULTS_PLACEHOLDER
+`signoff run signoff/channel.toml` ends in `SIGNOFF OPEN`. DRC, LVS and
+extraction pass for `channel` and `column_bias`, and the supply bench runs on the
+extracted netlists at all five corners. Every other row of the specification
+waits for its bench and stands in `signoff/pending`. The figures below come from
+that run (`build/signoff/channel/spec/values.csv`).
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| analog current (uA) | at most 5 | 3.233 | 3.015 | 3.490 | 3.226 | 3.240 |
+
+The project adds one row of its own, `baseline_fast_hot`: without sensor
+leakage, the CSA output must stay within 20 mV of `VREF` with fast devices at
+85 C and 1.08 V. The same run gives 10.6 mV. The corner crossings are described
+in `doc/crossings.md`.
+
+| Cell | Size | Wiring capacitance |
+|---|---|---|
+| `channel` (the CSA for now) | 42.6 um x 39.2 um | 287 fF, of which 14.5 fF on `IN` and 14.8 fF on `OUT` |
+| `column_bias` | 42.0 um x 61.9 um | 665 fF, on bias nets only |
 
 ## CI time
 
