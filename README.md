@@ -117,7 +117,21 @@ in `doc/crossings.md`.
 
 ## CI time
 
-TIMES_PLACEHOLDER
+A whole `.ci/run` on a fresh clone took 15 s on this 8-core machine and 21 s when
+held to two cores with `taskset -c 0,1`. Of that, `signoff run
+signoff/channel.toml` took 7 s and 13 s, and pytest under 1 s. The plan's budget
+is 60 minutes on two cores. The runs so far are small:
+
+| Stage | Runs | Two cores |
+|---|---|---|
+| install and build (netlists, layouts) | 3 cells | 5 s |
+| pytest | 29 tests | 1 s |
+| `channel`: DRC, LVS and extraction of two cells | 2 cells | 8 s |
+| `channel`: supply bench | 6 operating points | 3 s |
+
+The benches still to come (noise, pulse, leakage, the threshold search over 40
+mismatch samples and the faults) will take most of the budget, and each one
+adds its line here when it lands.
 
 ## Repository layout
 
