@@ -124,11 +124,12 @@ is 60 minutes on two cores. The runs so far are small:
 
 | Stage | Runs | Two cores |
 |---|---|---|
-| install and build (netlists, layouts) | 3 cells | 5 s |
-| pytest | 29 tests | 1 s |
-| `channel`: DRC, LVS and extraction of two cells | 2 cells | 8 s |
-| `channel`: supply bench | 6 operating points | 3 s |
+| install, build and pytest | 3 cells, 29 tests | 8 s |
+| `channel` DRC | 2 cells | 13 s |
+| `channel` LVS and extraction | 2 cells | 2 s |
+| `channel` supply bench | 6 operating points | 9 s |
 
+signoff runs its checks side by side, so the `channel` run took 13 s in all.
 The benches still to come (noise, pulse, leakage, the threshold search over 40
 mismatch samples and the faults) will take most of the budget, and each one
 adds its line here when it lands.
