@@ -19,7 +19,7 @@ Two commands set up a new machine and check it:
 
 ```
 make        # installs the Python package and builds netlists and layouts
-make test   # installs, builds, runs pytest and every signoff configuration
+make test   # installs, builds, runs pytest and every sign-off configuration
 ```
 
 The tools below must be on the path. They are not Python packages, so `make`
@@ -47,7 +47,7 @@ CI prints at the end of every run.
 |---|---|
 | `make` | installs the package and runs `make build` |
 | `make build` | writes the netlists to `build/netlist/` and the layouts to `build/gds/` from the committed `design/channel.toml` |
-| `make test` | installs, builds, runs pytest and `signoff run` on every configuration, then prints `signoff/pending` |
+| `make test` | installs, builds, runs pytest and `signoff run` on every sign-off configuration (today `signoff/channel.toml`), then prints `signoff/pending` |
 | `ometra netlist` | writes the schematic netlists of every cell |
 | `ometra layout` | draws every cell with klayout.db and the kit's PCells |
 | `signoff run signoff/channel.toml` | signs off the channel and its column base |
@@ -59,12 +59,14 @@ The input transistor is an NMOS (4 um by 0.3 um in four fingers) in a folded
 cascode. A PMOS source mirrored from the column base feeds the fold node with
 the input branch current, and a 0.2 uA output branch runs through a PMOS cascode
 into an NMOS sink. The output rises when the sensor collects electrons. A MIM
-capacitor of about 5 fF is the feedback capacitor.
+capacitor of 1.8 um by 1.8 um (5.1 fF at the typical corner) is the feedback
+capacitor.
 
 The Krummenacher pair (two PMOS with a 2 nA tail) compares `OUT` with `VREF`.
 Its reference side feeds `IN`, and discharges the feedback capacitor at up to
 the tail current. Its output side is mirrored onto the loop node `LG`, which is
-pulled up by half the tail current and holds a 384 fF MIM capacitor. The loop
+pulled up by half the tail current and holds a 16 um by 16 um MIM capacitor
+(387 fF). The loop
 node drives the compensation source at `IN` through a degenerated NMOS and a
 PMOS mirror, so at DC the pair is balanced, `OUT` sits at `VREF`, and the sensor
 leakage flows through the compensation source instead of the pair. A fixed 3 nA
