@@ -1,0 +1,42 @@
+* pulse: peaking time and linearity of the CSA from 1000 to 10000 e-
+* The column base runs from its own supply, as in the supply bench.
+
+.param qe=1.602e-19 electrons=1000 tcharge=1n tstart=20n
+
+Vdda VDDA 0 {vdd}
+Vcol VCOL 0 {vdd}
+Vref VREF 0 0.30
+
+* Reference currents from the periphery
+Ifold VCOL IREF_FOLD 700n
+Icas VCOL IREF_CAS 200n
+Iout IREF_OUT 0 200n
+Ikrum VCOL IREF_KRUM 10n
+Isink IREF_SINK 0 5n
+
+Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK column_bias
+Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel
+
+* Detector: capacitance and the collected charge, drawn out of the input
+Cdet DET 0 100f
+Isig DET 0 dc 0 pulse(0 {electrons*qe/tcharge} {tstart} 0.1n 0.1n {tcharge-0.1n})
+
+* Transient noise sources, held at zero because the figures are mean responses
+Vnser DET IN dc 0 trnoise(0 0 0 0)
+Inpar IN 0 dc 0 trnoise(0 0 0 0)
+
+.control
+set start = 20e-9
+alterparam tstart = $start
+echo "charge_e start_s baseline_v peak_v peak_time_s" > pulse_points.txt
+foreach charge 1000 2000 3000 4000 5000 6000 7000 8000 9000 10000
+  alterparam electrons = $charge
+  reset
+  tran 0.1n 300n
+  meas tran baseline AVG v(out) from=5n to=$start
+  meas tran peak MAX v(out) from=$start to=300n
+  meas tran tpeak MAX_AT v(out) from=$start to=300n
+  echo "$charge $start $&baseline $&peak $&tpeak" >> pulse_points.txt
+end
+.endc
+.end

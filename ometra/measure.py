@@ -1,0 +1,173 @@
+"""Bench measurements"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+# Charge of one electron, as the specification counts it
+ELECTRON = 1.602e-19
+
+# Share of the noise power that each end decade of a spectrum may hold
+END_DECADE_LIMIT = 0.01
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, columns, header=False):
+    """Rows of numbers from a file that a deck wrote, as a 2-D array with the given column count."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file at {path}")
+    rows = []
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines, start=1):
+        if header and number == 1:
+            continue
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, not {columns}: {line.strip()!r}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    return np.array(rows)
+
+
+def charge_current(electrons, width):
+    """Height of a current pulse that carries this many electrons over width seconds (flat top with
+    equal ramps, so the ramps count half)."""
+    if electrons <= 0 or width <= 0:
+        raise MeasureError(f"a charge pulse needs a positive charge and width, not {electrons} e- over {width} s")
+    return electrons * ELECTRON / width
+
+
+def _check_spectrum(freq, density):
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape:
+        raise MeasureError("the spectrum's frequencies and densities differ in length")
+    if len(freq) < 3:
+        raise MeasureError(f"a spectrum of {len(freq)} points is too short to integrate")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise MeasureError("the spectrum holds a value that is not finite")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the spectrum's frequencies must be positive and rising")
+    if np.any(density < 0):
+        raise MeasureError("the spectrum holds a negative noise density")
+    if freq[-1] / freq[0] < 100 * (1 - 1e-9):
+        raise MeasureError("the spectrum spans less than two decades")
+    return freq, density
+
+
+def _segment_power(freq, density):
+    """Noise power of each interval between points, with the density taken as a power law across it,
+    which is exact on a straight line of the log-log plot."""
+    power = density ** 2
+    f0, f1, p0, p1 = freq[:-1], freq[1:], power[:-1], power[1:]
+    result = np.empty(len(f0))
+    for index in range(len(f0)):
+        if p0[index] == 0 or p1[index] == 0:
+            result[index] = 0.5 * (p0[index] + p1[index]) * (f1[index] - f0[index])
+            continue
+        slope = math.log(p1[index] / p0[index]) / math.log(f1[index] / f0[index])
+        if abs(slope + 1) < 1e-9:
+            result[index] = p0[index] * f0[index] * math.log(f1[index] / f0[index])
+        else:
+            result[index] = p0[index] * f0[index] / (slope + 1) * ((f1[index] / f0[index]) ** (slope + 1) - 1)
+    return result
+
+
+def integrate_noise(freq, density):
+    """Rms value of a noise density (per root hertz) over the whole spectrum."""
+    freq, density = _check_spectrum(freq, density)
+    return math.sqrt(float(np.sum(_segment_power(freq, density))))
+
+
+def end_decades(freq, density):
+    """Shares of the total noise power in the lowest and the highest decade of the spectrum."""
+    freq, density = _check_spectrum(freq, density)
+    segments = _segment_power(freq, density)
+    total = float(np.sum(segments))
+    if total <= 0:
+        raise MeasureError("the spectrum holds no noise power")
+    middle = np.sqrt(freq[:-1] * freq[1:])
+    low = float(np.sum(segments[middle < freq[0] * 10])) / total
+    high = float(np.sum(segments[middle > freq[-1] / 10])) / total
+    return low, high
+
+
+def check_end_decades(freq, density, limit=END_DECADE_LIMIT):
+    """Raise unless each end decade holds under limit of the total noise power."""
+    low, high = end_decades(freq, density)
+    for name, share in (("lowest", low), ("highest", high)):
+        if share >= limit:
+            raise MeasureError(f"the {name} decade holds {share * 100:.2f} % of the noise power, "
+                               f"not under {limit * 100:g} %, so the band is too narrow")
+    return low, high
+
+
+def pulse_gain(baseline, peak, electrons):
+    """Charge gain in volts per electron from one pulse; the CSA output must rise."""
+    if electrons <= 0:
+        raise MeasureError(f"the gain pulse must carry a positive charge, not {electrons} e-")
+    step = peak - baseline
+    if step <= 0:
+        raise MeasureError(f"the output fell by {-step * 1e3:.3g} mV instead of rising, so the charge has the wrong sign")
+    return step / electrons
+
+
+def enc(rms_volts, gain_volts_per_electron):
+    """Equivalent noise charge in electrons from the output rms and the charge gain."""
+    if rms_volts < 0 or not math.isfinite(rms_volts):
+        raise MeasureError(f"the output noise must be a finite rms value, not {rms_volts}")
+    if gain_volts_per_electron <= 0:
+        raise MeasureError(f"the charge gain must be positive, not {gain_volts_per_electron}")
+    return rms_volts / gain_volts_per_electron
+
+
+def linear_fit(charges, amplitudes):
+    """Least-squares line through the peak amplitudes: (slope, intercept)."""
+    charges = np.asarray(charges, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if charges.shape != amplitudes.shape or charges.ndim != 1:
+        raise MeasureError("charges and amplitudes differ in length")
+    if len(charges) < 3:
+        raise MeasureError(f"a linearity fit needs at least 3 charges, not {len(charges)}")
+    if len(set(charges.tolist())) != len(charges):
+        raise MeasureError("a charge appears twice in the linearity sweep")
+    slope, intercept = np.polyfit(charges, amplitudes, 1)
+    return float(slope), float(intercept)
+
+
+def linearity_error(charges, amplitudes):
+    """Greatest deviation of the amplitudes from their least-squares line, in percent of the line at
+    that charge: (percent, charge where it occurs, slope, intercept)."""
+    slope, intercept = linear_fit(charges, amplitudes)
+    line = slope * np.asarray(charges, dtype=float) + intercept
+    if np.any(line <= 0):
+        raise MeasureError("the fitted line is not positive over the sweep, so the output does not rise with charge")
+    deviation = np.abs(np.asarray(amplitudes, dtype=float) - line) / line * 100
+    worst = int(np.argmax(deviation))
+    return float(deviation[worst]), float(charges[worst]), slope, intercept
+
+
+def peaking_time(start, peak_times, charges):
+    """Greatest time from the start of the charge to the output maximum: (seconds, charge)."""
+    peak_times = np.asarray(peak_times, dtype=float)
+    if len(peak_times) == 0 or len(peak_times) != len(charges):
+        raise MeasureError("every charge needs one peak time")
+    delays = peak_times - start
+    if np.any(delays <= 0):
+        raise MeasureError("an output maximum lies at or before the start of its charge")
+    worst = int(np.argmax(delays))
+    return float(delays[worst]), float(charges[worst])
