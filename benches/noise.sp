@@ -32,9 +32,9 @@ set start = 20e-9
 alterparam electrons = $charge
 alterparam tstart = $start
 reset
-tran 0.1n 300n
+tran 0.1n 200n
 meas tran baseline AVG v(out) from=5n to=$start
-meas tran peak MAX v(out) from=$start to=300n
+meas tran peak MAX v(out) from=$start to=200n
 echo "$charge $&baseline $&peak" > noise_gain.txt
 
 * Output noise spectrum, integrated by the post script

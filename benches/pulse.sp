@@ -27,16 +27,17 @@ Inpar IN 0 dc 0 trnoise(0 0 0 0)
 
 .control
 set start = 20e-9
+set stop = 200e-9
 alterparam tstart = $start
-echo "charge_e start_s baseline_v peak_v peak_time_s" > pulse_points.txt
+echo "charge_e start_s stop_s baseline_v peak_v peak_time_s" > pulse_points.txt
 foreach charge 1000 2000 3000 4000 5000 6000 7000 8000 9000 10000
   alterparam electrons = $charge
   reset
-  tran 0.1n 300n
+  tran 0.1n $stop
   meas tran baseline AVG v(out) from=5n to=$start
-  meas tran peak MAX v(out) from=$start to=300n
-  meas tran tpeak MAX_AT v(out) from=$start to=300n
-  echo "$charge $start $&baseline $&peak $&tpeak" >> pulse_points.txt
+  meas tran peak MAX v(out) from=$start to=$stop
+  meas tran tpeak MAX_AT v(out) from=$start to=$stop
+  echo "$charge $start $stop $&baseline $&peak $&tpeak" >> pulse_points.txt
 end
 .endc
 .end

@@ -12,15 +12,15 @@ from ometra import measure  # noqa: E402
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"pulse_post: reading {run}")
-    points = measure.read_table(run / "pulse_points.txt", 5, header=True)
-    charges, start, baseline, peak, peak_time = points.T
-    if len(set(start.tolist())) != 1:
-        raise measure.MeasureError("the charges of one sweep start at different times")
+    points = measure.read_table(run / "pulse_points.txt", 6, header=True)
+    charges, start, stop, baseline, peak, peak_time = points.T
+    if len(set(start.tolist())) != 1 or len(set(stop.tolist())) != 1:
+        raise measure.MeasureError("the charges of one sweep have different windows")
 
     # Fit the peak amplitudes and find the slowest peak
     amplitude = peak - baseline
     error, worst_charge, slope, intercept = measure.linearity_error(charges, amplitude)
-    delay, slowest_charge = measure.peaking_time(start[0], peak_time, charges)
+    delay, slowest_charge = measure.peaking_time(start[0], peak_time, charges, stop[0])
 
     print(f"gain_mv_per_ke = {slope * 1e6:.5g}")
     print(f"fit_intercept_mv = {intercept * 1e3:.4g}")

@@ -1,9 +1,10 @@
 Design review
 =============
 
-These are the cases of the second design review that held for the plan, with the
-fix made or planned and the run that covers each. Figures name the command that
-produced them.
+The table holds the findings R1 to R10 of the Ometra design review of the plan,
+followed by the cases of the second review that held. Each row gives the fix made
+or planned and the test or run that covers it, or says that the part is not built
+yet. Figures name the command that produced them.
 
 .. list-table::
    :header-rows: 1
@@ -13,6 +14,97 @@ produced them.
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - R1. With trnoise at full amplitude in ``pulse``, a 1000 e- pulse
+       carries 6 to 15 % rms amplitude noise against the 5 % linearity row,
+       and the ``tot`` figure and the gain pulse of ``noise`` move by several
+       percent, so a met row would fail CI at random.
+     - High
+     - The series and parallel trnoise sources sit between the detector node
+       and ``IN`` in ``noise``, ``pulse`` and ``leakage``, with amplitude and
+       time step zero, which ngspice treats as no source. ``tot`` and
+       ``threshold`` are not built yet and must do the same.
+     - ``test_noise_free_benches_repeat`` in ``tests/test_benches.py`` runs
+       ``noise``, ``pulse`` and ``leakage`` twice on the schematic at tt and
+       requires equal figures.
+   * - R2. If the 10 nA leakage flows through the Krummenacher pair, the output
+       moves by 2nUT·atanh(IL/IK), 20 to 44 mV at ss and 85 C for a 20 to 40 nA
+       tail.
+     - High
+     - The leakage is carried by a compensation source that a slow loop drives,
+       so the pair stays balanced at DC. The sizing tool's check of the shift at
+       ss and 85 C is not built yet.
+     - Row ``baseline_shift`` at all five corners (``leakage`` bench), which
+       also prints ``baseline_shift_15na_mv`` as margin, and the own row
+       ``baseline_fast_hot``. The sizing test at a leakage past the loop's range
+       is not built yet.
+   * - R3. Below about 67 mV the pair acts as a resistor and above it as a
+       constant current, so with a short discharge time constant the 1000 e-
+       point lies 40 to 60 % off the least-squares line.
+     - High
+     - The discharge time constant is long against the rise. The sizing test
+       that predicts the peak loss at 1000 and 10000 e- is not built yet.
+     - Row ``linearity`` at all five corners (``pulse`` bench and
+       ``benches/pulse_post.py``), and the hand-computed five-point fit in
+       ``tests/test_measure.py``.
+   * - R4. ``make`` ran the sizing, so ``ometra size`` rewrote
+       ``design/channel.toml`` and the mirror fault could never be planted.
+     - High
+     - ``make build`` draws only from the committed ``design/channel.toml``.
+       ``make size`` and the sizing drift test are not built yet.
+     - Faults ``mirror_quarter_enc`` and ``mirror_quarter_peaking``, which patch
+       ``design/channel.toml`` and rebuild with ``make build``.
+   * - R5. The channel has no CR-RC shaper, so an ENC model evaluated at the
+       50 ns given to the sizer counts series noise about 2 times too low and
+       feedback noise about 2 times too high.
+     - Medium
+     - Not built yet. The sizing tool must compute the rise and fall times from
+       the channel's own devices.
+     - Row ``enc_model``, pending until the sizing model exists.
+   * - R6. A datasheet written from the sizing shows predictions, and a Verilog
+       model fitted on the schematic loses its 5 % row to wiring capacitance
+       across the feedback capacitor.
+     - Medium
+     - Not built yet. The model is to be fitted to the extracted netlist and the
+       datasheet written from the sign-off report.
+     - Row ``tot_model`` and the datasheet test, both pending.
+   * - R7. With an absolute ``VTH``, a baseline that moves by -115 mV at ss and
+       +120 mV at ff puts every pixel above threshold at ff.
+     - High
+     - The compensation loop holds the baseline at ``VREF`` (``supply`` bench
+       in ``signoff run signoff/channel.toml``, ``baseline_offset_mv`` within
+       0.6 mV at the five corners and -4.3 mV at fast devices, 85 C and
+       1.08 V). ``VTH`` as ``VREF`` plus one step is not
+       built yet, because the discriminator is not.
+     - Own row ``baseline_fast_hot``. The per-corner threshold figures and the
+       matrix rows are pending.
+   * - R8. A ``HIT`` already high after the configuration write has no rising
+       edge, so a pixel stuck high counts as quiet, and a threshold search climbs
+       to its bound.
+     - High
+     - Not built yet. Firing is to be judged by level in a window, as the plan
+       states.
+     - Pending with the discriminator, threshold and injection benches.
+   * - R9. About 2400 transients for the threshold search break the CI budget.
+     - High
+     - Not built yet. The trim code is to come from one DC sweep and the
+       threshold from about 10 transients.
+     - The CI time that ``.ci/run`` prints, and the budget table in the README.
+   * - R10. The quarter mirror leaves about 0.9 uA in the input device, and the
+       review expected slewing through the separately biased output branch to
+       keep the 10000 e- peak within the peaking row.
+     - Medium
+     - None needed for the peaking row. On the extracted channel the quarter
+       mirror slows every charge, not only the small ones, because the rise is
+       set by the input gm and the fold-node pole and this CSA does not slew at
+       10000 e-. The faulted peaking time is 64.2 ns at ff to 98.4 ns at ss,
+       against 22.6 to 36.7 ns clean (faults check of ``signoff run
+       signoff/channel.toml``). The ENC rises by only 13 to 15 %
+       (183.6 to 209.8 e- at tt), because the fold source's own noise falls
+       with its current, so ``spec:enc`` can catch the fault only once the
+       clean ENC meets its row and stays above about 130 e- at ss. Until then
+       ``mirror_quarter_enc`` stands on the pending list with this analysis.
+     - Fault ``mirror_quarter_peaking`` (``spec:peaking_time``) and fault
+       ``mirror_quarter_enc`` (``spec:enc``), in ``signoff/channel.toml``.
    * - At fast devices, 85 C and 1.08 V (a crossing that no planned corner
        reaches) the leakage-compensation loop could not hold the baseline without
        sensor leakage. In the first hand sizing the loop node sat at the pair's
@@ -27,7 +119,8 @@ produced them.
        degenerated NMOS and a PMOS mirror. The sub-nA NMOS devices are
        0.15 um by 40 um, and the loop mirror uses two of them in series, because
        a single one leaked enough at 85 C to offset the baseline by 25 mV. The same
-       run now gives 10.6 mV.
+       run then gave 10.6 mV, and -4.3 mV since the Krummenacher tail was
+       doubled to 4 nA.
      - Row ``baseline_fast_hot`` of ``signoff/channel.toml`` (fast devices, 85 C,
        1.08 V, within 20 mV), and the crossings in ``signoff/crossings.toml``
        run outside CI.

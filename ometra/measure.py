@@ -11,6 +11,9 @@ ELECTRON = 1.602e-19
 # Share of the noise power that each end decade of a spectrum may hold
 END_DECADE_LIMIT = 0.01
 
+# Least distance of an output maximum from the end of its transient
+PEAK_GUARD = 1e-9
+
 
 class MeasureError(ValueError):
     pass
@@ -161,13 +164,18 @@ def linearity_error(charges, amplitudes):
     return float(deviation[worst]), float(charges[worst]), slope, intercept
 
 
-def peaking_time(start, peak_times, charges):
-    """Greatest time from the start of the charge to the output maximum: (seconds, charge)."""
+def peaking_time(start, peak_times, charges, stop=None):
+    """Greatest time from the start of the charge to the output maximum: (seconds, charge). A maximum
+    within 1 ns of the window's stop is still rising, so it fails."""
     peak_times = np.asarray(peak_times, dtype=float)
     if len(peak_times) == 0 or len(peak_times) != len(charges):
         raise MeasureError("every charge needs one peak time")
     delays = peak_times - start
     if np.any(delays <= 0):
         raise MeasureError("an output maximum lies at or before the start of its charge")
+    if stop is not None and np.any(peak_times >= stop - PEAK_GUARD):
+        late = float(np.asarray(charges, dtype=float)[int(np.argmax(peak_times))])
+        raise MeasureError(f"the output is still rising at the end of the window for {late:.0f} e-, "
+                           "so its peak was not seen")
     worst = int(np.argmax(delays))
     return float(delays[worst]), float(charges[worst])

@@ -1,0 +1,174 @@
+"""Testbench tests"""
+
+import concurrent.futures
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ometra import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = Path(__file__).resolve().parent / "cases"
+KT = 1.380649e-23 * 300.15
+
+
+def source_lines(deck):
+    """The charge parameters and the signal source of a bench, as the deck writes them."""
+    text = (BENCHES / deck).read_text()
+    params = [line for line in text.splitlines() if line.startswith(".param") and "electrons" in line]
+    sources = [line for line in text.splitlines() if line.startswith("Isig ")]
+    assert len(params) == 1 and len(sources) == 1, f"{deck}: expected one charge .param line and one Isig"
+    return params[0], sources[0]
+
+
+@pytest.mark.parametrize("deck, electrons", [("pulse.sp", 1000), ("pulse.sp", 10000), ("noise.sp", 200)])
+def test_injected_charge_by_hand(tmp_path, deck, electrons):
+    print(f"integrate the signal current of {deck} at {electrons} e-")
+    param, source = source_lines(deck)
+
+    # Run the deck's own source into a 0 V probe and integrate what flows
+    text = "\n".join([
+        "* charge of the bench's signal source",
+        param,
+        source.replace("Isig DET 0", "Isig PROBE 0"),
+        "Vprobe PROBE 0 dc 0",
+        ".control",
+        f"alterparam electrons = {electrons}",
+        "reset",
+        "tran 0.01n 60n",
+        "let flow = integ(-i(vprobe))",
+        "let charge_e = flow[length(flow) - 1] / 1.602e-19",
+        "let direction = mean(-i(vprobe))",
+        'echo "charge_e = $&charge_e"',
+        'echo "direction = $&direction"',
+        ".endc",
+        ".end",
+    ])
+    found = spice.figures(spice.run(text, tmp_path))
+
+    # Electrons leave the detector node, so the source pushes current from DET to ground
+    assert found["charge_e"] == pytest.approx(electrons, rel=2e-3)
+    assert found["direction"] > 0
+
+
+def test_noise_integration_against_ngspice(tmp_path):
+    print("integrate the .noise spectrum of 1 kOhm on 1 pF and compare with ngspice's total and kT/C")
+    text = "\n".join([
+        "* thermal noise of an RC low-pass",
+        "Vin IN 0 dc 0 ac 1",
+        "R1 IN OUT 1k",
+        "C1 OUT 0 1p",
+        ".control",
+        "noise v(out) Vin dec 40 1 1T",
+        "setplot noise1",
+        "wrdata spectrum.txt onoise_spectrum",
+        "setplot noise2",
+        'echo "total_v = $&onoise_total"',
+        ".endc",
+        ".end",
+    ])
+    found = spice.figures(spice.run(text, tmp_path))
+    spectrum = measure.read_table(tmp_path / "spectrum.txt", 2)
+    ours = measure.integrate_noise(spectrum[:, 0], spectrum[:, 1])
+    print(f"ours {ours * 1e6:.3f} uV, ngspice {found['total_v'] * 1e6:.3f} uV, kT/C {math.sqrt(KT / 1e-12) * 1e6:.3f} uV")
+    assert ours == pytest.approx(found["total_v"], rel=2e-3)
+    assert ours == pytest.approx(math.sqrt(KT / 1e-12), rel=5e-3)
+
+
+def run_post(script, folder):
+    return subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def test_pulse_post_on_recorded_sweep(tmp_path):
+    print("run the pulse post script on the sweep recorded at tt")
+    shutil.copy(CASES / "pulse_points_tt.txt", tmp_path / "pulse_points.txt")
+    done = run_post("pulse_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = spice.figures(done.stdout)
+
+    # The 1000 e- peak at 74.82 ns sits 54.82 ns after the charge started at 20 ns
+    assert found["peaking_time_ns"] == pytest.approx(54.82, abs=1e-6)
+    assert found["peaking_slowest_charge_e"] == 1000
+    points = np.loadtxt(tmp_path / "pulse_points.txt", skiprows=1)
+    amplitude = points[:, 4] - points[:, 3]
+    slope, intercept = np.polyfit(points[:, 0], amplitude, 1)
+    assert found["gain_mv_per_ke"] == pytest.approx(slope * 1e6, rel=1e-4)
+    assert found["linearity_error_pct"] < 1
+
+
+def test_noise_post_on_recorded_runs(tmp_path):
+    print("run the noise post script on the spectra recorded at tt and ss")
+    for corner, passes in (("tt", True), ("ss", False)):
+        folder = tmp_path / corner
+        folder.mkdir()
+        shutil.copy(CASES / f"noise_spectrum_{corner}.txt", folder / "noise_spectrum.txt")
+        shutil.copy(CASES / f"noise_gain_{corner}.txt", folder / "noise_gain.txt")
+        done = run_post("noise_post.py", folder)
+        if passes:
+            assert done.returncode == 0, done.stderr
+            found = spice.figures(done.stdout)
+            assert found["enc_e"] == pytest.approx(found["output_noise_mv"] * 1e3 / found["gain_uv_per_e"], rel=1e-3)
+            assert found["enc_e"] == pytest.approx(196.3, rel=1e-3)
+        else:
+            # The slow corner's spectrum holds 1.22 % in its lowest decade, so the bench must fail
+            assert done.returncode == 1
+            assert "lowest decade holds 1.22 %" in done.stderr
+
+
+@pytest.mark.parametrize("script, files", [
+    ("pulse_post.py", {}),
+    ("pulse_post.py", {"pulse_points.txt": "charge_e start_s stop_s baseline_v peak_v peak_time_s\n"}),
+    ("pulse_post.py", {"pulse_points.txt": "h\n1000 2E-08 2E-07 0.3 0.33 7E-08\n2000 2E-08 2E-07 0.3 failed 7E-08\n3000 2E-08 2E-07 0.3 0.39 7E-08\n"}),
+    ("pulse_post.py", {"pulse_points.txt": "h\n1000 2E-08 2E-07 0.3 0.33 7E-08\n2000 3E-08 2E-07 0.3 0.36 7E-08\n3000 2E-08 2E-07 0.3 0.39 7E-08\n"}),
+    ("pulse_post.py", {"pulse_points.txt": "h\n1000 2E-08 2E-07 0.3 0.33 7E-08\n2000 2E-08 2E-07 0.3 0.36 7E-08\n3000 2E-08 2E-07 0.3 0.39 1.995E-07\n"}),
+    ("pulse_post.py", {"pulse_points.txt": "h\n1000 2E-08 0.3 0.33 7E-08\n2000 2E-08 0.3 0.36 7E-08\n3000 2E-08 0.3 0.39 7E-08\n"}),
+    ("noise_post.py", {"noise_gain.txt": "200 0.3 0.306\n"}),
+    ("noise_post.py", {"noise_spectrum.txt": "1e3 1e-6\n1e4 1e-6\n1e5 1e-6\n", "noise_gain.txt": "200 0.3\n"}),
+    ("noise_post.py", {"noise_spectrum.txt": "1e3 1e-6\n1e4 1e-6\n1e5 1e-6\n", "noise_gain.txt": "200 0.3 0.29\n"}),
+], ids=["pulse-missing", "pulse-empty", "pulse-garbled", "pulse-two-starts", "pulse-still-rising",
+        "pulse-old-columns",
+        "noise-no-spectrum", "noise-short-gain", "noise-falling-gain"])
+def test_post_scripts_refuse_bad_runs(tmp_path, script, files):
+    print(f"{script} must fail on {sorted(files) or 'an empty run folder'}")
+    for name, text in files.items():
+        (tmp_path / name).write_text(text)
+    done = run_post(script, tmp_path)
+    assert done.returncode == 1
+    assert "enc_e" not in done.stdout and "peaking_time_ns" not in done.stdout
+
+
+def bench_figures(bench):
+    """One run of a bench at tt on the extracted netlists through signoff, as the figures it prints."""
+    done = subprocess.run(["signoff", "sim", "signoff/channel.toml", bench, "--corner", "tt"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=900)
+    lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} tt:")]
+    assert len(lines) == 1, f"{bench}: no figures in\n{done.stdout}\n{done.stderr}"
+    figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+(?:\.\.[-+0-9.eE]+)?)", lines[0]))
+    assert figures, lines[0]
+    return figures
+
+
+def repeated(bench):
+    return bench_figures(bench), bench_figures(bench)
+
+
+def test_noise_free_benches_repeat():
+    print("run noise, pulse and leakage twice each on the extracted channel at tt")
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on the path")
+    for built in ("netlist/channel.spice", "gds/channel.gds"):
+        if not (ROOT / "build" / built).is_file():
+            pytest.fail(f"build/{built} is missing; run make build first")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(zip(["noise", "pulse", "leakage"], pool.map(repeated, ["noise", "pulse", "leakage"])))
+    for bench, (first, second) in results.items():
+        print(f"{bench}: {first}")
+        assert first == second, f"{bench} printed {first} and then {second}"

@@ -1,0 +1,208 @@
+"""Bench measurement tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from ometra import measure
+
+KT = 1.380649e-23 * 300.15
+
+
+def white(level, start=1e3, stop=1e10, per_decade=40):
+    freq = np.logspace(math.log10(start), math.log10(stop), int(round(per_decade * math.log10(stop / start))) + 1)
+    return freq, np.full_like(freq, level)
+
+
+def test_white_noise_rms_by_hand():
+    print("integrate 1 uV/rtHz from 1 kHz to 10 GHz")
+    freq, density = white(1e-6)
+    expected = 1e-6 * math.sqrt(1e10 - 1e3)
+    assert measure.integrate_noise(freq, density) == pytest.approx(expected, rel=1e-9)
+
+
+def test_single_pole_rms_by_hand():
+    print("integrate a 1 MHz single pole, whose noise bandwidth is pi/2 times the pole")
+    pole = 1e6
+    freq = np.logspace(0, 12, 1201)
+    density = 1e-6 / np.sqrt(1 + (freq / pole) ** 2)
+    expected = 1e-6 * math.sqrt(pole * (math.atan(1e12 / pole) - math.atan(1 / pole)))
+    assert measure.integrate_noise(freq, density) == pytest.approx(expected, rel=2e-3)
+    assert measure.integrate_noise(freq, density) != pytest.approx(expected * math.sqrt(2), rel=0.1)
+
+
+def test_one_over_f_segment_is_exact():
+    print("integrate 1/f power over one decade, which is ln(10) times the level")
+    freq = np.array([1e3, 1e4, 1e5])
+    density = np.sqrt(1e-12 * 1e3 / freq)
+    power = measure.integrate_noise(freq, density) ** 2
+    assert power == pytest.approx(2 * 1e-12 * 1e3 * math.log(10), rel=1e-9)
+
+
+def _stepped(share, low_end):
+    """Unit density from 10 kHz to 1 GHz, with one end decade at a level that holds share of the power
+    and the other at zero. Each step lies between points 1e-9 apart, so the power of each part is its
+    level times its width."""
+    inner = np.logspace(4, 9, 201)
+    inner[0], inner[-1] = 1e4 * (1 + 1e-9), 1e9 * (1 - 1e-9)
+    freq = np.concatenate([[1e3, 1e4], inner, [1e9, 1e10]])
+    middle = inner[-1] - inner[0]
+    end_width = 9e3 if low_end else 9e9
+    level = math.sqrt(share * middle / ((1 - share) * end_width))
+    density = np.ones_like(freq)
+    density[:2] = level if low_end else 0.0
+    density[-2:] = 0.0 if low_end else level
+    return freq, density
+
+
+@pytest.mark.parametrize("low_end", [True, False])
+def test_end_decade_just_past_limit(low_end):
+    name = "lowest" if low_end else "highest"
+    print(f"{name} decade at 0.95 % passes and at 1.05 % fails")
+    freq, density = _stepped(0.0095, low_end)
+    low, high = measure.check_end_decades(freq, density)
+    assert (low if low_end else high) == pytest.approx(0.0095, rel=1e-6)
+    freq, density = _stepped(0.0105, low_end)
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.check_end_decades(freq, density)
+
+
+def test_end_decades_both_orders():
+    print("tell the lowest decade from the highest, in both orders")
+    freq, density = white(1.0)
+    low, high = measure.end_decades(freq, density * 1e3 / freq)
+    assert low == pytest.approx(0.9, rel=1e-3) and high < 1e-5
+    low, high = measure.end_decades(freq, density)
+    assert high == pytest.approx(0.9, rel=1e-3) and low < 1e-5
+
+
+@pytest.mark.parametrize("freq, density, words", [
+    ([1e3, 1e4], [1e-6, 1e-6], "too short"),
+    ([1e3, 1e4, 5e4], [1e-6] * 3, "less than two decades"),
+    ([1e3, 1e5, 1e4, 1e6], [1e-6] * 4, "rising"),
+    ([1e3, 1e4, 1e5, 1e6], [1e-6, -1e-6, 1e-6, 1e-6], "negative"),
+    ([1e3, 1e4, 1e5, 1e6], [1e-6, float("nan"), 1e-6, 1e-6], "not finite"),
+    ([1e3, 1e4, 1e5, 1e6], [1e-6, 1e-6, 1e-6], "differ"),
+])
+def test_bad_spectra_fail(freq, density, words):
+    print(f"refuse a spectrum that is {words}")
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.integrate_noise(freq, density)
+
+
+def test_gain_and_enc_by_hand():
+    print("divide 5.116 mV rms by 26.06 uV/e- from a 200 e- pulse")
+    gain = measure.pulse_gain(0.300364, 0.300364 + 200 * 26.06e-6, 200)
+    assert gain == pytest.approx(26.06e-6, rel=1e-9)
+    assert measure.enc(5.1157e-3, gain) == pytest.approx(196.30, rel=1e-4)
+
+
+def test_gain_of_wrong_sign_fails():
+    print("refuse a pulse that moves the output down")
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.pulse_gain(0.30, 0.29, 200)
+    with pytest.raises(measure.MeasureError, match="positive charge"):
+        measure.pulse_gain(0.30, 0.31, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.enc(1e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.enc(float("nan"), 1e-5)
+
+
+def test_charge_current_by_hand():
+    print("1000 e- over 1 ns is 160.2 nA")
+    assert measure.charge_current(1000, 1e-9) == pytest.approx(160.2e-9, rel=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_current(-1000, 1e-9)
+
+
+def test_linearity_five_points_by_hand():
+    print("fit 32, 62, 92, 121, 151 mV at 1 to 5 ke-")
+    # Hand fit: mean charge 3, mean amplitude 91.6, Sxy 297, Sxx 10, so the line is 29.7 x + 2.5.
+    # At 1 ke- it gives 32.2 mV, and 32 mV lies 0.2/32.2 = 0.6211 % below it, the worst point.
+    charges = [1000, 2000, 3000, 4000, 5000]
+    amplitudes = [32e-3, 62e-3, 92e-3, 121e-3, 151e-3]
+    error, worst, slope, intercept = measure.linearity_error(charges, amplitudes)
+    assert slope == pytest.approx(29.7e-6, rel=1e-9)
+    assert intercept == pytest.approx(2.5e-3, rel=1e-9)
+    assert worst == 1000
+    assert error == pytest.approx(0.2 / 32.2 * 100, rel=1e-6)
+
+
+def test_linearity_worst_in_both_orders():
+    print("find the worst point at the first and at the last charge")
+    charges = np.arange(1000, 11000, 1000)
+    # A large intercept keeps the line high at small charges, so a bump at the top stays the worst
+    straight = 0.1 + 30e-6 * charges
+    first = straight.copy()
+    first[0] *= 0.95
+    last = straight.copy()
+    last[-1] *= 1.05
+    assert measure.linearity_error(charges, first)[1] == 1000
+    assert measure.linearity_error(charges, last)[1] == 10000
+    assert measure.linearity_error(charges[::-1], first[::-1])[1] == 1000
+
+
+def test_linearity_bad_input_fails():
+    print("refuse short, unequal, repeated and falling sweeps")
+    with pytest.raises(measure.MeasureError, match="at least 3"):
+        measure.linearity_error([1000, 2000], [0.03, 0.06])
+    with pytest.raises(measure.MeasureError, match="differ"):
+        measure.linearity_error([1000, 2000, 3000], [0.03, 0.06])
+    with pytest.raises(measure.MeasureError, match="twice"):
+        measure.linearity_error([1000, 1000, 3000], [0.03, 0.03, 0.09])
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        measure.linearity_error([1000, 2000, 3000], [-0.03, -0.06, -0.09])
+
+
+def test_peaking_time_greatest_in_both_orders():
+    print("take the slowest peak wherever it lies")
+    charges = [1000, 2000, 3000]
+    assert measure.peaking_time(20e-9, [60e-9, 55e-9, 50e-9], charges) == (pytest.approx(40e-9), 1000)
+    assert measure.peaking_time(20e-9, [50e-9, 55e-9, 60e-9], charges) == (pytest.approx(40e-9), 3000)
+
+
+def test_peaking_time_before_start_fails():
+    print("refuse a peak at or before the charge")
+    with pytest.raises(measure.MeasureError, match="before the start"):
+        measure.peaking_time(20e-9, [60e-9, 20e-9], [1000, 2000])
+    with pytest.raises(measure.MeasureError, match="one peak time"):
+        measure.peaking_time(20e-9, [60e-9], [1000, 2000])
+
+
+def test_peak_at_window_end_fails():
+    print("accept a peak 1.1 ns before the window's end and refuse one 0.9 ns before it")
+    charges = [1000, 2000]
+    assert measure.peaking_time(20e-9, [60e-9, 198.9e-9], charges, 200e-9)[1] == 2000
+    with pytest.raises(measure.MeasureError, match="still rising .* 2000 e-"):
+        measure.peaking_time(20e-9, [60e-9, 199.1e-9], charges, 200e-9)
+
+
+def test_read_table(tmp_path):
+    print("read a clean table and refuse missing, empty, short and garbled ones")
+    path = tmp_path / "points.txt"
+    path.write_text("charge peak\n1000 0.33\n2000 0.36\n")
+    assert measure.read_table(path, 2, header=True).tolist() == [[1000, 0.33], [2000, 0.36]]
+    with pytest.raises(measure.MeasureError, match="no data file"):
+        measure.read_table(tmp_path / "none.txt", 2)
+    path.write_text("")
+    with pytest.raises(measure.MeasureError, match="no data"):
+        measure.read_table(path, 2)
+    path.write_text("1000 0.33\n2000\n")
+    with pytest.raises(measure.MeasureError, match="1 fields"):
+        measure.read_table(path, 2)
+    path.write_text("1000 0.33\n2000 failed\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_table(path, 2)
+    path.write_text("1000 nan\n")
+    with pytest.raises(measure.MeasureError, match="not a finite"):
+        measure.read_table(path, 2)
+
+
+def test_kt_over_c_by_hand():
+    print("integrate the noise of 1 kOhm on 1 pF, which is kT/C")
+    resistance, capacitance = 1e3, 1e-12
+    freq = np.logspace(0, 13, 2601)
+    density = np.sqrt(4 * KT * resistance) / np.sqrt(1 + (2 * math.pi * freq * resistance * capacitance) ** 2)
+    assert measure.integrate_noise(freq, density) == pytest.approx(math.sqrt(KT / capacitance), rel=2e-3)
