@@ -5,7 +5,7 @@ Vdda VDDA 0 {vdd}
 Vcol VCOL 0 {vdd}
 Vref VREF 0 0.30
 
-* Reference currents from the periphery
+* Feed the reference currents from the periphery
 Ifold VCOL IREF_FOLD 700n
 Icas VCOL IREF_CAS 200n
 Iout IREF_OUT 0 200n
@@ -15,19 +15,22 @@ Isink IREF_SINK 0 5n
 Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK column_bias
 Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel
 
-* Detector with its leakage, drawn out of the input like the signal electrons
+* Draw the leakage out of the detector, like the signal electrons
 Cdet DET 0 100f
 Ileak DET 0 dc 0
 
-* Transient noise sources, zero at DC
+* Place the transient noise sources, which are zero at DC
 Vnser DET IN dc 0 trnoise(0 0 0 0)
 Inpar IN 0 dc 0 trnoise(0 0 0 0)
 
 .control
+* Sweep the leakage over 0, 5, 10 and 15 nA
 dc Ileak 0 15n 5n
 let base = v(out)[0]
 let shift = (v(out)[2] - base) * 1000
 let margin = (v(out)[3] - base) * 1000
+
+* Report the shifts with their sign, then as magnitudes
 echo "baseline_v = $&base"
 echo "baseline_shift_signed_mv = $&shift"
 echo "baseline_shift_15na_signed_mv = $&margin"

@@ -7,7 +7,7 @@ Vdda VDDA 0 {vdd}
 Vcol VCOL 0 {vdd}
 Vref VREF 0 0.30
 
-* Reference currents from the periphery
+* Feed the reference currents from the periphery
 Ifold VCOL IREF_FOLD 700n
 Icas VCOL IREF_CAS 200n
 Iout IREF_OUT 0 200n
@@ -17,16 +17,16 @@ Isink IREF_SINK 0 5n
 Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK column_bias
 Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel
 
-* Detector: capacitance and the collected charge, drawn out of the input
+* Draw the collected charge out of the detector
 Cdet DET 0 100f
 Isig DET 0 dc 0 ac 1 pulse(0 {electrons*qe/tcharge} {tstart} 0.1n 0.1n {tcharge-0.1n})
 
-* Transient noise sources, held at zero because the gain pulse is a mean response
+* Hold the transient noise sources at zero, because the gain pulse is a mean response
 Vnser DET IN dc 0 trnoise(0 0 0 0)
 Inpar IN 0 dc 0 trnoise(0 0 0 0)
 
 .control
-* Gain from a small pulse, inside the feedback's linear range
+* Measure the gain of a small pulse, inside the feedback's linear range
 set charge = 200
 set start = 20e-9
 alterparam electrons = $charge
@@ -37,7 +37,7 @@ meas tran baseline AVG v(out) from=5n to=$start
 meas tran peak MAX v(out) from=$start to=200n
 echo "$charge $&baseline $&peak" > noise_gain.txt
 
-* Output noise spectrum, integrated by the post script
+* Write the output noise spectrum for the post script
 noise v(out) Isig dec 40 1k 10G
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum

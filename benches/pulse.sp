@@ -7,7 +7,7 @@ Vdda VDDA 0 {vdd}
 Vcol VCOL 0 {vdd}
 Vref VREF 0 0.30
 
-* Reference currents from the periphery
+* Feed the reference currents from the periphery
 Ifold VCOL IREF_FOLD 700n
 Icas VCOL IREF_CAS 200n
 Iout IREF_OUT 0 200n
@@ -17,15 +17,16 @@ Isink IREF_SINK 0 5n
 Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK column_bias
 Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel
 
-* Detector: capacitance and the collected charge, drawn out of the input
+* Draw the collected charge out of the detector
 Cdet DET 0 100f
 Isig DET 0 dc 0 pulse(0 {electrons*qe/tcharge} {tstart} 0.1n 0.1n {tcharge-0.1n})
 
-* Transient noise sources, held at zero because the figures are mean responses
+* Hold the transient noise sources at zero, because the figures are mean responses
 Vnser DET IN dc 0 trnoise(0 0 0 0)
 Inpar IN 0 dc 0 trnoise(0 0 0 0)
 
 .control
+* Sweep the charge, keeping the window that the post script reads
 set start = 20e-9
 set stop = 200e-9
 alterparam tstart = $start

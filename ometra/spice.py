@@ -25,10 +25,12 @@ def run(deck, folder, name="run.sp", timeout=600):
     lines = deck.rstrip("\n").splitlines()
     if not lines or not lines[0].startswith("*"):
         raise SpiceError("a deck must begin with a title line")
+    if not any(line.strip().lower() == ".end" for line in lines):
+        raise SpiceError("a deck must close with .end")
+    lines.insert(1, ".option seed=1")
     text = "\n".join(lines)
     if ".control" in text:
         text = text.replace(".control", ".control\nset num_threads=1", 1)
-    text = text.replace("\n.end", "\n.option seed=1\n.end") if "\n.end" in text else text + "\n.option seed=1\n.end"
     (folder / name).write_text(text + "\n")
 
     # Run it with the kit named, as the init file expects

@@ -52,7 +52,8 @@ CI prints at the end of every run.
 | `ometra netlist` | writes the schematic netlists of every cell |
 | `ometra layout` | draws every cell with klayout.db and the kit's PCells |
 | `signoff run signoff/channel.toml` | signs off the channel and its column base |
-| `signoff sim signoff/crossings.toml supply` | runs the supply bench at the corner crossings, outside CI |
+| `signoff sim signoff/channel.toml BENCH --corner tt` | runs one bench on the extracted netlists while you design (add `--schematic` for the schematic) |
+| `signoff sim signoff/crossings.toml BENCH` | runs one bench at the corner crossings, outside CI |
 
 ## The CSA
 
@@ -193,30 +194,30 @@ stands in `signoff/pending` with its analysis.
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone took 15 s on this 8-core machine and 21 s when
-held to two cores with `taskset -c 0,1`. Of that, `signoff run
-signoff/channel.toml` took 7 s and 13 s, and pytest under 1 s. The plan's budget
-is 60 minutes on two cores. The runs so far are small:
+A whole `.ci/run` on a fresh clone, held to two cores with `taskset -c 0,1` and
+run with an empty `HOME`, took 519 s. The plan's budget is 60 minutes on two
+cores. The table gives the stages of that run and the simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
-| install, build and pytest | 3 cells, 29 tests | 8 s |
-| `channel` DRC | 2 cells | 13 s |
-| `channel` LVS and extraction | 2 cells | 2 s |
-| `channel` supply bench | 6 operating points | 9 s |
+| install and build | 3 cells | 10 s |
+| pytest | 74 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 98 s |
+| `channel` DRC, LVS and extraction | 2 cells | 34 s |
+| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 177 s |
+| `channel` faults | 2 planted copies, each rebuilt and extracted, with `noise` or `pulse` at 5 corners | 226 s |
 
-signoff runs its checks side by side, so the `channel` run took 13 s in all.
-The benches still to come (noise, pulse, leakage, the threshold search over 40
-mismatch samples and the faults) will take most of the budget, and each one
-adds its line here when it lands.
+signoff runs its checks side by side, so the `channel` run took 404 s in all. The
+pulse sweep is the largest bench, at about 4 s a transient on one thread. The
+threshold search over 40 mismatch samples is still to come and will take most of
+the remaining budget, and each bench adds its line here when it lands.
 
 ## Repository layout
 
 | Folder | Contents |
 |---|---|
-| `ometra/` | the Python package: kit access, sizing file reader, netlister, layout generators |
+| `ometra/` | the Python package: kit access, sizing file reader, netlister, layout generators, ngspice runner, bench measurements |
 | `design/` | the committed sizing, `channel.toml` |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
 | `doc/` | the design review table |
 | `tests/` | pytest files, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for fault patches |
