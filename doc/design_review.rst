@@ -19,13 +19,14 @@ yet. Figures name the command that produced them.
        and the ``tot`` figure and the gain pulse of ``noise`` move by several
        percent, so a met row would fail CI at random.
      - High
-     - The series and parallel trnoise sources sit between the detector node
-       and ``IN`` in ``noise``, ``pulse`` and ``leakage``, with amplitude and
-       time step zero, which ngspice treats as no source. ``tot`` and
+     - In ``noise``, ``pulse`` and ``leakage`` the series trnoise source sits
+       between the detector node and ``IN`` and the parallel one from ``IN``
+       to ground, both with amplitude and time step zero, which ngspice treats
+       as no source. ``tot`` and
        ``threshold`` are not built yet and must do the same.
      - ``test_noise_free_benches_repeat`` in ``tests/test_benches.py`` runs
-       ``noise``, ``pulse`` and ``leakage`` twice on the schematic at tt and
-       requires equal figures.
+       ``noise``, ``pulse`` and ``leakage`` twice on the extracted channel at
+       tt and requires equal figures.
    * - R2. If the 10 nA leakage flows through the Krummenacher pair, the output
        moves by 2nUT·atanh(IL/IK), 20 to 44 mV at ss and 85 C for a 20 to 40 nA
        tail.

@@ -136,7 +136,10 @@ files that their decks write into the run folder, and compute the figures with
 `ometra.measure`. The noise spectrum is integrated with the density taken as a
 power law between points. The noise post script fails the run when the lowest
 or the highest decade holds 1 % or more of the noise power, because the band
-would then cut off part of the noise.
+would then cut off part of the noise. Note that it does so today on the
+schematic at tt (`signoff sim signoff/channel.toml noise --schematic --corner
+tt`), where `OUT` carries no wiring capacitance and the highest decade holds
+1.55 % of the noise. On the extracted channel that decade holds 0.58 to 0.89 %.
 
 The peaking time runs from the start of the current pulse to the maximum of
 `OUT`, and the figure is the greatest over the ten charges. The linearity error
@@ -195,18 +198,18 @@ stands in `signoff/pending` with its analysis.
 ## CI time
 
 A whole `.ci/run` on a fresh clone, held to two cores with `taskset -c 0,1` and
-run with an empty `HOME`, took 519 s. The plan's budget is 60 minutes on two
+run with an empty `HOME`, took 444 s. The plan's budget is 60 minutes on two
 cores. The table gives the stages of that run and the simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
 | install and build | 3 cells | 10 s |
-| pytest | 74 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 98 s |
-| `channel` DRC, LVS and extraction | 2 cells | 34 s |
-| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 177 s |
-| `channel` faults | 2 planted copies, each rebuilt and extracted, with `noise` or `pulse` at 5 corners | 226 s |
+| pytest | 74 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 78 s |
+| `channel` DRC, LVS and extraction | 2 cells | 27 s |
+| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 172 s |
+| `channel` faults | 2 planted copies, each rebuilt and extracted, with `noise` or `pulse` at 5 corners | 184 s |
 
-signoff runs its checks side by side, so the `channel` run took 404 s in all. The
+signoff runs its checks side by side, so the `channel` run took 357 s in all. The
 pulse sweep is the largest bench, at about 4 s a transient on one thread. The
 threshold search over 40 mismatch samples is still to come and will take most of
 the remaining budget, and each bench adds its line here when it lands.
