@@ -5,9 +5,6 @@ from pathlib import Path
 
 import numpy as np
 
-# Charge of one electron, as the specification counts it
-ELECTRON = 1.602e-19
-
 # Share of the noise power that each end decade of a spectrum may hold
 END_DECADE_LIMIT = 0.01
 
@@ -44,14 +41,6 @@ def read_table(path, columns, header=False):
     if not rows:
         raise MeasureError(f"{path} holds no data")
     return np.array(rows)
-
-
-def charge_current(electrons, width):
-    """Height of a current pulse that carries this many electrons over width seconds (flat top with
-    equal ramps, so the ramps count half)."""
-    if electrons <= 0 or width <= 0:
-        raise MeasureError(f"a charge pulse needs a positive charge and width, not {electrons} e- over {width} s")
-    return electrons * ELECTRON / width
 
 
 def _check_spectrum(freq, density):

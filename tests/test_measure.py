@@ -110,13 +110,6 @@ def test_gain_of_wrong_sign_fails():
         measure.enc(float("nan"), 1e-5)
 
 
-def test_charge_current_by_hand():
-    print("1000 e- over 1 ns is 160.2 nA")
-    assert measure.charge_current(1000, 1e-9) == pytest.approx(160.2e-9, rel=1e-12)
-    with pytest.raises(measure.MeasureError):
-        measure.charge_current(-1000, 1e-9)
-
-
 def test_linearity_five_points_by_hand():
     print("fit 32, 62, 92, 121, 151 mV at 1 to 5 ke-")
     # Hand fit: mean charge 3, mean amplitude 91.6, Sxy 297, Sxx 10, so the line is 29.7 x + 2.5.
