@@ -1,7 +1,9 @@
 """Kit access"""
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -52,7 +54,18 @@ def pcell_library(kit=KIT):
             raise KitError(f"the kit's PCell code is missing: {folder}")
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # Load the PCell code with a temporary folder of this process's own. The kit writes its
+    # preprocessed modules under fixed names in the temporary folder and deletes them, so two
+    # builds that start together (fault copies, for one) would delete each other's files.
+    shared_tempdir = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="ometra-pcells-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared_tempdir
+        shutil.rmtree(private, ignore_errors=True)
 
     found = kdb.Library.library_by_name("SG13_dev")
     if found is None:

@@ -204,7 +204,7 @@ cores. The table gives the stages of that run and the simulations in each.
 | Stage | Runs | Two cores |
 |---|---|---|
 | install and build | 3 cells | 10 s |
-| pytest | 73 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 78 s |
+| pytest | 74 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 78 s |
 | `channel` DRC, LVS and extraction | 2 cells | 27 s |
 | `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 172 s |
 | `channel` faults | 2 planted copies, each rebuilt and extracted, with `noise` or `pulse` at 5 corners | 184 s |
