@@ -198,18 +198,18 @@ stands in `signoff/pending` with its analysis.
 ## CI time
 
 A whole `.ci/run` on a fresh clone, held to two cores with `taskset -c 0,1` and
-run with an empty `HOME`, took 444 s. The plan's budget is 60 minutes on two
+run with an empty `HOME`, took 447 s. The plan's budget is 60 minutes on two
 cores. The table gives the stages of that run and the simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
 | install and build | 3 cells | 10 s |
-| pytest | 74 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 78 s |
-| `channel` DRC, LVS and extraction | 2 cells | 27 s |
-| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 172 s |
-| `channel` faults | 2 planted copies, each rebuilt and extracted, with `noise` or `pulse` at 5 corners | 184 s |
+| pytest | 74 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 101 s |
+| `channel` DRC, LVS and extraction | 2 cells | 32 s |
+| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 165 s |
+| `channel` faults | 2 planted copies, each rebuilt and extracted, with `noise` or `pulse` at 5 corners | 165 s |
 
-signoff runs its checks side by side, so the `channel` run took 357 s in all. The
+signoff runs its checks side by side, so the `channel` run took 332 s in all. The
 pulse sweep is the largest bench, at about 4 s a transient on one thread. The
 threshold search over 40 mismatch samples is still to come and will take most of
 the remaining budget, and each bench adds its line here when it lands.
