@@ -5,8 +5,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 CONFIGS := signoff/channel.toml
+# Cells drawn with an input transistor, which the guard ring rule checks
+RINGED := csa channel
 
-.PHONY: all install build netlist layout test pytest signoff pending clean
+.PHONY: all install build netlist layout rules test pytest signoff pending clean
 
 all: install build
 
@@ -20,6 +22,9 @@ netlist:
 
 layout: netlist
 	$(PYTHON) -m ometra.cli layout --out build/gds
+
+rules: layout
+	$(PYTHON) -m ometra.rules $(foreach cell,$(RINGED),build/gds/$(cell).gds)
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -37,7 +42,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "(empty)"
 
-test: install build pytest signoff pending
+test: install build rules pytest signoff pending
 
 clean:
 	rm -rf build

@@ -2,7 +2,8 @@ Design review
 =============
 
 The table holds the findings R1 to R10 of the Ometra design review of the plan,
-followed by the cases of the second review that held. Each row gives the fix made
+followed by the cases of the second review that held and by the cases found
+while building the channel. Each row gives the fix made
 or planned and the test or run that covers it, or says that the part is not built
 yet. Figures name the command that produced them.
 
@@ -145,3 +146,21 @@ yet. Figures name the command that produced them.
        trim DAC together must stay under about 1.4 uA at ff, below the plan's
        1.6 uA.
      - Pending row ``ometra:bench:supply_trim_code``.
+   * - With the ring around the input transistor left out of the layout
+       generator, the channel is still clean in DRC and matches its schematic
+       in LVS (``signoff run signoff/channel.toml --only drc,lvs,pex`` on a
+       copy patched with ``tests/faults/guard_ring_deleted.patch``: no
+       violation, 19 devices and 10 ports match), because the substrate is one
+       net with or without the ring.
+     - Medium
+     - Ometra's own layout rule, ``python -m ometra.rules``, traces the net
+       labelled ``IN`` to the gates on it and requires a closed ring of Activ,
+       pSD and Metal1 outside NWell round each such transistor, with no more
+       than 360 nm between neighbouring contacts. ``make rules`` runs it on
+       ``csa`` and ``channel`` in every ``make test``.
+     - Fault ``guard_ring_deleted`` in ``signoff/channel.toml``, whose command
+       is the rule, and the drawn cases in ``tests/test_rules.py`` (a gap of one
+       5 nm grid step in each ring layer, a missing contact, a contact gap one
+       grid step past the limit, a ring in an n-well or round another
+       transistor, no ``IN`` label, and missing, empty, garbled and truncated
+       files).

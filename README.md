@@ -48,7 +48,9 @@ CI prints at the end of every run.
 |---|---|
 | `make` | installs the package and runs `make build` |
 | `make build` | writes the netlists to `build/netlist/` and the layouts to `build/gds/` from the committed `design/channel.toml` |
-| `make test` | installs, builds, runs pytest and `signoff run` on every sign-off configuration (today `signoff/channel.toml`), then prints `signoff/pending` |
+| `make rules` | runs the guard ring rule on every built layout with an input transistor (today `csa` and `channel`) |
+| `make test` | installs, builds, runs the guard ring rule, pytest and `signoff run` on every sign-off configuration (today `signoff/channel.toml`), then prints `signoff/pending` |
+| `python -m ometra.rules FILE.gds` | checks the guard ring around the input transistor of one or more layouts |
 | `ometra netlist` | writes the schematic netlists of every cell |
 | `ometra layout` | draws every cell with klayout.db and the kit's PCells |
 | `signoff run signoff/channel.toml` | signs off the channel and its column base |
@@ -85,6 +87,40 @@ in the PMOS row next to the routing channel, which keeps `OUT` short.
 Devices that carry 1 nA or less are long and narrow (0.15 um by 40 um for the
 NMOS, 0.3 um by 20 um for the PMOS). Shorter devices leak enough at 85 C to upset
 the mirrors.
+
+### Guard ring
+
+The input transistor sits inside a closed ring of p+ substrate contact, 0.36 um
+wide and 0.45 um clear of the device, whose Metal1 is strapped on Metal2 and
+routed to `VSS`. The ring keeps substrate noise from the rest of the pixel away from the
+input gate. DRC and LVS cannot tell whether it is there, since the substrate is one
+net either way, so Ometra checks it with a layout rule of its own.
+
+`python -m ometra.rules FILE.gds` reads the layout with `klayout.db`, traces the
+net that carries the `IN` label from the metal down to the poly, and takes every
+transistor whose gate lies on that net. Each such transistor's active area must lie
+in the hole of a ring that is Activ, pSD and Metal1 at once, outside NWell,
+with no gap of any width. Along that ring the contacts must follow each other
+with at most 360 nm between neighbours, edge to edge, which is twice the
+contact spacing, so that a single missing contact breaks the ring. The rule
+prints the widest contact gap it found on each ring.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every input transistor is ringed |
+| 1 | a ring is open or missing, there is no `IN` label, the label lies on no metal, or no gate is on its net |
+| 2 | a file is missing, empty or unreadable, has not exactly one top cell, or the check crashed |
+
+Every failure is printed as `rules: FAIL: guard ring rule:` followed by the
+reason, and a clean layout prints `rules: PASS`. The rule does not check what the
+ring's Metal1 is tied to, nor that the ring holds nothing but the input
+transistor, so a ring round the whole cell also passes.
+
+The fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`) drops
+the ring from the CSA recipe of the layout generator. The faulted channel is
+still clean in DRC and matches its schematic in LVS (`signoff run
+signoff/channel.toml --only drc,lvs,pex` on a patched copy), and the guard ring
+rule fails it.
 
 ### Ports
 
@@ -188,7 +224,8 @@ The mirror fault of the specification is planted by `tests/faults/mirror_quarter
 which cuts the pixel's fold mirror from four units to one in `design/channel.toml`.
 `mirror_quarter_peaking` is caught, at 64 to 98 ns. `mirror_quarter_enc`
 cannot be caught yet, because the ENC row fails without the fault too, and it
-stands in `signoff/pending` with its analysis.
+stands in `signoff/pending` with its analysis. The fault `guard_ring_deleted`
+is caught by the guard ring rule, which the faults check runs as a command.
 
 | Cell | Size | Wiring capacitance |
 |---|---|---|
@@ -218,7 +255,7 @@ the remaining budget, and each bench adds its line here when it lands.
 
 | Folder | Contents |
 |---|---|
-| `ometra/` | the Python package: kit access, sizing file reader, netlister, layout generators, ngspice runner, bench measurements |
+| `ometra/` | the Python package: kit access, sizing file reader, netlister, layout generators, the guard ring rule, ngspice runner, bench measurements |
 | `design/` | the committed sizing, `channel.toml` |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
