@@ -234,19 +234,20 @@ is caught by the guard ring rule, which the faults check runs as a command.
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone, held to two cores with `taskset -c 0,1` and
-run with an empty `HOME`, took 447 s. The plan's budget is 60 minutes on two
-cores. The table gives the stages of that run and the simulations in each.
+A whole `.ci/run` on a fresh clone of commit b8fcb0a, held to two cores with
+`taskset -c 0,1` and run with an empty `HOME`, took 251 s. The plan's budget is
+60 minutes on two cores. The table gives the stages of that run and the
+simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
-| install and build | 3 cells | 10 s |
-| pytest | 74 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 101 s |
-| `channel` DRC, LVS and extraction | 2 cells | 32 s |
-| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 165 s |
-| `channel` faults | 2 planted copies, each rebuilt and extracted, with `noise` or `pulse` at 5 corners | 165 s |
+| install, build and the guard ring rule | 3 cells drawn, 2 layouts checked | 10 s |
+| pytest | 110 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 57 s |
+| `channel` DRC, LVS and extraction | 2 cells | 13 s |
+| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 75 s |
+| `channel` faults | 3 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, the third runs the guard ring rule | 108 s |
 
-signoff runs its checks side by side, so the `channel` run took 332 s in all. The
+signoff runs its checks side by side, so the `channel` run took 184 s in all. The
 pulse sweep is the largest bench, at about 4 s a transient on one thread. The
 threshold search over 40 mismatch samples is still to come and will take most of
 the remaining budget, and each bench adds its line here when it lands.
