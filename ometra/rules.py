@@ -223,16 +223,13 @@ def main(argv=None):
         print(f"rules: checking {path}", flush=True)
         try:
             lines = check_file(path)
-        except RuleError as error:
-            print(f"rules: FAIL: {RULE}: {error}")
-            status = max(status, 2)
-            continue
         except Violation as error:
             print(f"rules: FAIL: {RULE}: {path}: {error}")
             status = max(status, 1)
             continue
         except Exception as error:
-            print(f"rules: FAIL: {RULE}: {path}: the check crashed: {type(error).__name__}: {error}")
+            reason = error if isinstance(error, RuleError) else f"{path}: the check crashed: {error!r}"
+            print(f"rules: FAIL: {RULE}: {reason}")
             status = max(status, 2)
             continue
         for line in lines:

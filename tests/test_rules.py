@@ -353,3 +353,18 @@ def test_make_rules_covers_every_cell_with_an_input():
     wanted = {cell for cell, ports in netlist.PORTS.items() if "IN" in ports}
     print(f"listed {sorted(listed)}, with an IN port {sorted(wanted)}")
     assert listed == wanted
+
+
+def test_exit_status_tells_input_from_violation(tmp_path, monkeypatch, capsys):
+    bad = write(tmp_path / "open.gds", [(0, "IN", True)], [Ring(cut=("Metal1",))])
+    assert rules.main([str(bad)]) == 1
+    assert rules.main([str(tmp_path / "absent.gds")]) == 2
+
+    # Make the check itself crash, which must fail too
+    def crash(path):
+        raise ValueError("broken check")
+    monkeypatch.setattr(rules, "check_file", crash)
+    assert rules.main([str(bad)]) == 2
+    output = capsys.readouterr().out
+    print(output)
+    assert "the check crashed" in output
