@@ -8,12 +8,22 @@ CONFIGS := signoff/channel.toml
 # Cells drawn with an input transistor, which the guard ring rule checks
 RINGED := csa channel
 
-.PHONY: all install build netlist layout rules test pytest signoff pending clean
+# Specification that make size sizes the channel for
+SPEC := --cd 100f --tp 50n --current 5u
 
-all: install build
+.PHONY: all install gmid size build netlist layout rules test pytest signoff pending clean
+
+all: install gmid build
 
 install:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -e '.[test]'
+
+# Steps 1 and 2: gm/ID tables, then the sizing, which you commit
+gmid:
+	$(PYTHON) -m ometra.cli gmid --out build/gmid
+
+size: gmid
+	$(PYTHON) -m ometra.cli size $(SPEC) --out design/channel.toml
 
 build: netlist layout
 
@@ -42,7 +52,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "(empty)"
 
-test: install build rules pytest signoff pending
+test: install gmid build rules pytest signoff pending
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ Vcol VCOL 0 {vdd}
 Vref VREF 0 0.30
 
 * Feed the reference currents from the periphery
-Ifold VCOL IREF_FOLD 700n
+Ifold VCOL IREF_FOLD 625n
 Icas VCOL IREF_CAS 200n
 Iout IREF_OUT 0 200n
 Ikrum VCOL IREF_KRUM 10n

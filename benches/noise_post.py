@@ -6,7 +6,30 @@ from pathlib import Path
 
 sys.path.insert(0, os.getcwd())
 
-from ometra import measure  # noqa: E402
+from ometra import design, gmid, measure, model  # noqa: E402
+
+
+def model_enc():
+    """ENC that the sizing model predicts for the committed sizing at this run's corner."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in model.CORNERS:
+        raise measure.MeasureError(f"SIGNOFF_CORNER is {corner!r}, not a corner of the sizing model")
+    vdd, temp, _ = model.CORNERS[corner]
+
+    # Refuse a run whose supply or temperature differs from the tables'
+    for name, wanted in (("SIGNOFF_VDD", vdd), ("SIGNOFF_TEMP", temp)):
+        value = os.environ.get(name)
+        try:
+            given = float(value)
+        except (TypeError, ValueError):
+            raise measure.MeasureError(f"{name} is {value!r}, not a number") from None
+        if abs(given - wanted) > 1e-6:
+            raise measure.MeasureError(f"{name} is {given:g}, but the model's {corner} corner is at {wanted:g}")
+    try:
+        channel = model.Channel(design.load(), corner)
+        return channel.enc_terms()["total"]
+    except (design.DesignError, gmid.TableError, model.ModelError) as error:
+        raise measure.MeasureError(f"the sizing model cannot run: {error}") from None
 
 
 def main():
@@ -30,7 +53,13 @@ def main():
     print(f"gain_uv_per_e = {gain * 1e6:.5g}")
     print(f"low_decade_pct = {low * 100:.4g}")
     print(f"high_decade_pct = {high * 100:.4g}")
-    print(f"enc_e = {measure.enc(rms, gain):.5g}")
+    measured = measure.enc(rms, gain)
+    print(f"enc_e = {measured:.5g}")
+
+    # Compare the sizing model with the integrated spectrum
+    predicted = model_enc()
+    print(f"enc_model_e = {predicted:.5g}")
+    print(f"enc_model_error_pct = {abs(predicted - measured) / measured * 100:.4g}")
 
 
 if __name__ == "__main__":

@@ -33,18 +33,25 @@ yet. Figures name the command that produced them.
        tail.
      - High
      - The leakage is carried by a compensation source that a slow loop drives,
-       so the pair stays balanced at DC. The sizing tool's check of the shift at
-       ss and 85 C is not built yet.
+       so the pair stays balanced at DC. ``ometra size`` estimates the shift at
+       ss and 85 C from the loop's range (35 nA at ss) and its finite gain, and
+       refuses a sizing whose shift exceeds 20 mV. The estimate is an upper
+       one: 11.2 mV at ss against 1.53 mV measured.
      - Row ``baseline_shift`` at all five corners (``leakage`` bench), which
        also prints ``baseline_shift_15na_mv`` as margin, and the own row
-       ``baseline_fast_hot``. The sizing test at a leakage past the loop's range
-       is not built yet.
+       ``baseline_fast_hot``. ``test_leakage_just_past_the_loop_range`` and
+       ``test_sizing_refuses_leakage_past_the_range`` in
+       ``tests/test_size.py`` size at 105 % of the loop's range.
    * - R3. Below about 67 mV the pair acts as a resistor and above it as a
        constant current, so with a short discharge time constant the 1000 e-
        point lies 40 to 60 % off the least-squares line.
      - High
-     - The discharge time constant is long against the rise. The sizing test
-       that predicts the peak loss at 1000 and 10000 e- is not built yet.
+     - The discharge time constant is long against the rise (149 ns against
+       6.8 ns at tt in the sizing model). ``ometra size`` predicts the peak
+       loss at the threshold and at 10000 e- (13.4 % and 5.8 % at tt) with the
+       pair's tanh discharge. Its one-pole rise overstates the loss of small
+       pulses, so its linearity figure (9.7 to 12.7 %) is printed and not
+       bounded, and the extracted channel measures 0.39 to 0.79 %.
      - Row ``linearity`` at all five corners (``pulse`` bench and
        ``benches/pulse_post.py``), and the hand-computed five-point fit in
        ``tests/test_measure.py``.
@@ -52,16 +59,24 @@ yet. Figures name the command that produced them.
        ``design/channel.toml`` and the mirror fault could never be planted.
      - High
      - ``make build`` draws only from the committed ``design/channel.toml``.
-       ``make size`` and the sizing drift test are not built yet.
+       ``make size`` runs the gm/ID sweeps and the sizing, whose result is
+       committed.
      - Faults ``mirror_quarter_enc`` and ``mirror_quarter_peaking``, which patch
-       ``design/channel.toml`` and rebuild with ``make build``.
+       ``design/channel.toml`` and rebuild with ``make build``, and
+       ``test_fresh_sizing_equals_committed`` in ``tests/test_size.py``.
    * - R5. The channel has no CR-RC shaper, so an ENC model evaluated at the
        50 ns given to the sizer counts series noise about 2 times too low and
        feedback noise about 2 times too high.
      - Medium
-     - Not built yet. The sizing tool must compute the rise and fall times from
-       the channel's own devices.
-     - Row ``enc_model``, pending until the sizing model exists.
+     - ``ometra.model`` computes the rise from the input gm, the capacitances
+       at ``IN`` and ``OUT`` and the feedback capacitor, and the fall from the
+       pair's gm, and evaluates every noise term at that shaping. At the
+       committed sizing the model gives 184.8, 201.7 and 158.8 e- at tt, ss
+       and ff against 184.8, 200.8 and 161.1 e- measured.
+     - Row ``enc_model`` at tt, ss and ff (post script of ``noise``), and
+       ``test_shaping_against_schematic_transient`` in ``tests/test_size.py``,
+       which compares the gain and the peaking time of a 200 e- pulse with a
+       transient of the schematic.
    * - R6. A datasheet written from the sizing shows predictions, and a Verilog
        model fitted on the schematic loses its 5 % row to wiring capacitance
        across the feedback capacitor.
@@ -98,12 +113,14 @@ yet. Figures name the command that produced them.
      - None needed for the peaking row. On the extracted channel the quarter
        mirror slows every charge, not only the small ones, because the rise is
        set by the input gm and the fold-node pole and this CSA does not slew at
-       10000 e-. The faulted peaking time is 64.2 ns at ff to 98.4 ns at ss,
-       against 22.6 to 36.7 ns clean (faults check of ``signoff run
-       signoff/channel.toml``). The ENC rises by only 13 to 15 %
-       (183.6 to 209.8 e- at tt), because the fold source's own noise falls
-       with its current, so ``spec:enc`` can catch the fault only once the
-       clean ENC meets its row and stays above about 130 e- at ss. Until then
+       10000 e-. ``ometra size`` predicts the faulted figures before layout
+       (98.4 ns and 235.7 e- at tt, 106.0 ns and 257.5 e- at ss). On the
+       extracted channel of the committed sizing the faulted peaking time is
+       77.0 to 109.6 ns against 28.6 to 42.8 ns clean (faults check of
+       ``signoff run signoff/channel.toml``), and a patched copy measures an
+       ENC of 230.2 e- at tt and 251.6 e- at ss against 184.8 and 200.8 e-
+       clean. That 25 % rise lets ``spec:enc`` catch the fault only once the
+       clean ENC meets its row and stays above about 120 e- at ss. Until then
        ``mirror_quarter_enc`` stands on the pending list with this analysis.
      - Fault ``mirror_quarter_peaking`` (``spec:peaking_time``) and fault
        ``mirror_quarter_enc`` (``spec:enc``), in ``signoff/channel.toml``.
@@ -164,3 +181,16 @@ yet. Figures name the command that produced them.
        grid step past the limit, a ring in an n-well or round another
        transistor, no ``IN`` label, and missing, empty, garbled and truncated
        files).
+   * - The hand sizing's channel drew 3.50 uA at ff on the extracted
+       netlist, so with the 1.4 uA of the discriminator and the 0.2 uA of the
+       trim DAC the channel would pass the 5 uA row only while the CSA stayed
+       alone.
+     - Medium
+     - ``ometra size`` keeps 1.6 uA for the discriminator and the trim DAC,
+       adds 5 % for mirror error to the channel's current at ff, and takes the
+       largest fold reference that fits. It chose 625 nA (700 nA by hand), and
+       the extracted channel now draws 3.170 uA at ff (model 3.161 uA).
+     - Row ``analog_current`` at all five corners (``supply`` bench), which
+       will hold the whole channel once the discriminator and trim DAC are
+       drawn, and ``test_bias_against_operating_point`` in
+       ``tests/test_size.py``.

@@ -82,9 +82,15 @@ def test_noise_integration_against_ngspice(tmp_path):
     assert ours == pytest.approx(math.sqrt(KT / 1e-12), rel=5e-3)
 
 
-def run_post(script, folder):
-    return subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+CORNER_ENV = {
+    "tt": {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"},
+    "ss": {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "85"},
+}
+
+
+def run_post(script, folder, corner="tt", **extra):
+    env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin", **CORNER_ENV[corner], **extra}
+    return subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, capture_output=True, text=True, env=env)
 
 
 def test_pulse_post_on_recorded_sweep(tmp_path):
@@ -111,16 +117,52 @@ def test_noise_post_on_recorded_runs(tmp_path):
         folder.mkdir()
         shutil.copy(CASES / f"noise_spectrum_{corner}.txt", folder / "noise_spectrum.txt")
         shutil.copy(CASES / f"noise_gain_{corner}.txt", folder / "noise_gain.txt")
-        done = run_post("noise_post.py", folder)
+        done = run_post("noise_post.py", folder, corner)
         if passes:
             assert done.returncode == 0, done.stderr
             found = spice.figures(done.stdout)
             assert found["enc_e"] == pytest.approx(found["output_noise_mv"] * 1e3 / found["gain_uv_per_e"], rel=1e-3)
             assert found["enc_e"] == pytest.approx(196.3, rel=1e-3)
+
+            # The model's error is its distance from the measured ENC, in percent of the latter
+            error = abs(found["enc_model_e"] - found["enc_e"]) / found["enc_e"] * 100
+            print(f"model {found['enc_model_e']} e- against {found['enc_e']} e-: {found['enc_model_error_pct']} %")
+            assert found["enc_model_error_pct"] == pytest.approx(error, rel=1e-3, abs=1e-3)
         else:
             # The slow corner's spectrum holds 1.22 % in its lowest decade, so the bench must fail
             assert done.returncode == 1
             assert "lowest decade holds 1.22 %" in done.stderr
+
+
+@pytest.mark.parametrize("extra", [
+    {"SIGNOFF_CORNER": "nokit"},
+    {"SIGNOFF_TEMP": "86"},
+    {"SIGNOFF_VDD": "1.3"},
+    {"SIGNOFF_VDD": "garbled"},
+])
+def test_noise_post_refuses_a_foreign_corner(tmp_path, extra):
+    print(f"run the noise post script at tt with {extra}")
+    shutil.copy(CASES / "noise_spectrum_tt.txt", tmp_path / "noise_spectrum.txt")
+    shutil.copy(CASES / "noise_gain_tt.txt", tmp_path / "noise_gain.txt")
+    done = run_post("noise_post.py", tmp_path, "tt", **extra)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "enc_model_error_pct" not in done.stdout
+
+
+def test_noise_post_needs_the_tables(tmp_path):
+    print("run the noise post script from a copy of the project without gm/ID tables")
+    copy = tmp_path / "project"
+    for name in ("ometra", "benches", "design"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(CASES / "noise_spectrum_tt.txt", tmp_path / "noise_spectrum.txt")
+    shutil.copy(CASES / "noise_gain_tt.txt", tmp_path / "noise_gain.txt")
+    env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin", **CORNER_ENV["tt"]}
+    done = subprocess.run([sys.executable, str(copy / "benches" / "noise_post.py")], cwd=copy, capture_output=True,
+                          text=True, env=env)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "gmid" in done.stderr
 
 
 @pytest.mark.parametrize("script, files", [

@@ -1,0 +1,463 @@
+"""Channel sizing model"""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import design, enc, gmid, measure
+
+K_B = 1.380649e-23
+Q_E = 1.602176634e-19
+
+# Supply, temperature and MIM area factor of each corner
+CORNERS = {
+    "tt": (1.20, 27.0, 1.0),
+    "ss": (1.08, 85.0, 1.1),
+    "ff": (1.32, -40.0, 0.9),
+    "sf": (1.20, 27.0, 1.0),
+    "fs": (1.20, 27.0, 1.0),
+}
+
+# MIM capacitor of the kit, per um2 of area and per um of edge
+MIM_AREA = 1.5e-15
+MIM_EDGE = 40e-18
+
+# Charges of the pulse bench, and its pulse
+PULSE_CHARGES = tuple(range(1000, 10001, 1000))
+PULSE_LENGTH = 1e-9
+NOISE_PULSE = 200
+
+# The noise bench integrates from 1 kHz
+NOISE_F_LOW = 1e3
+
+# Iterations of every fixed-point bias solve, and of every diode's bisection
+BIAS_ITERATIONS = 6
+DIODE_BISECTIONS = 44
+
+# Tables and operating points already found, shared by every channel that one process builds
+_TABLES = {}
+_FOUND = {}
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _table(kind, corner, folder):
+    key = (str(Path(folder).resolve()), kind, corner)
+    if key not in _TABLES:
+        _TABLES[key] = gmid.load(kind, corner, folder)
+    return _TABLES[key]
+
+
+@dataclasses.dataclass
+class Operating:
+    """One device at its operating point."""
+    device: design.Device
+    current: float
+    vgs: float
+    vds: float
+    values: dict
+
+    def per_width(self, key):
+        return self.values[key] * self.device.w
+
+    @property
+    def gm(self):
+        return self.per_width("gm_w")
+
+    @property
+    def gds(self):
+        return self.per_width("gds_w")
+
+    @property
+    def thermal(self):
+        return self.per_width("sid_w")
+
+    @property
+    def flicker(self):
+        return self.per_width("sfl_w")
+
+    @property
+    def cgg(self):
+        return self.per_width("cgg_w")
+
+    @property
+    def drain_cap(self):
+        return self.per_width("cgd_w") + self.per_width("cjd_w")
+
+
+@dataclasses.dataclass
+class Source:
+    """One noise contributor, as a current at the fold node (series) or at IN (parallel)."""
+    name: str
+    group: str
+    white: float
+    flicker: float
+    pole: float = 0.0
+
+
+class Channel:
+    """The CSA and its column base at one corner, biased from the sizing file and the gm/ID tables."""
+
+    def __init__(self, data, corner, tables=gmid.DEFAULT_DIR, leakage=0.0):
+        if corner not in CORNERS:
+            raise ModelError(f"no corner named {corner!r}; the corners are {', '.join(CORNERS)}")
+        self.data = data
+        self.corner = corner
+        self.vdd, self.temp, self.mim = CORNERS[corner]
+        self.kt = K_B * (self.temp + 273.15)
+        self.leakage = leakage
+        self.source = str(Path(tables).resolve())
+        self.tables = {kind: _table(kind, corner, tables) for kind in ("nmos", "pmos")}
+        self.csa = design.devices(data, "csa")
+        self.column = design.devices(data, "column_bias")
+        operating = data.get("operating", {})
+        self.vref = float(operating.get("vref", 0.3))
+        self.cd = float(operating.get("detector_capacitance", 100.0)) * 1e-15
+        wiring = data.get("wiring", {})
+        self.wiring = {node: float(wiring.get(node, 0.0)) * 1e-15 for node in ("input", "output", "feedback", "fold")}
+        self.references = {name: float(value) * 1e-9 for name, value in data.get("reference", {}).items()}
+        for name in ("fold", "cascode", "output", "krummenacher", "sink"):
+            if name not in self.references:
+                raise ModelError(f"the sizing file has no reference current {name}")
+        self._bias()
+
+    # Device lookups
+    def _remember(self, key, compute):
+        key = (self.source, self.corner) + key
+        if key not in _FOUND:
+            _FOUND[key] = compute()
+        return _FOUND[key]
+
+    def _point(self, device, vgs, vds):
+        def compute():
+            values = self.tables[device.kind].point(device.l, vgs, vds)
+            return Operating(device, values["id_w"] * device.w, vgs, vds, values)
+        return self._remember(("point", device, vgs, vds), compute)
+
+    def _at(self, device, current, vds):
+        def compute():
+            values = self.tables[device.kind].at_current(device.l, current / device.w, vds)
+            return Operating(device, current, values["vgs"], vds, values)
+        return self._remember(("at", device, current, vds), compute)
+
+    def _diode(self, device, current):
+        """A diode-connected device: bisect its gate voltage, which is also its drain voltage."""
+        def compute():
+            table = self.tables[device.kind]
+            low, high = float(table.vds[0]), float(table.vgs[-1])
+            target = current / device.w
+            if not table.point(device.l, low, low)["id_w"] < target < table.point(device.l, high, high)["id_w"]:
+                raise ModelError(f"{device.name} carries {current * 1e9:.3g} nA as a diode, outside the gm/ID "
+                                 f"table at {self.corner}")
+            for _ in range(DIODE_BISECTIONS):
+                middle = (low + high) / 2
+                low, high = (middle, high) if table.point(device.l, middle, middle)["id_w"] < target else (low, middle)
+            return self._at(device, current, (low + high) / 2)
+        return self._remember(("diode", device, current), compute)
+
+    def _mirror_into_diode(self, reference, mirror, diode, current):
+        """A diode fed by the mirror of a reference diode, from the other rail."""
+        ref = self._diode(reference, current)
+        vds = self.vdd / 2
+        for _ in range(BIAS_ITERATIONS):
+            out = self._point(mirror, ref.vgs, vds)
+            top = self._diode(diode, out.current)
+            vds = self.vdd - top.vgs
+        return ref, out, top
+
+    def _bias(self):
+        csa, col, ref = self.csa, self.column, self.references
+        op = {}
+
+        # Bias lines of the column base
+        op["fold_ref"], op["fold_mirror"], op["fold_diode"] = self._mirror_into_diode(
+            col["fold_ref"], col["fold_mirror"], col["fold_diode"], ref["fold"])
+        op["output_ref"], op["output_mirror"], op["output_diode"] = self._mirror_into_diode(
+            col["output_ref"], col["output_mirror"], col["output_diode"], ref["output"])
+        op["krummenacher_ref_col"], op["krummenacher_mirror"], op["krummenacher_diode"] = self._mirror_into_diode(
+            col["krummenacher_ref"], col["krummenacher_mirror"], col["krummenacher_diode"], ref["krummenacher"])
+        op["sink_ref"], op["sink_mirror"], op["sink_diode"] = self._mirror_into_diode(
+            col["sink_ref"], col["sink_mirror"], col["sink_diode"], ref["sink"])
+
+        # Cascode gate, two pmos diodes below the supply; the lower one's body effect is left out
+        op["cascode_ref"] = self._diode(col["cascode_ref"], ref["cascode"])
+        upper = self._diode(col["cascode_upper"], ref["cascode"])
+        lower = self._diode(col["cascode_lower"], ref["cascode"])
+        vbp_cas = self.vdd - upper.vgs - lower.vgs
+        op["cascode_upper"], op["cascode_lower"] = upper, lower
+
+        # Output branch and fold node
+        vout = self.vref
+        op["output_sink"] = self._point(csa["output_sink"], op["output_diode"].vgs, vout)
+        out_current = op["output_sink"].current
+        vx = vbp_cas + 0.4
+        for _ in range(BIAS_ITERATIONS):
+            op["cascode"] = self._at(csa["cascode"], out_current, max(vx - vout, 0.05))
+            vx = vbp_cas + op["cascode"].vgs
+        op["fold"] = self._point(csa["fold"], op["fold_diode"].vgs, self.vdd - vx)
+
+        # Input transistor takes what the output branch leaves of the fold current
+        in_current = op["fold"].current - out_current
+        if in_current <= 0:
+            raise ModelError(f"the fold source ({op['fold'].current * 1e9:.0f} nA) does not cover the output branch "
+                             f"({out_current * 1e9:.0f} nA) at {self.corner}")
+        op["input"] = self._at(csa["input"], in_current, vx)
+        vin = op["input"].vgs
+
+        # Krummenacher pair, balanced by the compensation loop
+        vkt = vout + 0.35
+        for _ in range(BIAS_ITERATIONS):
+            op["krummenacher_tail"] = self._point(csa["krummenacher_tail"], op["krummenacher_diode"].vgs,
+                                                  max(self.vdd - vkt, 0.05))
+            tail = op["krummenacher_tail"].current
+            op["krummenacher_ref"] = self._at(csa["krummenacher_ref"], tail / 2, max(vkt - vin, 0.05))
+            vkt = self.vref + op["krummenacher_ref"].vgs
+        op["krummenacher_out"] = self._at(csa["krummenacher_out"], tail / 2, max(vkt - 0.22, 0.05))
+
+        # Fixed sink and compensation source at IN
+        op["input_sink"] = self._point(csa["input_sink"], op["sink_diode"].vgs, vin)
+        comp = op["input_sink"].current + self.leakage - tail / 2
+        if comp <= 0:
+            raise ModelError(f"the fixed sink at IN ({op['input_sink'].current * 1e9:.2f} nA) is below half the "
+                             f"Krummenacher tail ({tail / 2 * 1e9:.2f} nA) at {self.corner}, so the compensation "
+                             f"source cannot balance the pair")
+        op["comp_source"] = self._at(csa["comp_source"], comp, self.vdd - vin)
+        op["comp_diode"] = self._diode(csa["comp_diode"], comp)
+        op["comp_degen"] = self._diode(csa["comp_degen"], comp)
+        pd = self.vdd - op["comp_diode"].vgs
+        op["comp_drive"] = self._at(csa["comp_drive"], comp, max(pd - op["comp_degen"].vgs, 0.05))
+
+        self.op = op
+        self.vin, self.vx, self.vout, self.vbp_cas = vin, vx, vout, vbp_cas
+        self.tail = tail
+
+    # Currents
+    def supply_current(self):
+        """Quiescent current of the pixel from VDDA."""
+        return (self.op["fold"].current + self.op["krummenacher_tail"].current + self.op["comp_source"].current
+                + self.op["krummenacher_diode"].current * self.csa["loop_source"].w
+                / self.column["krummenacher_diode"].w)
+
+    # Capacitances
+    def feedback_capacitance(self):
+        cap = self.csa["feedback_cap"]
+        return MIM_AREA * self.mim * cap.w * cap.l + MIM_EDGE * 2 * (cap.w + cap.l) + self.wiring["feedback"]
+
+    def input_capacitance(self):
+        """Everything from IN to AC ground except the feedback capacitor."""
+        op = self.op
+        devices = op["input"].cgg + op["krummenacher_ref"].drain_cap + op["input_sink"].drain_cap \
+            + op["comp_source"].drain_cap
+        return self.cd + devices + self.wiring["input"]
+
+    def output_capacitance(self):
+        op = self.op
+        return op["cascode"].drain_cap + op["output_sink"].drain_cap + op["krummenacher_out"].cgg \
+            + self.wiring["output"]
+
+    def fold_capacitance(self):
+        op = self.op
+        return op["input"].drain_cap + op["fold"].drain_cap + op["cascode"].cgg + self.wiring["fold"]
+
+    # Shaping
+    def feedback_resistance(self):
+        """Small-signal resistance of the Krummenacher pair, 2 over one device's gm."""
+        return 2.0 / self.op["krummenacher_ref"].gm
+
+    def time_constants(self):
+        cf, cin, cl = self.feedback_capacitance(), self.input_capacitance(), self.output_capacitance()
+        rise = (cin * cl + cin * cf + cl * cf) / (self.op["input"].gm * cf)
+        fall = cf * self.feedback_resistance()
+        return rise, fall
+
+    def fold_pole_ratio(self):
+        """Fold node pole over the closed-loop bandwidth; under about 2 the step rings."""
+        rise, _ = self.time_constants()
+        return self.op["cascode"].gm / self.fold_capacitance() * rise
+
+    # Compensation loop
+    def compensation_gate(self, current):
+        """Loop node voltage at which the degenerated driver makes the compensation source carry this current."""
+        degen = self._diode(self.csa["comp_degen"], current)
+        diode = self._diode(self.csa["comp_diode"], current)
+        drive = self._at(self.csa["comp_drive"], current, max(self.vdd - diode.vgs - degen.vgs, 0.05))
+        return degen.vgs + drive.vgs
+
+    def loop_range(self, steps=40):
+        """Largest sensor leakage that the loop can return, with 100 mV left across the loop source."""
+        top = self.vdd - 0.1
+        low, high = math.log(1e-11), math.log(2e-6)
+        for _ in range(steps):
+            middle = (low + high) / 2
+            try:
+                reached = self.compensation_gate(math.exp(middle)) <= top
+            except gmid.TableError:
+                reached = False
+            low, high = (middle, high) if reached else (low, middle)
+        return math.exp(low) + self.tail / 2 - self.op["input_sink"].current
+
+    def baseline_shift(self, leakage):
+        """Output shift in volts that a sensor leakage causes, through the loop's finite gain or past its range."""
+        half = self.tail / 2
+        swing = self.feedback_resistance() * half
+        base = self.op["input_sink"].current - half
+        excess = leakage - self.loop_range()
+        if excess > 0:
+            return swing * math.atanh(min(excess / half, 1 - 1e-9))
+
+        # Loop node swing times its output conductance is the pair imbalance
+        rise = self.compensation_gate(base + leakage) - self.compensation_gate(base)
+        gate = self.compensation_gate(base)
+        source = self._point(self.csa["loop_source"], self.op["krummenacher_diode"].vgs, self.vdd - gate)
+        diode = self._diode(self.csa["loop_diode_lower"], half)
+        mirror = self._point(self.csa["loop_mirror_lower"], diode.vgs, max(gate / 2, 0.05))
+        imbalance = rise * (source.gds + mirror.gds / 2)
+        return swing * math.atanh(min(imbalance / half, 1 - 1e-9))
+
+    # Noise
+    def _line(self, diode, mirror, reference, outputs, gain):
+        """Noise of a column-base bias line, as the current it sets in a pixel device."""
+        op = self.op
+        current_gain = op[mirror].gm / op[reference].gm
+        white = op[diode].thermal + op[mirror].thermal + current_gain ** 2 * op[reference].thermal
+        flicker = op[diode].flicker + op[mirror].flicker + current_gain ** 2 * op[reference].flicker
+        cap = op[diode].cgg + op[mirror].drain_cap + sum(op[device].cgg for device in outputs)
+        pole = cap / op[diode].gm
+        scale = gain ** 2
+        return white * scale, flicker * scale, pole
+
+    def sources(self):
+        op = self.op
+        found = []
+
+        # Currents that add at the fold or output node, like the input transistor's own
+        for name in ("input", "fold", "output_sink"):
+            found.append(Source(name, "series", op[name].thermal, op[name].flicker))
+        white, flicker, pole = self._line("fold_diode", "fold_mirror", "fold_ref", ["fold"],
+                                          op["fold"].gm / op["fold_diode"].gm)
+        found.append(Source("fold bias line", "series", white, flicker, pole))
+        white, flicker, pole = self._line("output_diode", "output_mirror", "output_ref",
+                                          ["output_sink"], op["output_sink"].gm / op["output_diode"].gm)
+        found.append(Source("output bias line", "series", white, flicker, pole))
+
+        # Currents into IN
+        found.append(Source("input_sink", "parallel", op["input_sink"].thermal, op["input_sink"].flicker))
+        white, flicker, pole = self._line("sink_diode", "sink_mirror", "sink_ref", ["input_sink"],
+                                          op["input_sink"].gm / op["sink_diode"].gm)
+        found.append(Source("sink bias line", "parallel", white, flicker, pole))
+        found.append(Source("comp_source", "parallel", op["comp_source"].thermal, op["comp_source"].flicker))
+
+        # Diode and degenerated driver reach the compensation source through its gate
+        drive = (op["comp_drive"].thermal + op["comp_degen"].thermal) / 4
+        drive_flicker = (op["comp_drive"].flicker + op["comp_degen"].flicker) / 4
+        pole = (op["comp_diode"].cgg + op["comp_source"].cgg) / op["comp_diode"].gm
+        found.append(Source("compensation gate", "parallel", op["comp_diode"].thermal + drive,
+                            op["comp_diode"].flicker + drive_flicker, pole))
+
+        # Half of each pair device's and the tail's noise reaches IN
+        pair = ("krummenacher_ref", "krummenacher_out", "krummenacher_tail")
+        found.append(Source("Krummenacher pair", "parallel", sum(op[name].thermal for name in pair) / 4,
+                            sum(op[name].flicker for name in pair) / 4))
+        white, flicker, pole = self._line("krummenacher_diode", "krummenacher_mirror",
+                                          "krummenacher_ref_col", ["krummenacher_tail"],
+                                          op["krummenacher_tail"].gm / op["krummenacher_diode"].gm / 2)
+        found.append(Source("Krummenacher bias line", "parallel", white, flicker, pole))
+
+        # Sensor leakage
+        if self.leakage > 0:
+            found.append(Source("leakage", "parallel", 2 * Q_E * self.leakage, 0.0))
+        return found
+
+    def enc_terms(self):
+        """ENC of every source in electrons rms, and the total."""
+        rise, fall = self.time_constants()
+        cf = self.feedback_capacitance()
+        ctotal = self.input_capacitance() + cf
+        gm = self.op["input"].gm
+        result = {}
+        for source in self.sources():
+            if source.group == "series":
+                terms = enc.enc_terms(tau1=rise, tau2=fall, c_feedback=cf, c_total=ctotal,
+                                      series_white=source.white / gm ** 2, series_flicker=source.flicker / gm ** 2,
+                                      feedback_resistance=math.inf, temperature=self.temp + 273.15,
+                                      f_low=NOISE_F_LOW, pole=source.pole)
+            else:
+                terms = enc.enc_terms(tau1=rise, tau2=fall, c_feedback=cf, c_total=ctotal,
+                                      parallel_white=source.white, parallel_flicker=source.flicker,
+                                      feedback_resistance=math.inf, temperature=self.temp + 273.15,
+                                      f_low=NOISE_F_LOW, pole=source.pole)
+            result[source.name] = float(terms["total"])
+        result["total"] = math.sqrt(sum(value ** 2 for value in result.values()))
+        return result
+
+    # Pulse response
+    def pulses(self, charges=PULSE_CHARGES, steps=6000, window=200e-9):
+        """Peak amplitude and peaking time of each charge, with the pair's tanh discharge."""
+        rise, fall = self.time_constants()
+        cf = self.feedback_capacitance()
+        half_tail = self.tail / 2
+        swing = self.feedback_resistance() * half_tail
+        charges = np.asarray(charges, dtype=float)
+        pulse = charges * Q_E / PULSE_LENGTH
+
+        # Integrate the rise filter and the feedback node with a fixed step
+        step = window / steps
+        current = np.zeros_like(charges)
+        volts = np.zeros_like(charges)
+        peak = np.zeros_like(charges)
+        peak_time = np.zeros_like(charges)
+
+        # Hold the input for whole steps, so the pulse ends on a step edge
+        pulse_steps = round(PULSE_LENGTH / step)
+
+        def slope(drive, state_current, state_volts):
+            return ((drive - state_current) / rise,
+                    (state_current - half_tail * np.tanh(state_volts / swing)) / cf)
+
+        for index in range(steps):
+            drive = pulse if index < pulse_steps else 0.0
+            k1 = slope(drive, current, volts)
+            k2 = slope(drive, current + step / 2 * k1[0], volts + step / 2 * k1[1])
+            k3 = slope(drive, current + step / 2 * k2[0], volts + step / 2 * k2[1])
+            k4 = slope(drive, current + step * k3[0], volts + step * k3[1])
+            current = current + step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+            volts = volts + step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+            higher = volts > peak
+            peak = np.where(higher, volts, peak)
+            peak_time = np.where(higher, (index + 1) * step, peak_time)
+        return peak, peak_time
+
+    def figures(self, threshold=PULSE_CHARGES[0]):
+        """Every predicted figure of this corner; the peak loss is taken at the threshold and at 10000 e-."""
+        rise, fall = self.time_constants()
+        cf = self.feedback_capacitance()
+        terms = self.enc_terms()
+        charges = np.array((NOISE_PULSE,) + PULSE_CHARGES + (threshold,), dtype=float)
+        peak, peak_time = self.pulses(charges)
+        gain = peak[0] / NOISE_PULSE
+        error, worst, _, _ = measure.linearity_error(charges[1:-1], peak[1:-1])
+        ideal = charges * Q_E / cf
+        loss = 1 - peak / ideal
+        return {
+            "enc_e": terms["total"],
+            "enc_terms": terms,
+            "gain_uv_per_e": gain * 1e6,
+            "rise_ns": rise * 1e9,
+            "fall_ns": fall * 1e9,
+            "small_peaking_ns": float(enc.peaking_time(rise, fall)) * 1e9,
+            "peaking_time_ns": float(np.max(peak_time[1:-1])) * 1e9,
+            "linearity_error_pct": error,
+            "peak_loss_threshold_pct": float(loss[-1]) * 100,
+            "peak_loss_10000_pct": float(loss[-2]) * 100,
+            "fold_pole_ratio": self.fold_pole_ratio(),
+            "input_current_ua": self.op["input"].current * 1e6,
+            "output_current_ua": self.op["output_sink"].current * 1e6,
+            "tail_current_na": self.tail * 1e9,
+            "supply_current_ua": self.supply_current() * 1e6,
+            "input_gm_id": self.op["input"].values["gm_id"],
+            "feedback_ff": cf * 1e15,
+        }

@@ -1,0 +1,288 @@
+"""Sizing model and sizing tool"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ometra import design, enc, gmid, model, size, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "gmid"
+KIT_LIBS = ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n"
+
+
+def need_tables():
+    if not (TABLES / "tt_nmos.npz").is_file():
+        pytest.fail("no gm/ID tables in build/gmid: run python3 -m ometra.cli gmid before pytest")
+
+
+def committed():
+    return design.load(ROOT / "design" / "channel.toml")
+
+
+def channel(corner="tt", data=None, **options):
+    need_tables()
+    return model.Channel(data or committed(), corner, TABLES, **options)
+
+
+def schematic_bench(title):
+    """Title, models, netlists and sources of a bench on the schematic channel at tt."""
+    build = ROOT / "build" / "netlist"
+    if not (build / "channel.spice").is_file():
+        pytest.fail("no netlists in build/netlist: run make build before pytest")
+    references = committed()["reference"]
+    return [
+        f"* {title}",
+        KIT_LIBS,
+        f".include {build / 'column_bias.spice'}",
+        f".include {build / 'channel.spice'}",
+        ".temp 27",
+        "Vdda VDDA 0 1.2", "Vcol VCOL 0 1.2", "Vref VREF 0 0.30",
+        f"Ifold VCOL IREF_FOLD {references['fold']}n", f"Icas VCOL IREF_CAS {references['cascode']}n",
+        f"Iout IREF_OUT 0 {references['output']}n", f"Ikrum VCOL IREF_KRUM {references['krummenacher']}n",
+        f"Isink IREF_SINK 0 {references['sink']}n",
+        "Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK "
+        "column_bias",
+        "Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel",
+        "Cdet IN 0 100f",
+    ]
+
+
+def run_size(tmp_path, *arguments):
+    return subprocess.run([sys.executable, "-m", "ometra.cli", "size", "--tables", str(TABLES),
+                           "--out", str(tmp_path / "channel.toml"), *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+# Committed sizing
+
+def test_fresh_sizing_equals_committed(tmp_path):
+    need_tables()
+    print("size the channel again into a scratch folder and compare with design/channel.toml")
+    done = run_size(tmp_path, "--cd", "100f", "--tp", "50n", "--current", "5u")
+    print(done.stdout[-2000:])
+    assert done.returncode == 0, done.stderr
+    fresh = (tmp_path / "channel.toml").read_text()
+    kept = (ROOT / "design" / "channel.toml").read_text()
+    assert fresh.splitlines()[0].startswith("# Written by ometra size")
+    assert fresh == kept, "design/channel.toml is stale: run make size and commit it"
+
+
+def test_benches_feed_the_committed_references():
+    print("compare the reference currents of every bench with the sizing file")
+    references = committed()["reference"]
+    sources = {"fold": "Ifold", "cascode": "Icas", "output": "Iout", "krummenacher": "Ikrum", "sink": "Isink"}
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        lines = {line.split()[0]: line.split() for line in deck.read_text().splitlines() if line.strip()}
+        for name, source in sources.items():
+            if source not in lines:
+                continue
+            value = lines[source][3]
+            assert value.endswith("n"), f"{deck.name}: {source} is not given in nA"
+            print(f"{deck.name}: {source} {value} against {references[name]} nA")
+            assert float(value[:-1]) == pytest.approx(references[name]), f"{deck.name}: {source}"
+
+
+# Bias against an operating-point simulation
+
+def test_bias_against_operating_point(tmp_path):
+    ours = channel("tt")
+    print("compare the model's branch currents with an operating point of the schematic at tt")
+    deck = "\n".join([
+        *schematic_bench("operating point of the channel"),
+        ".control", "op",
+        "let supply = -i(vdda)",
+        "echo \"supply = $&supply\"",
+        "let fold = @n.xdut.xcsa.xfold.nsg13_lv_pmos[ids]",
+        "echo \"fold = $&fold\"",
+        "let input = @n.xdut.xcsa.xinput.nsg13_lv_nmos[ids]",
+        "echo \"input = $&input\"",
+        "let tail = @n.xdut.xcsa.xkrummenacher_tail.nsg13_lv_pmos[ids]",
+        "echo \"tail = $&tail\"",
+        ".endc", ".end"])
+    found = spice.figures(spice.run(deck, tmp_path))
+    pairs = {"supply": ours.supply_current(), "fold": ours.op["fold"].current, "input": ours.op["input"].current,
+             "tail": ours.tail}
+    for name, value in pairs.items():
+        print(f"{name}: model {value * 1e9:.1f} nA, operating point {abs(found[name]) * 1e9:.1f} nA")
+    for name in ("supply", "fold", "input"):
+        assert pairs[name] == pytest.approx(abs(found[name]), rel=0.03)
+    assert pairs["tail"] == pytest.approx(abs(found["tail"]), rel=0.15)
+
+
+def test_shaping_against_schematic_transient(tmp_path):
+    ours = channel("tt", data=dict(committed(), wiring={}))
+    rise, fall = ours.time_constants()
+    peak, peak_time = ours.pulses([200])
+    print(f"model: rise {rise * 1e9:.2f} ns, fall {fall * 1e9:.1f} ns, gain {peak[0] / 200 * 1e6:.2f} uV/e-, "
+          f"peak {peak_time[0] * 1e9:.1f} ns after the charge")
+
+    # Run the schematic with the same 200 e- pulse
+    deck = "\n".join([
+        *schematic_bench("200 e- pulse through the schematic"),
+        f"Isig IN 0 dc 0 pulse(0 {200 * model.Q_E / 1e-9} 20n 0.1n 0.1n 0.9n)",
+        ".control", "tran 0.1n 400n",
+        "meas tran base AVG v(out) from=5n to=19n",
+        "meas tran top MAX v(out) from=20n to=400n",
+        "meas tran when MAX_AT v(out) from=20n to=400n",
+        "let gain = (top - base) / 200",
+        "let delay = when - 20n",
+        "echo \"gain = $&gain\"",
+        "echo \"delay = $&delay\"",
+        ".endc", ".end"])
+    found = spice.figures(spice.run(deck, tmp_path))
+    print(f"schematic: gain {found['gain'] * 1e6:.2f} uV/e-, peak {found['delay'] * 1e9:.1f} ns after the charge")
+
+    # Hold the gain tightly and the small-charge peaking time loosely, as the model's rise is one pole
+    assert peak[0] / 200 == pytest.approx(found["gain"], rel=0.1)
+    assert peak_time[0] == pytest.approx(found["delay"], rel=0.4)
+
+
+# Pulse model against hand calculations
+
+def test_small_pulse_matches_closed_form():
+    ours = channel("tt")
+    rise, fall = ours.time_constants()
+    cf = ours.feedback_capacitance()
+    peak, peak_time = ours.pulses([10])
+    hand = float(enc.peak_per_charge(rise, fall, cf)) * 10 * model.Q_E
+    print(f"10 e-: model {peak[0] * 1e6:.3f} uV at {peak_time[0] * 1e9:.2f} ns, closed form {hand * 1e6:.3f} uV at "
+          f"{float(enc.peaking_time(rise, fall)) * 1e9:.2f} ns")
+
+    # The bench's 1 ns pulse delays the peak by about half a nanosecond
+    assert peak[0] == pytest.approx(hand, rel=0.01)
+    assert peak_time[0] == pytest.approx(float(enc.peaking_time(rise, fall)) + 0.5e-9, rel=0.05)
+
+
+def test_large_pulse_loses_the_saturated_discharge():
+    ours = channel("tt")
+    cf = ours.feedback_capacitance()
+    rise, _ = ours.time_constants()
+    peak, peak_time = ours.pulses([40000])
+    lost = 40000 * model.Q_E - peak[0] * cf
+    bound = ours.tail / 2 * (peak_time[0] + rise)
+    print(f"40000 e-: {lost / model.Q_E:.0f} e- lost before the peak, at most {bound / model.Q_E:.0f} e- at half "
+          "the tail")
+
+    # The pair carries at most half its tail away until the peak, when the rise still holds that current times
+    # its time constant
+    assert 0 < lost <= bound * 1.001
+    assert lost > 0.5 * bound
+
+
+def test_peak_loss_orders_by_charge():
+    figures = channel("tt").figures()
+    print(f"peak loss {figures['peak_loss_threshold_pct']:.2f} % at 1000 e-, {figures['peak_loss_10000_pct']:.2f} % at "
+          "10000 e-")
+    assert figures["peak_loss_10000_pct"] < figures["peak_loss_threshold_pct"]
+
+
+# Compensation loop
+
+def test_leakage_just_past_the_loop_range():
+    ours = channel("ss")
+    reach = ours.loop_range()
+    inside = abs(ours.baseline_shift(15e-9)) * 1e3
+    outside = abs(ours.baseline_shift(1.05 * reach)) * 1e3
+    print(f"loop range {reach * 1e9:.1f} nA at ss: shift {inside:.2f} mV at 15 nA, {outside:.1f} mV at 105 % "
+          "of the range")
+    assert reach > 15e-9
+    assert inside < size.BASELINE_LIMIT < outside
+
+
+def test_sizing_refuses_leakage_past_the_range(tmp_path):
+    need_tables()
+    reach = channel("ss").loop_range()
+    done = run_size(tmp_path, "--leakage", f"{reach * 1.05 * 1e9:.2f}n")
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "baseline shift" in done.stderr
+    assert "best reachable" in done.stderr
+
+
+# Mirror fault
+
+def test_mirror_fault_raises_enc_and_peaking():
+    need_tables()
+    data = committed()
+    predicted = data["predicted"]
+    for corner in ("tt", "ss"):
+        clean = predicted[corner]
+        faulted = predicted[f"mirror_quarter_{corner}"]
+        print(f"{corner}: ENC {clean['enc_e']} to {faulted['enc_e']} e-, peaking {clean['peaking_time_ns']} to "
+              f"{faulted['peaking_time_ns']} ns")
+        assert faulted["enc_e"] > clean["enc_e"]
+        assert faulted["peaking_time_ns"] > clean["peaking_time_ns"]
+
+
+# Bad specifications
+
+@pytest.mark.parametrize("arguments, figure", [
+    (["--current", "0.5u"], "analog current"),
+    (["--tp", "1n"], "peaking time"),
+])
+def test_unreachable_specification(tmp_path, arguments, figure):
+    need_tables()
+    done = run_size(tmp_path, *arguments)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert figure in done.stderr and "best reachable" in done.stderr
+    assert not (tmp_path / "channel.toml").exists()
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--cd", "abc"], "--cd"),
+    (["--tp", "-5n"], "--tp"),
+    (["--current", "5x"], "--current"),
+    (["--current", "nan"], "--current"),
+    (["--cd", ""], "--cd"),
+])
+def test_garbled_arguments(tmp_path, arguments, words):
+    done = run_size(tmp_path, *arguments)
+    print(done.stderr)
+    assert done.returncode == 2
+    assert words in done.stderr
+
+
+def test_missing_tables(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "ometra.cli", "size", "--tables", str(tmp_path / "none"),
+                           "--out", str(tmp_path / "channel.toml")], cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr)
+    assert done.returncode == 2
+    assert "none" in done.stderr
+
+
+def test_specification_outside_the_tables(tmp_path):
+    need_tables()
+    data = committed()
+    data["csa"]["input"]["l"] = 0.1
+    with pytest.raises(gmid.TableError):
+        model.Channel(data, "tt", TABLES)
+
+
+def test_unknown_corner():
+    need_tables()
+    with pytest.raises(model.ModelError):
+        model.Channel(committed(), "nokit", TABLES)
+
+
+# Quantities
+
+@pytest.mark.parametrize("text, unit, value", [
+    ("100f", "F", 100e-15), ("50n", "s", 50e-9), ("5u", "A", 5e-6), ("5uA", "A", 5e-6), ("1000", "", 1000.0),
+    ("2.5e-6", "A", 2.5e-6),
+])
+def test_quantity(text, unit, value):
+    assert size.quantity(text, unit, "x") == pytest.approx(value)
+
+
+def test_enc_terms_add_in_quadrature():
+    terms = channel("tt").enc_terms()
+    total = math.sqrt(sum(value ** 2 for name, value in terms.items() if name != "total"))
+    print(f"total {terms['total']:.1f} e- from {len(terms) - 1} sources")
+    assert terms["total"] == pytest.approx(total)
+    assert np.all(np.isfinite(list(terms.values())))

@@ -8,18 +8,19 @@ with a 4-bit threshold-trim DAC. Each column base mirrors the reference currents
 once and sends the gate voltages up the column, where every pixel mirrors them
 again.
 
-This release draws the CSA and the column base and measures them after
-extraction against the specification's rows for noise, pulse shape, leakage
-and supply current. The discriminator, trim DAC, injection, pixel, matrices, sizing tool and
-hand-over views are not built yet, and every part that is missing stands in
-`signoff/pending`.
+This release sizes the CSA's input transistor and branch currents from Ometra's
+own gm/ID tables, draws the CSA and the column base, and measures them after
+extraction against the specification's rows for noise, pulse shape, leakage,
+supply current and the sizing model's accuracy. The discriminator, trim DAC,
+injection, pixel, matrices and hand-over views are not built yet, and every part
+that is missing stands in `signoff/pending`.
 
 ## Setting up a machine
 
 Two commands set up a new machine and check it:
 
 ```
-make        # installs the Python package and builds netlists and layouts
+make        # installs the Python package, builds the gm/ID tables, netlists and layouts
 make test   # installs, builds, runs pytest and every sign-off configuration
 ```
 
@@ -36,7 +37,9 @@ does not install them.
 The process kit is read from `$PDK_ROOT/ihp-sg13g2`. The Makefile sets
 `PDK=ihp-sg13g2`, because the machine's default kit is another one. The Python
 dependencies (numpy, scipy, sympy, klayout, and pytest for the tests) are
-installed from PyPI by `make`, and all of them are served there.
+installed from PyPI by `make`, and all of them are served there. The plot
+scripts of the user guide also need matplotlib, which `pip install -e '.[plot]'`
+adds.
 
 Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which
@@ -46,11 +49,15 @@ CI prints at the end of every run.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the package and runs `make build` |
+| `make` | installs the package, builds the gm/ID tables and runs `make build` |
+| `make gmid` | sweeps the kit's low-voltage transistors into gm/ID tables in `build/gmid/` |
+| `make size` | builds the gm/ID tables and sizes the channel into `design/channel.toml`, which you then commit |
 | `make build` | writes the netlists to `build/netlist/` and the layouts to `build/gds/` from the committed `design/channel.toml` |
 | `make rules` | runs the guard ring rule on every built layout with an input transistor (today `csa` and `channel`) |
-| `make test` | installs, builds, runs the guard ring rule, pytest and `signoff run` on every sign-off configuration (today `signoff/channel.toml`), then prints `signoff/pending` |
+| `make test` | installs, builds the gm/ID tables and the cells, runs the guard ring rule, pytest and `signoff run` on every sign-off configuration (today `signoff/channel.toml`), then prints `signoff/pending` |
 | `python -m ometra.rules FILE.gds` | checks the guard ring around the input transistor of one or more layouts |
+| `ometra gmid` | writes the gm/ID tables (`--jobs` ngspice runs at once) |
+| `ometra size --cd 100f --tp 50n --current 5u` | sizes the channel for a detector capacitance, a peaking time and a current budget (`--leakage`, `--threshold`, `--out`) |
 | `ometra netlist` | writes the schematic netlists of every cell |
 | `ometra layout` | draws every cell with klayout.db and the kit's PCells |
 | `signoff run signoff/channel.toml` | signs off the channel and its column base |
@@ -59,9 +66,10 @@ CI prints at the end of every run.
 
 ## The CSA
 
-The input transistor is an NMOS (4 um by 0.3 um in four fingers) in a folded
-cascode. A PMOS source mirrored from the column base feeds the fold node with
-the input branch current, and a 0.2 uA output branch runs through a PMOS cascode
+The input transistor is an NMOS (8 um by 0.13 um in eight fingers, chosen by
+`ometra size`) in a folded cascode. A PMOS source mirrored four times from the
+column base feeds the fold node with 2.9 uA, and the input transistor carries
+what the 0.2 uA output branch leaves of it. The output branch runs through a PMOS cascode
 (1 um by 0.5 um) into an NMOS sink. The output rises when the sensor collects
 electrons. A MIM capacitor of 1.8 um by 1.8 um (5.1 fF at the typical corner) is
 the feedback capacitor.
@@ -141,6 +149,156 @@ The column base takes five reference currents (`IREF_FOLD` 700 nA, `IREF_CAS`
 200 nA, `IREF_KRUM` 10 nA into the cell, `IREF_OUT` 200 nA and `IREF_SINK` 5 nA
 out of it) and drives the five bias lines.
 
+## Sizing a channel
+
+`make size` runs the two sizing steps and rewrites `design/channel.toml`, which
+you commit. `make build` and every fault copy draw from the committed file and
+never size again, so a sizing change is always a reviewed commit.
+
+### gm/ID tables
+
+`ometra gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` (W = 1 um, one finger,
+source and bulk at 0 V) in ngspice at the five corners, each with its own model
+section of `cornerMOSlv.lib` and its temperature. Every (corner, kind, length)
+runs in a folder of its own under `build/gmid/runs/`, with the kit's
+`.spiceinit` beside the deck, one thread and a fixed seed. The 100 runs take
+about 8 s on four cores. One table per corner and kind is written to
+`build/gmid/CORNER_KIND.npz`.
+
+| Axis | Points |
+|---|---|
+| L | 0.13, 0.2, 0.3, 0.5, 1, 2, 4, 8, 20 and 40 um |
+| VGS | 0 to 1.35 V in 10 mV steps |
+| VDS | 0.05 to 1.35 V in 50 mV steps |
+
+The tables hold, per um of width, the drain current, gm, gds, the gate
+capacitance and the gate-drain capacitance (each with the overlaps, which the
+PSP model reports apart), the drain junction capacitance, the white channel
+noise current and the flicker noise current at 1 Hz. gm/ID, gm/gds, fT and the
+noise factor gamma are derived from them. `ometra.gmid.load(kind, corner)` reads
+a table. Its `point(l, vgs, vds)` and `at_current(l, id_per_w, vds)` interpolate
+linearly in VGS and VDS, in log(L), and in the logarithm of the quantities that
+span decades. A length, voltage or current density outside the table raises an
+error that names it and the table's range. Note that PSP's gm is the drain
+terminal's, so gm/ID is meaningless for PMOS at a few pA/um, far below any bias
+the model uses.
+
+![gm/ID against current density at tt](doc/figures/gmid_tt.png)
+
+The figure is drawn by `python3 doc/figures/plot_gmid.py` from the tables in
+`build/gmid/`.
+
+### ENC model
+
+`ometra.enc` evaluates the ENC of a CSA whose output rises with a time constant
+tau1 and falls with tau2, which is CR-RC shaping with unequal time constants.
+A charge Q gives (Q/Cf) tau2/(tau2 - tau1) (exp(-t/tau2) - exp(-t/tau1)) at the
+output. The integrals of series white and 1/f noise, of parallel white and 1/f
+noise and of the feedback resistor's noise are derived once with sympy, from a
+lower frequency edge to infinity, and evaluated with numpy. A source can carry
+one extra pole, the low-pass of a bias line's capacitance. With tau1 = tau2 the
+model reduces to the expression in "Noise - 2" of the lecture "Introduction to
+Radiation Sensors Readout ICs and Measurements". Recomputed from first principles
+at 300 K, the lecture's constants come out as 17.26, 1.40, 38.7 and 2000 against
+its 17.36, 1.45, 40 and 2070.
+
+`ometra.model` applies it to the channel at one corner. It biases every device
+of the CSA and the column base from the reference currents through the gm/ID
+tables, including the drain voltage of each mirror, and refers each device's
+noise to the input.
+
+| Noise source | Where it adds | Reading |
+|---|---|---|
+| input transistor, fold source, output sink | fold or output node, like the input transistor's own drain current | series, divided by the input gm squared |
+| column-base fold and output lines (diode, mirror, reference) | the pixel device's current, times its gm over the diode's, squared | series, low-passed by the line's capacitance over the diode's gm |
+| fixed sink, compensation source, its gate (diode and degenerated driver) | `IN` | parallel |
+| Krummenacher pair and tail | `IN`, a quarter of each device's current noise | parallel |
+| column-base sink and Krummenacher lines | `IN`, through the pixel device they bias | parallel, low-passed |
+
+The rise time constant is (Cin Cout + Cin Cf + Cout Cf)/(gm Cf) and the fall
+time constant is Cf times 2/gm of one pair device. Cin holds the detector, the
+input transistor's gate and the drains at `IN`. The wiring on `IN`, on `OUT`,
+across Cf and on the fold node comes from the extraction of the drawn channel
+and is written into the `[wiring]` table of `design/channel.toml`. Every term
+is integrated from 1 kHz, as the noise bench does. The pulse response is
+integrated in time with the pair's discharge as (IK/2) tanh(V/(Rf IK/2)), which
+gives the peaking time, the peak loss and a linearity figure. The baseline
+shift is estimated from the compensation loop's range and its finite gain.
+
+### Sizing tool
+
+`ometra size --cd 100f --tp 50n --current 5u` chooses the input transistor's
+width and length (fingers of 1 um), the fold reference current and the output
+branch reference. It keeps 1.4 uA for the discriminator and 0.2 uA for the trim
+DAC, and adds 5 % for mirror error to the channel's current at ff. For every
+input transistor and output reference it takes the largest fold reference that
+fits the current budget, and ranks the candidates by their worst ENC over the
+five corners. The twelve best are checked, best first, against these bounds,
+and the first that holds all of them is written.
+
+| Bound | Value |
+|---|---|
+| peaking time at ss, greatest over 1000 to 10000 e- | at most `--tp` |
+| fold-node pole over the closed-loop bandwidth, every corner | at least 1 (45 degrees of phase margin) |
+| baseline shift at ss with `--leakage` (10 nA) | at most 20 mV |
+
+The file's first line names the command that wrote it. Its `[predicted]` tables
+give the model's figures per corner and the ENC and peaking time with the
+input mirror cut to a quarter, as the mirror fault plants it. The tool prints
+the same table as it ends. A specification that no candidate meets exits
+with status 1 and names the bound with the best figure reached, for example
+`peaking time at ss: at most 1 ns asked, best reachable 32.6 ns in the 12
+candidates of least ENC` for `--tp 1n`, and `analog current: at most 500nA
+asked, best reachable 3.339uA at ff with the smallest fold reference` for
+`--current 0.5u`. A garbled argument, a missing table or a design outside the
+tables exits with status 2. The ENC is minimised, not bounded, because the
+ENC row is judged after extraction and stands in `signoff/pending` today.
+
+The committed sizing chose an NMOS of 8 um by 0.13 um and a fold reference of
+625 nA, down from the 700 nA of the hand sizing, because the channel's current
+at ff must leave room for the discriminator. When you change the reference
+currents, change the current sources of the benches with them;
+`test_benches_feed_the_committed_references` compares the two.
+
+The table compares the model (the `[predicted]` tables of `design/channel.toml`)
+with `signoff run signoff/channel.toml` on the extracted channel.
+
+| Figure | | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| ENC (e- rms) | model | 184.8 | 201.7 | 158.8 | 179.9 | 186.7 |
+| | measured | 184.8 | 200.8 | 161.1 | 181.0 | 186.5 |
+| charge gain (uV/e-) | model | 24.35 | 22.90 | 25.97 | 24.45 | 24.33 |
+| | measured | 24.81 | 22.80 | 27.29 | 24.92 | 24.76 |
+| peaking time (ns) | model | 31.1 | 33.1 | 27.7 | 30.2 | 31.4 |
+| | measured | 36.2 | 42.8 | 28.6 | 35.3 | 36.5 |
+| channel current (uA) | model | 2.932 | 2.739 | 3.161 | 2.925 | 2.939 |
+| | measured | 2.938 | 2.742 | 3.170 | 2.933 | 2.944 |
+| baseline shift at 10 nA (mV) | model | 3.6 | 11.2 | 2.2 | 3.5 | 5.1 |
+| | measured | 1.31 | 1.53 | 1.07 | 1.18 | 1.46 |
+| linearity error (%) | model | 11.7 | 9.7 | 12.7 | 11.4 | 11.9 |
+| | measured | 0.40 | 0.44 | 0.79 | 0.39 | 0.44 |
+
+The ENC, the gain and the current agree within a few percent, and the `noise`
+bench's post script holds the ENC to the row `enc_model` (within 25 % at tt, ss
+and ff). The baseline shift is an upper estimate. The model's one-pole rise
+reaches its peak early and then creeps, so it peaks too soon at small charges and
+loses too much of a small pulse to the discharge. Its linearity figure is
+therefore far above the measured one, and the sizing tool prints it without
+bounding it, leaving the `linearity` row to the `pulse` bench. With the input
+mirror cut to a quarter, the model predicts 235.7 e- at tt and 257.5 e- at ss,
+and a patched copy measures 230.2 and 251.6 e- (`signoff sim
+signoff/channel.toml noise` at each corner).
+
+The model names the column-base fold line as the largest source: 134 e- of the
+185 e- at tt, against 69 e- from the input transistor and 68 e- from the fold
+source, because the pixel's fold source mirrors the column diode's noise four
+times.
+
+![ENC against detector capacitance](doc/figures/enc_cd.png)
+
+The figure is drawn by `python3 doc/figures/plot_enc.py` from the committed
+sizing and the tables in `build/gmid/`.
+
 ## Testbenches
 
 Every bench is a plain ngspice deck in `benches/`. `signoff` runs it on the
@@ -163,7 +321,7 @@ treats as no source, because these figures are mean responses. Note that
 | Bench | Figures | Method |
 |---|---|---|
 | `supply` | `analog_current_ua`, `baseline_offset_mv` | operating point |
-| `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct` | .noise at `OUT` from 1 kHz to 10 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck |
+| `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` from 1 kHz to 10 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; the post script evaluates the sizing model for the committed sizing at the run's corner |
 | `pulse` | `peaking_time_ns`, `linearity_error_pct`, `gain_mv_per_ke`, `fit_intercept_mv` | ten transients from 1000 to 10000 e- in steps of 1000 e- |
 | `leakage` | `baseline_shift_mv`, `baseline_shift_15na_mv` | DC sweep of the leakage drawn out of `DET`, from 0 to 15 nA |
 
@@ -175,7 +333,7 @@ or the highest decade holds 1 % or more of the noise power, because the band
 would then cut off part of the noise. Note that it does so today on the
 schematic at tt (`signoff sim signoff/channel.toml noise --schematic --corner
 tt`), where `OUT` carries no wiring capacitance and the highest decade holds
-1.55 % of the noise. On the extracted channel that decade holds 0.58 to 0.89 %.
+1.58 % of the noise. On the extracted channel that decade holds 0.57 to 0.94 %.
 
 The peaking time runs from the start of the current pulse to the maximum of
 `OUT`, and the figure is the greatest over the ten charges. The linearity error
@@ -190,46 +348,48 @@ leakage against none. The signed shifts are printed too.
 extraction pass for `channel` and `column_bias`, and the `supply`, `noise`,
 `pulse` and `leakage` benches run on the extracted netlists at all five corners.
 The ENC row is missed at every corner and stands in `signoff/pending`, as does
-every row whose bench or cell is not built yet. The figures below come from that
-run (`build/signoff/channel/spec/values.csv` and the post scripts' logs).
+every row whose bench or cell is not built yet. The figures below come from the
+run on the committed sizing (`build/signoff/channel/spec/values.csv` and the
+post scripts' logs).
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ENC (e- rms) | at most 150 | 183.6 | 205.3 | 157.0 | 182.3 | 184.4 |
-| peaking time (ns) | at most 50 | 29.5 | 36.7 | 22.6 | 29.3 | 29.5 |
-| linearity error (%) | at most 5 | 0.82 | 0.70 | 1.32 | 0.81 | 0.84 |
-| baseline shift at 10 nA (mV) | at most 20 | 1.32 | 1.55 | 1.08 | 1.19 | 1.47 |
-| analog current (uA) | at most 5 | 3.248 | 3.033 | 3.502 | 3.242 | 3.254 |
+| ENC (e- rms) | at most 150 | 184.8 | 200.8 | 161.1 | 181.0 | 186.5 |
+| peaking time (ns) | at most 50 | 36.2 | 42.8 | 28.6 | 35.3 | 36.5 |
+| linearity error (%) | at most 5 | 0.40 | 0.44 | 0.79 | 0.39 | 0.44 |
+| baseline shift at 10 nA (mV) | at most 20 | 1.31 | 1.53 | 1.07 | 1.18 | 1.46 |
+| analog current (uA) | at most 5 | 2.938 | 2.742 | 3.170 | 2.933 | 2.944 |
+| sizing model against .noise (%) | at most 25, at tt, ss and ff | 0.02 | 0.46 | 1.47 | | |
 
 The same run prints these figures beside the rows:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| charge gain, 200 e- pulse (uV/e-) | 25.54 | 23.29 | 28.26 | 25.57 | 25.52 |
-| output noise (mV rms) | 4.688 | 4.781 | 4.436 | 4.661 | 4.705 |
-| lowest and highest decade of the noise (%) | 0.20, 0.76 | 0.30, 0.89 | 0.12, 0.58 | 0.20, 0.77 | 0.20, 0.74 |
-| baseline shift at 15 nA (mV) | 1.63 | 1.89 | 1.35 | 1.46 | 1.83 |
+| charge gain, 200 e- pulse (uV/e-) | 24.81 | 22.80 | 27.29 | 24.92 | 24.76 |
+| output noise (mV rms) | 4.583 | 4.578 | 4.397 | 4.511 | 4.617 |
+| lowest and highest decade of the noise (%) | 0.21, 0.77 | 0.33, 0.94 | 0.13, 0.57 | 0.22, 0.80 | 0.21, 0.75 |
+| ENC predicted by the sizing model (e- rms) | 184.8 | 201.7 | 158.8 | 180.0 | 186.6 |
+| baseline shift at 15 nA (mV) | 1.62 | 1.88 | 1.34 | 1.45 | 1.82 |
 
 The worst linearity point and the slowest peak are at 1000 e- at every corner.
 Note that the peaking time leaves room for the discriminator, which will load
-`OUT`. A scratch run of the extracted channel (deck not committed) with 5 fF more on `OUT` peaked
-after 36 ns at tt and 45 ns at ss.
+`OUT`.
 
 The project adds one row of its own, `baseline_fast_hot`: without sensor
 leakage, the CSA output must stay within 20 mV of `VREF` with fast devices at
-85 C and 1.08 V. The same run gives -4.3 mV. The corner crossings are described
+85 C and 1.08 V. The same run gives -4.0 mV. The corner crossings are described
 in `doc/crossings.md`.
 
 The mirror fault of the specification is planted by `tests/faults/mirror_quarter.patch`,
 which cuts the pixel's fold mirror from four units to one in `design/channel.toml`.
-`mirror_quarter_peaking` is caught, at 64 to 98 ns. `mirror_quarter_enc`
+`mirror_quarter_peaking` is caught, at 77 to 110 ns. `mirror_quarter_enc`
 cannot be caught yet, because the ENC row fails without the fault too, and it
 stands in `signoff/pending` with its analysis. The fault `guard_ring_deleted`
 is caught by the guard ring rule, which the faults check runs as a command.
 
 | Cell | Size | Wiring capacitance |
 |---|---|---|
-| `channel` (the CSA for now) | 43.2 um x 40.5 um | 310 fF, of which 15.2 fF on `IN` and 8.8 fF on `OUT` |
+| `channel` (the CSA for now) | 43.2 um x 40.5 um | 312 fF, of which 15.6 fF on `IN` and 9.1 fF on `OUT` |
 | `column_bias` | 42.0 um x 61.9 um | 665 fF, on bias nets only |
 
 ## CI time
@@ -256,11 +416,11 @@ the remaining budget, and each bench adds its line here when it lands.
 
 | Folder | Contents |
 |---|---|
-| `ometra/` | the Python package: kit access, sizing file reader, netlister, layout generators, the guard ring rule, ngspice runner, bench measurements |
-| `design/` | the committed sizing, `channel.toml` |
+| `ometra/` | the Python package: kit access, gm/ID tables, ENC model, channel model, sizing tool and its template, sizing file reader, netlister, layout generators, the guard ring rule, ngspice runner, bench measurements |
+| `design/` | the committed sizing, `channel.toml`, written by `make size` |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `doc/` | the design review table |
+| `doc/` | the design review table, the corner crossings, and the user guide's figures with the scripts that draw them (`doc/figures/`) |
 | `tests/` | pytest files, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for fault patches |
 
 Build products go to `build/`, which is never committed.
