@@ -153,7 +153,7 @@ out of it) and drives the five bias lines.
 
 `make size` runs the two sizing steps and rewrites `design/channel.toml`, which
 you commit. `make build` and every fault copy draw from the committed file and
-never size again, so a sizing change is always a reviewed commit.
+never size again, so a sizing change always lands as a commit of its own.
 
 ### gm/ID tables
 
