@@ -60,13 +60,16 @@ def run_size(tmp_path, *arguments):
 
 # Committed sizing
 
-def test_fresh_sizing_equals_committed(tmp_path):
+def test_fresh_sizing_equals_committed():
     need_tables()
-    print("size the channel again into a scratch folder and compare with design/channel.toml")
-    done = run_size(tmp_path, "--cd", "100f", "--tp", "50n", "--current", "5u")
+    print("size the channel again into build/size and compare with design/channel.toml")
+    out = ROOT / "build" / "size"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "channel.toml").unlink(missing_ok=True)
+    done = run_size(out, "--cd", "100f", "--tp", "50n", "--current", "5u")
     print(done.stdout[-2000:])
     assert done.returncode == 0, done.stderr
-    fresh = (tmp_path / "channel.toml").read_text()
+    fresh = (out / "channel.toml").read_text()
     kept = (ROOT / "design" / "channel.toml").read_text()
     assert fresh.splitlines()[0].startswith("# Written by ometra size")
     assert fresh == kept, "design/channel.toml is stale: run make size and commit it"
