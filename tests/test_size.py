@@ -289,3 +289,49 @@ def test_enc_terms_add_in_quadrature():
     print(f"total {terms['total']:.1f} e- from {len(terms) - 1} sources")
     assert terms["total"] == pytest.approx(total)
     assert np.all(np.isfinite(list(terms.values())))
+
+
+# Listed misses: the model's pulse and loop estimates against the schematic
+
+@pytest.mark.xfail(reason="listed miss: the tanh discharge after a one-pole rise makes the gain grow by about 6 % "
+                          "from 1000 to 10000 e-, where the schematic's grows by under 1 %", strict=False)
+def test_gain_growth_against_schematic(tmp_path):
+    ours = channel("tt", data=dict(committed(), wiring={}))
+    peak, _ = ours.pulses([1000, 10000])
+    predicted = (peak[1] / 10000) / (peak[0] / 1000) - 1
+
+    # Run both charges through the schematic
+    deck = "\n".join([
+        *schematic_bench("1000 and 10000 e- through the schematic"),
+        ".param electrons=1000",
+        f"Isig IN 0 dc 0 pulse(0 {{electrons*{model.Q_E}/1n}} 20n 0.1n 0.1n 0.9n)",
+        ".control",
+        "foreach charge 1000 10000",
+        "alterparam electrons = $charge", "reset", "tran 0.1n 300n",
+        "meas tran base AVG v(out) from=5n to=19n",
+        "meas tran top MAX v(out) from=20n to=300n",
+        "let gain = (top - base) / $charge",
+        "echo \"gain_$charge = $&gain\"",
+        "end",
+        ".endc", ".end"])
+    found = spice.figures(spice.run(deck, tmp_path))
+    measured = found["gain_10000"] / found["gain_1000"] - 1
+    print(f"gain growth from 1000 to 10000 e-: model {predicted * 100:.2f} %, schematic {measured * 100:.2f} %")
+    assert predicted == pytest.approx(measured, rel=1.0, abs=0.005)
+
+
+@pytest.mark.xfail(reason="listed miss: the loop's finite gain is taken from single long devices, so the "
+                          "baseline shift is an upper estimate 2 to 7 times the extracted channel's", strict=False)
+def test_baseline_shift_against_schematic(tmp_path):
+    ours = channel("tt", data=dict(committed(), wiring={}))
+    predicted = abs(ours.baseline_shift(10e-9))
+    deck = "\n".join([
+        *schematic_bench("baseline with 10 nA of leakage on the schematic"),
+        "Ileak IN 0 dc 0",
+        ".control", "dc Ileak 0 10n 10n",
+        "let shift = abs(v(out)[1] - v(out)[0])",
+        "echo \"shift = $&shift\"",
+        ".endc", ".end"])
+    found = spice.figures(spice.run(deck, tmp_path))
+    print(f"baseline shift at 10 nA and tt: model {predicted * 1e3:.2f} mV, schematic {found['shift'] * 1e3:.2f} mV")
+    assert predicted == pytest.approx(found["shift"], rel=0.5)

@@ -289,6 +289,13 @@ mirror cut to a quarter, the model predicts 235.7 e- at tt and 257.5 e- at ss,
 and a patched copy measures 230.2 and 251.6 e- (`signoff sim
 signoff/channel.toml noise` at each corner).
 
+Two tests in `tests/test_size.py` hold the model's pulse and loop estimates to
+the schematic and are marked as expected failures, because the model misses
+them today. `test_gain_growth_against_schematic` finds the gain growing by
+6.2 % from 1000 to 10000 e- in the model and by 0.9 % in the schematic at tt.
+`test_baseline_shift_against_schematic` finds 3.56 mV at 10 nA in the model
+against 1.31 mV in the schematic. pytest lists both as `xfail`.
+
 The model names the column-base fold line as the largest source: 134 e- of the
 185 e- at tt, against 69 e- from the input transistor and 68 e- from the fold
 source, because the pixel's fold source mirrors the column diode's noise four
@@ -394,23 +401,24 @@ is caught by the guard ring rule, which the faults check runs as a command.
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone of commit b8fcb0a, held to two cores with
-`taskset -c 0,1` and run with an empty `HOME`, took 251 s. The plan's budget is
+A whole `.ci/run` on a fresh clone of commit 46ff9f6, held to two cores with
+`taskset -c 0,1` and run with an empty `HOME`, took 362 s. The plan's budget is
 60 minutes on two cores. The table gives the stages of that run and the
 simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
-| install, build and the guard ring rule | 3 cells drawn, 2 layouts checked | 10 s |
-| pytest | 110 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) | 57 s |
-| `channel` DRC, LVS and extraction | 2 cells | 13 s |
-| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 75 s |
-| `channel` faults | 3 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, the third runs the guard ring rule | 108 s |
+| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 3 cells drawn, 2 layouts checked | 21 s |
+| pytest | 279 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) and three tests run `ometra size` whole | 179 s |
+| `channel` DRC, LVS and extraction | 2 cells | 12 s |
+| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 78 s |
+| `channel` faults | 3 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, the third runs the guard ring rule | 83 s |
 
-signoff runs its checks side by side, so the `channel` run took 184 s in all. The
-pulse sweep is the largest bench, at about 4 s a transient on one thread. The
-threshold search over 40 mismatch samples is still to come and will take most of
-the remaining budget, and each bench adds its line here when it lands.
+signoff runs its checks side by side, so the `channel` run took 162 s in all. The
+pulse sweep is the largest bench, at about 4 s a transient on one thread, and one
+`ometra size` takes about 50 s. The threshold search over 40 mismatch samples is
+still to come and will take most of the remaining budget, and each bench adds
+its line here when it lands.
 
 ## Repository layout
 
