@@ -126,6 +126,14 @@ class Channel:
         self._bias()
 
     # Device lookups
+    def _across(self, name, vds):
+        """A drain-source voltage, refused where it leaves the device out of saturation and off the tables."""
+        least = float(self.tables["nmos"].vds[0])
+        if not vds >= least:
+            raise ModelError(f"{name} has {vds * 1e3:.0f} mV across it at {self.corner}, under the "
+                             f"{least * 1e3:.0f} mV that the gm/ID tables start at")
+        return vds
+
     def _remember(self, key, compute):
         key = (self.source, self.corner) + key
         if key not in _FOUND:
@@ -196,7 +204,7 @@ class Channel:
         out_current = op["output_sink"].current
         vx = vbp_cas + 0.4
         for _ in range(BIAS_ITERATIONS):
-            op["cascode"] = self._at(csa["cascode"], out_current, max(vx - vout, 0.05))
+            op["cascode"] = self._at(csa["cascode"], out_current, self._across("cascode", vx - vout))
             vx = vbp_cas + op["cascode"].vgs
         op["fold"] = self._point(csa["fold"], op["fold_diode"].vgs, self.vdd - vx)
 
@@ -212,11 +220,14 @@ class Channel:
         vkt = vout + 0.35
         for _ in range(BIAS_ITERATIONS):
             op["krummenacher_tail"] = self._point(csa["krummenacher_tail"], op["krummenacher_diode"].vgs,
-                                                  max(self.vdd - vkt, 0.05))
+                                                  self._across("krummenacher_tail", self.vdd - vkt))
             tail = op["krummenacher_tail"].current
-            op["krummenacher_ref"] = self._at(csa["krummenacher_ref"], tail / 2, max(vkt - vin, 0.05))
+            op["krummenacher_ref"] = self._at(csa["krummenacher_ref"], tail / 2,
+                                              self._across("krummenacher_ref", vkt - vin))
             vkt = self.vref + op["krummenacher_ref"].vgs
-        op["krummenacher_out"] = self._at(csa["krummenacher_out"], tail / 2, max(vkt - 0.22, 0.05))
+        loop_diode = self._diode(csa["loop_diode_lower"], tail / 2)
+        op["krummenacher_out"] = self._at(csa["krummenacher_out"], tail / 2,
+                                          self._across("krummenacher_out", vkt - loop_diode.vgs))
 
         # Fixed sink and compensation source at IN
         op["input_sink"] = self._point(csa["input_sink"], op["sink_diode"].vgs, vin)
@@ -229,7 +240,8 @@ class Channel:
         op["comp_diode"] = self._diode(csa["comp_diode"], comp)
         op["comp_degen"] = self._diode(csa["comp_degen"], comp)
         pd = self.vdd - op["comp_diode"].vgs
-        op["comp_drive"] = self._at(csa["comp_drive"], comp, max(pd - op["comp_degen"].vgs, 0.05))
+        op["comp_drive"] = self._at(csa["comp_drive"], comp,
+                                    self._across("comp_drive", pd - op["comp_degen"].vgs))
 
         self.op = op
         self.vin, self.vx, self.vout, self.vbp_cas = vin, vx, vout, vbp_cas
@@ -284,7 +296,8 @@ class Channel:
         """Loop node voltage at which the degenerated driver makes the compensation source carry this current."""
         degen = self._diode(self.csa["comp_degen"], current)
         diode = self._diode(self.csa["comp_diode"], current)
-        drive = self._at(self.csa["comp_drive"], current, max(self.vdd - diode.vgs - degen.vgs, 0.05))
+        drive = self._at(self.csa["comp_drive"], current,
+                         self._across("comp_drive", self.vdd - diode.vgs - degen.vgs))
         return degen.vgs + drive.vgs
 
     def loop_range(self, steps=40):
@@ -295,7 +308,7 @@ class Channel:
             middle = (low + high) / 2
             try:
                 reached = self.compensation_gate(math.exp(middle)) <= top
-            except gmid.TableError:
+            except (gmid.TableError, ModelError):
                 reached = False
             low, high = (middle, high) if reached else (low, middle)
         return math.exp(low) + self.tail / 2 - self.op["input_sink"].current
@@ -314,7 +327,7 @@ class Channel:
         gate = self.compensation_gate(base)
         source = self._point(self.csa["loop_source"], self.op["krummenacher_diode"].vgs, self.vdd - gate)
         diode = self._diode(self.csa["loop_diode_lower"], half)
-        mirror = self._point(self.csa["loop_mirror_lower"], diode.vgs, max(gate / 2, 0.05))
+        mirror = self._point(self.csa["loop_mirror_lower"], diode.vgs, self._across("loop_mirror_lower", gate / 2))
         imbalance = rise * (source.gds + mirror.gds / 2)
         return swing * math.atanh(min(imbalance / half, 1 - 1e-9))
 

@@ -267,6 +267,14 @@ def test_specification_outside_the_tables(tmp_path):
         model.Channel(data, "tt", TABLES)
 
 
+def test_no_headroom_is_refused():
+    need_tables()
+    data = committed()
+    data["operating"]["vref"] = 0.85
+    with pytest.raises(model.ModelError, match="cascode has"):
+        model.Channel(data, "tt", TABLES)
+
+
 def test_unknown_corner():
     need_tables()
     with pytest.raises(model.ModelError):
