@@ -229,7 +229,9 @@ shift is estimated from the compensation loop's range and its finite gain.
 
 `ometra size --cd 100f --tp 50n --current 5u` chooses the input transistor's
 width and length (fingers of 1 um), the fold reference current and the output
-branch reference. It keeps 1.4 uA for the discriminator and 0.2 uA for the trim
+branch reference. The input transistor is always an NMOS, because the netlister
+and the layout generator draw only the NMOS-input folded cascode, and a PMOS
+input stands in `signoff/pending`. It keeps 1.4 uA for the discriminator and 0.2 uA for the trim
 DAC, and adds 5 % for mirror error to the channel's current at ff. For every
 input transistor and output reference it takes the largest fold reference that
 fits the current budget, and ranks the candidates by their worst ENC over the
@@ -366,7 +368,7 @@ post scripts' logs).
 | linearity error (%) | at most 5 | 0.40 | 0.44 | 0.79 | 0.39 | 0.44 |
 | baseline shift at 10 nA (mV) | at most 20 | 1.31 | 1.53 | 1.07 | 1.18 | 1.46 |
 | analog current (uA) | at most 5 | 2.938 | 2.742 | 3.170 | 2.933 | 2.944 |
-| sizing model against .noise (%) | at most 25, at tt, ss and ff | 0.02 | 0.46 | 1.47 | | |
+| sizing model against .noise (%) | at most 25, at tt, ss and ff | 0.02 | 0.45 | 1.44 | | |
 
 The same run prints these figures beside the rows:
 
@@ -375,7 +377,7 @@ The same run prints these figures beside the rows:
 | charge gain, 200 e- pulse (uV/e-) | 24.81 | 22.80 | 27.29 | 24.92 | 24.76 |
 | output noise (mV rms) | 4.583 | 4.578 | 4.397 | 4.511 | 4.617 |
 | lowest and highest decade of the noise (%) | 0.21, 0.77 | 0.33, 0.94 | 0.13, 0.57 | 0.22, 0.80 | 0.21, 0.75 |
-| ENC predicted by the sizing model (e- rms) | 184.8 | 201.7 | 158.8 | 180.0 | 186.6 |
+| ENC predicted by the sizing model (e- rms) | 184.8 | 201.7 | 158.8 | 179.9 | 186.7 |
 | baseline shift at 15 nA (mV) | 1.62 | 1.88 | 1.34 | 1.45 | 1.82 |
 
 The worst linearity point and the slowest peak are at 1000 e- at every corner.
