@@ -10,10 +10,14 @@ from ometra import design, gmid, measure, model  # noqa: E402
 
 
 def model_enc():
-    """ENC that the sizing model predicts for the committed sizing at this run's corner."""
+    """ENC that the sizing model predicts for the committed sizing at this run's corner, or None at a corner
+    crossing, where the model has no tables."""
     corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise measure.MeasureError("SIGNOFF_CORNER is not set, so the sizing model has no corner")
     if corner not in model.CORNERS:
-        raise measure.MeasureError(f"SIGNOFF_CORNER is {corner!r}, not a corner of the sizing model")
+        print(f"noise_post: {corner} is not a corner of the sizing model, so enc_model_error_pct is not printed")
+        return None
     vdd, temp, _ = model.CORNERS[corner]
 
     # Refuse a run whose supply or temperature differs from the tables'
@@ -58,6 +62,8 @@ def main():
 
     # Compare the sizing model with the integrated spectrum
     predicted = model_enc()
+    if predicted is None:
+        return
     print(f"enc_model_e = {predicted:.5g}")
     print(f"enc_model_error_pct = {abs(predicted - measured) / measured * 100:.4g}")
 

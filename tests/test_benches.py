@@ -135,12 +135,12 @@ def test_noise_post_on_recorded_runs(tmp_path):
 
 
 @pytest.mark.parametrize("extra", [
-    {"SIGNOFF_CORNER": "nokit"},
+    {"SIGNOFF_CORNER": ""},
     {"SIGNOFF_TEMP": "86"},
     {"SIGNOFF_VDD": "1.3"},
     {"SIGNOFF_VDD": "garbled"},
 ])
-def test_noise_post_refuses_a_foreign_corner(tmp_path, extra):
+def test_noise_post_refuses_a_mislabelled_corner(tmp_path, extra):
     print(f"run the noise post script at tt with {extra}")
     shutil.copy(CASES / "noise_spectrum_tt.txt", tmp_path / "noise_spectrum.txt")
     shutil.copy(CASES / "noise_gain_tt.txt", tmp_path / "noise_gain.txt")
@@ -148,6 +148,19 @@ def test_noise_post_refuses_a_foreign_corner(tmp_path, extra):
     print(done.stderr)
     assert done.returncode == 1
     assert "enc_model_error_pct" not in done.stdout
+
+
+def test_noise_post_leaves_the_model_out_at_a_crossing(tmp_path):
+    print("run the noise post script at a corner crossing, where the sizing model has no tables")
+    shutil.copy(CASES / "noise_spectrum_tt.txt", tmp_path / "noise_spectrum.txt")
+    shutil.copy(CASES / "noise_gain_tt.txt", tmp_path / "noise_gain.txt")
+    done = run_post("noise_post.py", tmp_path, "tt", SIGNOFF_CORNER="ss_cold", SIGNOFF_TEMP="-40")
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    found = spice.figures(done.stdout)
+    assert found["enc_e"] == pytest.approx(196.3, rel=1e-3)
+    assert "enc_model_error_pct" not in found
+    assert "ss_cold is not a corner of the sizing model" in done.stdout
 
 
 def test_noise_post_needs_the_tables(tmp_path):

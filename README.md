@@ -330,7 +330,7 @@ treats as no source, because these figures are mean responses. Note that
 | Bench | Figures | Method |
 |---|---|---|
 | `supply` | `analog_current_ua`, `baseline_offset_mv` | operating point |
-| `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` from 1 kHz to 10 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; the post script evaluates the sizing model for the committed sizing at the run's corner |
+| `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` from 1 kHz to 10 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; the post script evaluates the sizing model for the committed sizing at the run's corner, and leaves it out at a corner crossing, which its tables do not hold |
 | `pulse` | `peaking_time_ns`, `linearity_error_pct`, `gain_mv_per_ke`, `fit_intercept_mv` | ten transients from 1000 to 10000 e- in steps of 1000 e- |
 | `leakage` | `baseline_shift_mv`, `baseline_shift_15na_mv` | DC sweep of the leakage drawn out of `DET`, from 0 to 15 nA |
 
