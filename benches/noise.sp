@@ -8,11 +8,11 @@ Vcol VCOL 0 {vdd}
 Vref VREF 0 0.30
 
 * Feed the reference currents from the periphery
-Ifold VCOL IREF_FOLD 625n
+Ifold VCOL IREF_FOLD 650n
 Icas VCOL IREF_CAS 200n
 Iout IREF_OUT 0 200n
 Ikrum VCOL IREF_KRUM 10n
-Isink IREF_SINK 0 5n
+Isink IREF_SINK 0 15n
 
 Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK column_bias
 Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel
@@ -38,8 +38,12 @@ meas tran peak MAX v(out) from=$start to=200n
 echo "$charge $&baseline $&peak" > noise_gain.txt
 
 * Write the output noise spectrum for the post script
-noise v(out) Isig dec 40 1k 10G
+noise v(out) Isig dec 40 1k 100G 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
+
+* Write every device's output noise over the band for the post script's breakdown
+setplot noise2
+print all > noise_sources.txt
 .endc
 .end

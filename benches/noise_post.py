@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.getcwd())
 
-from ometra import design, gmid, measure, model  # noqa: E402
+from ometra import design, gmid, measure, model, noise_sources  # noqa: E402
 
 
 def model_enc():
@@ -59,6 +59,15 @@ def main():
     print(f"high_decade_pct = {high * 100:.4g}")
     measured = measure.enc(rms, gain)
     print(f"enc_e = {measured:.5g}")
+
+    # Split the output noise by schematic role, and print each group's share of the ENC
+    parts = noise_sources.run_breakdown(run, gain)
+    for group, part in parts.groups.items():
+        print(f"enc_part_{noise_sources.figure_key(group)}_e = {part.enc:.4g}")
+    corner = os.environ.get("SIGNOFF_CORNER") or "an unnamed corner"
+    table = run / "noise_sources_table.txt"
+    table.write_text(noise_sources.format_table(parts, f"noise bench at {corner}, {run}"))
+    print(f"noise_post: wrote {table}")
 
     # Compare the sizing model with the integrated spectrum
     predicted = model_enc()

@@ -8,11 +8,11 @@ Vcol VCOL 0 {vdd}
 Vref VREF 0 0.30
 
 * Feed the reference currents from the periphery
-Ifold VCOL IREF_FOLD 625n
+Ifold VCOL IREF_FOLD 650n
 Icas VCOL IREF_CAS 200n
 Iout IREF_OUT 0 200n
 Ikrum VCOL IREF_KRUM 10n
-Isink IREF_SINK 0 5n
+Isink IREF_SINK 0 15n
 
 Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK column_bias
 Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel

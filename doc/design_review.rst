@@ -2,8 +2,10 @@ Design review
 =============
 
 The table holds the findings R1 to R10 of the Ometra design review of the plan,
-followed by the cases of the second review that held and by the cases found
-while building the channel. Each row gives the fix made
+the cases of the second review that held, the findings F1 to F4 of the review
+of the filtered fold line, the findings of the review of the changed bias
+distribution (filters on three lines, small sources at ``IN``, the noise band
+to 100 GHz), and the cases found while building the channel. Each row gives the fix made
 or planned and the test or run that covers it, or says that the part is not built
 yet. Figures name the command that produced them.
 
@@ -71,8 +73,8 @@ yet. Figures name the command that produced them.
      - ``ometra.model`` computes the rise from the input gm, the capacitances
        at ``IN`` and ``OUT`` and the feedback capacitor, and the fall from the
        pair's gm, and evaluates every noise term at that shaping. At the
-       committed sizing the model gives 184.8, 201.7 and 158.8 e- at tt, ss
-       and ff against 184.8, 200.8 and 161.1 e- measured.
+       committed sizing the model gives 123.1, 140.4 and 103.3 e- at tt, ss
+       and ff against 116.1, 131.5 and 98.5 e- measured.
      - Row ``enc_model`` at tt, ss and ff (post script of ``noise``), and
        ``test_shaping_against_schematic_transient`` in ``tests/test_size.py``,
        which compares the gain and the peaking time of a 200 e- pulse with a
@@ -114,14 +116,13 @@ yet. Figures name the command that produced them.
        mirror slows every charge, not only the small ones, because the rise is
        set by the input gm and the fold-node pole and this CSA does not slew at
        10000 e-. ``ometra size`` predicts the faulted figures before layout
-       (98.4 ns and 235.7 e- at tt, 106.0 ns and 257.5 e- at ss). On the
-       extracted channel of the committed sizing the faulted peaking time is
-       77.0 to 109.6 ns against 28.6 to 42.8 ns clean (faults check of
-       ``signoff run signoff/channel.toml``), and a patched copy measures an
-       ENC of 230.2 e- at tt and 251.6 e- at ss against 184.8 and 200.8 e-
-       clean. That 25 % rise lets ``spec:enc`` catch the fault only once the
-       clean ENC meets its row and stays above about 120 e- at ss. Until then
-       ``mirror_quarter_enc`` stands on the pending list with this analysis.
+       (88.3 ns and 155.8 e- at tt, 98.6 ns and 176.4 e- at ss). Before the
+       bias lines were filtered, the clean ENC missed its row, so
+       ``spec:enc`` could not catch the fault. With the filters the faults
+       check of ``signoff run signoff/channel.toml`` finds the faulted ENC at
+       130.9 to 175.6 e- (four corners over 150 e-) and the faulted peaking
+       time at 52.1 to 79.8 ns, against 98.5 to 131.5 e- and 21.7 to 35.0 ns
+       clean.
      - Fault ``mirror_quarter_peaking`` (``spec:peaking_time``) and fault
        ``mirror_quarter_enc`` (``spec:enc``), in ``signoff/channel.toml``.
    * - At fast devices, 85 C and 1.08 V (a crossing that no planned corner
@@ -189,8 +190,141 @@ yet. Figures name the command that produced them.
      - ``ometra size`` keeps 1.6 uA for the discriminator and the trim DAC,
        adds 5 % for mirror error to the channel's current at ff, and takes the
        largest fold reference that fits. It chose 625 nA (700 nA by hand), and
-       the extracted channel now draws 3.170 uA at ff (model 3.161 uA).
+       650 nA once the fold unit grew to 1 um by 4 um. The extracted channel
+       draws 3.146 uA at ff (model 3.206 uA), so 3.146 + 1.6 uA with 5 % added
+       is 4.98 uA.
      - Row ``analog_current`` at all five corners (``supply`` bench), which
        will hold the whole channel once the discriminator and trim DAC are
        drawn, and ``test_bias_against_operating_point`` in
        ``tests/test_size.py``.
+
+   * - F1. An NMOS capacitor to VSS on the filtered fold line draws gate
+       current through the filter's resistor, pulls the fold gate down and
+       raises the channel's current to about 5.3 uA at tt and 7 uA at ff.
+     - High
+     - No MOS capacitor is used. Each filter's capacitor is a MIM capacitor,
+       which draws no current. The strings' own gate current offsets the lines
+       too: eight NMOS of 40 um on each line cut the fold current by 10 to
+       17 % on the extracted channel (2.43 to 2.77 uA, attempt 1 of the CSA
+       noise section of the user guide), so the strings hold one to three
+       units, and the ``filter`` bench prints each line's offset (0.3 to
+       7.9 mV on the fold line over the corners and crossings).
+     - Own row ``analog_current_fast_hot`` (``supply`` at fast devices, 85 C
+       and 1.08 V, at most 5 uA: 2.79 uA), row ``analog_current`` at five
+       corners, and the offsets of the ``filter`` bench.
+   * - F2. The fold-line filter alone leaves the ENC at 149 e- at tt and
+       166 e- at ss, and the sizing model, with the line filtered, would show
+       margin that the channel does not have.
+     - High
+     - The cascode and output lines are filtered too, the fixed sink at
+       ``IN`` is one 0.15 um by 10 um unit of a matched column-base diode
+       (3 nA), the Krummenacher unit is 0.3 um by 5 um, and the fold unit is
+       1 um by 4 um. The extracted channel gives 116.1, 131.5, 98.5, 115.1
+       and 117.0 e- at tt, ss, ff, sf and fs. The model's total is within 7 %
+       (row ``enc_model``), but its terms are not: it counts no induced gate
+       noise, and its sources at ``IN`` agree in sum only because its column
+       lines are too high and its devices at ``IN`` too low.
+     - Row ``enc`` at five corners; ``tests/test_model_noise.py`` holds each
+       model term to the measured group of the recorded tt run within 10 %,
+       with five comparisons listed as expected failures and their figures.
+   * - F3. A filter capacitor returned to VSS holds a step of ``VDDA`` across
+       the fold source, and the CSA sees about 350 e- per mV.
+     - High
+     - Each filter capacitor returns to the supply of the pixel devices that
+       its line biases (``VDDA`` for the fold and cascode lines, ``VSS`` for
+       the output line), so a step of the whole analog supply moves the line
+       with it.
+     - The ``supply_step`` bench at five corners, which steps the whole
+       analog supply and the pixel's ``VDDA`` alone, and its hand calculation
+       in ``tests/test_benches.py``.
+   * - F4. The model's discharge is too fast, so it overstates the peak loss
+       and integrates the noise of the sources at ``IN`` over too short a
+       time, and it cannot choose a faster discharge.
+     - Medium
+     - Not repaired here. The Krummenacher tail stays at 4 nA, for which
+       linearity (at most 0.25 %), the loop's range and the shift at 15 nA
+       (at most 1.9 mV) are measured. ``ometra size`` names the tail as set
+       by hand. The model's repair is a later issue.
+     - Rows ``linearity`` and ``baseline_shift`` at five corners.
+   * - Changed bias distribution, finding 1. The noise band to 100 GHz would
+       fail its own end-decade rule, because a Krummenacher device with its
+       gate on a 30 fF node gives flat noise far above its transit frequency
+       (a single-device deck of the reviewer).
+     - High
+     - Did not hold on the extracted channel. Its output density falls as
+       about f^-0.9 from 1 to 100 GHz (11.8 to 0.24 nV/rtHz at tt), the
+       highest decade holds 0.36 to 0.51 % of the power at the five corners,
+       and the power above 100 GHz is about 0.08 % at tt, estimated from that
+       slope (``signoff sim signoff/channel.toml noise``).
+     - The end-decade check of ``benches/noise_post.py`` at every corner.
+   * - Changed bias distribution, finding 2. At fast devices, 85 C and 1.08 V
+       the short NMOS sink diode runs at 46 mV, below saturation, so the fixed
+       sink at ``IN`` carries 4.2 to 4.4 nA instead of 3 nA; the 40 um unit
+       did the same. The Krummenacher units are PMOS and stay within 1 %.
+     - Medium
+     - None yet. The loop takes up the extra sink current: the baseline
+       without leakage stays at -5.8 mV and the ENC at that crossing is
+       131.4 e-. Note that the short PMOS tail copies its diode with a
+       drain-voltage error too: an operating point of the schematic gives a
+       tail of 4.5 to 6.0 nA instead of 4 nA and a sink of 3.1 nA (4.25 nA at
+       that crossing), so the compensation source runs at only 0.67 to
+       0.82 nA without leakage (1.49 nA at that crossing). A level shift in
+       the nA diodes, and this margin against mismatch, are left for the
+       threshold work, where the spread matters.
+     - Own row ``baseline_fast_hot``, and the crossings in
+       ``doc/crossings.md``.
+   * - Changed bias distribution, finding 3. The fold sources of every pixel
+       in a column draw gate current through the fold string, so the line's
+       offset grows with the rows.
+     - Medium
+     - Holds for the 4x4 matrix. With the extracted column base, the fold
+       line's offset is 2.0, 2.5 and 4.8 mV at tt and 7.9, 9.5 and 15.5 mV at
+       fast devices, 85 C and 1.08 V for 1, 4 and 16 pixels (scratch runs
+       with extra fold-source gates). A larger matrix needs a shorter string,
+       a larger capacitor or a filter per group of rows.
+     - The ``filter`` bench's offsets for one pixel; the matrix rows, not
+       built yet.
+   * - Changed bias distribution, finding 4. A saturating pixel kicks the
+       filtered fold line through its fold source, and the filter holds the
+       step for the whole hit.
+     - Medium
+     - Measured with two extracted channels on one extracted column base at
+       tt and 40000 e- into one: the other's ``OUT`` dips by 9.5 mV (373 e-)
+       during the hit and rises by 2.5 mV (98 e-) after it. An ideal RC in
+       each pixel cut this to 2.6 mV and 1.3 mV, but a pixel has no room for
+       the capacitors. The rise stays far under the 1000 e- threshold.
+     - Matrix rows ``others_quiet``, not built yet.
+   * - Changed bias distribution, finding 5. A step on the pixel's ``VDDA``
+       alone costs at least 216 e- per mV, and the bench gives it no limit.
+     - Low
+     - The specification has no limit for supply steps. The capacitors
+       return to the supply rail of the column base, which is the pixels'
+       ``VDDA`` in a matrix, and the bench prints both cases, so the
+       datasheet can state them.
+     - The ``supply_step`` bench.
+   * - Changed bias distribution, finding 6. With a CSA of 3.2 uA at ff, the
+       discriminator and the trim DAC, 5 % of mirror error does not fit under
+       5 uA.
+     - Low
+     - Holds with the measured current: 3.146 uA at ff plus 1.6 uA, with 5 %
+       added, is 4.98 uA.
+     - Row ``analog_current``, and the sizing tool's budget.
+   * - Changed bias distribution, finding 7. The string devices (40 um) are
+       longer than the 10 um to which the kit's model card is fitted.
+     - Low
+     - The reviewer's decks show four 10 um devices in series matching one
+       40 um device within 3 % in corner frequency and 0.12 mV in offset. The
+       40 um devices stay, as in the loop and the sink line before.
+     - The ``filter`` bench's corners and offsets.
+   * - A PMOS string with its gate at ``VSS`` on the fold line is nearly open
+       at slow devices and -40 C: the line sat 8 dB under its diode node at
+       DC and 17.6 mV away from it, and the channel current fell from about
+       2.68 to 2.28 uA (``signoff sim signoff/crossings.toml filter`` and
+       ``supply`` on attempt 4 of the CSA noise section).
+     - High
+     - The fold string is three NMOS with the gate at ``VDDA``, which stay on
+       at every corner and crossing (corner 17.4 to 24.6 kHz over the
+       crossings with 1 pF; 10.5 to 20.7 kHz at the five corners with the
+       committed 1.49 pF).
+     - Own row ``fold_filter_corner`` (at most 30 kHz at five corners), and
+       the ``filter`` bench at the crossings.

@@ -19,6 +19,7 @@ class Device:
     w: float
     l: float
     ng: int = 1
+    series: int = 1
 
     @property
     def model(self):
@@ -27,6 +28,11 @@ class Device:
     @property
     def finger_w(self):
         return self.w / self.ng
+
+    def units(self, drain, source):
+        """(drain, source) of each unit of a series string, the inner nets named after the device."""
+        nets = [drain] + [f"{self.name.upper()}_S{index}" for index in range(1, self.series)] + [source]
+        return list(zip(nets[:-1], nets[1:]))
 
 
 def load(path=DEFAULT):
@@ -88,7 +94,14 @@ def device(data, cell, name):
         raise DesignError(f"{where}.ng must be a whole number of fingers, not {ng!r}")
     if kind != "cmim" and w / ng < 0.15 - 1e-9:
         raise DesignError(f"{where} has fingers of {w / ng:g} um, under the kit's 0.15 um")
-    return Device(name, kind, w, l, ng if kind != "cmim" else 1)
+
+    # Chain equal units in series, drain to source, for a long-channel resistor
+    series = entry.get("series", 1)
+    if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+        raise DesignError(f"{where}.series must be a whole number of units, not {series!r}")
+    if kind == "cmim" and series != 1:
+        raise DesignError(f"{where} is a capacitor, which is never drawn in series")
+    return Device(name, kind, w, l, ng if kind != "cmim" else 1, series)
 
 
 def devices(data, cell):

@@ -168,3 +168,37 @@ def peaking_time(start, peak_times, charges, stop=None):
                            "so its peak was not seen")
     worst = int(np.argmax(delays))
     return float(delays[worst]), float(charges[worst])
+
+
+def step_excursion(time, volts, start, stop):
+    """Signed greatest deviation of a waveform from its level at start, within start to stop:
+    (volts, time where it occurs). A greatest deviation within 1 ns of stop is still growing, so it fails."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape:
+        raise MeasureError("the waveform's times and values differ in length")
+    if len(time) < 3:
+        raise MeasureError(f"a waveform of {len(time)} points is too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform's times must be rising")
+    if not stop > start:
+        raise MeasureError(f"the window must end after it starts, not at {stop:g} s for a start at {start:g} s")
+    if not time[0] < start:
+        raise MeasureError(f"the waveform starts at {time[0]:g} s, so it holds no level before the step at {start:g} s")
+    if time[-1] < stop:
+        raise MeasureError(f"the waveform ends at {time[-1]:g} s, before the window's end at {stop:g} s")
+
+    # Take the deviation from the level at the step
+    level = float(np.interp(start, time, volts))
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"the waveform holds no point from {start:g} to {stop:g} s")
+    deviation = volts[inside] - level
+    worst = int(np.argmax(np.abs(deviation)))
+    when = float(time[inside][worst])
+    if when >= stop - PEAK_GUARD:
+        raise MeasureError(f"the greatest deviation ({deviation[worst] * 1e3:.4g} mV) lies at the end of the window "
+                           f"({stop * 1e9:.4g} ns), so the response is still growing there")
+    return float(deviation[worst]), when

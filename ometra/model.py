@@ -99,34 +99,15 @@ class Source:
     pole: float = 0.0
 
 
-class Channel:
-    """The CSA and its column base at one corner, biased from the sizing file and the gm/ID tables."""
+class Lookups:
+    """Device lookups in the gm/ID tables of one corner, remembered across channels."""
 
-    def __init__(self, data, corner, tables=gmid.DEFAULT_DIR, leakage=0.0):
-        if corner not in CORNERS:
-            raise ModelError(f"no corner named {corner!r}; the corners are {', '.join(CORNERS)}")
-        self.data = data
+    def __init__(self, corner, tables):
         self.corner = corner
-        self.vdd, self.temp, self.mim = CORNERS[corner]
-        self.kt = K_B * (self.temp + 273.15)
-        self.leakage = leakage
         self.source = str(Path(tables).resolve())
         self.tables = {kind: _table(kind, corner, tables) for kind in ("nmos", "pmos")}
-        self.csa = design.devices(data, "csa")
-        self.column = design.devices(data, "column_bias")
-        operating = data.get("operating", {})
-        self.vref = float(operating.get("vref", 0.3))
-        self.cd = float(operating.get("detector_capacitance", 100.0)) * 1e-15
-        wiring = data.get("wiring", {})
-        self.wiring = {node: float(wiring.get(node, 0.0)) * 1e-15 for node in ("input", "output", "feedback", "fold")}
-        self.references = {name: float(value) * 1e-9 for name, value in data.get("reference", {}).items()}
-        for name in ("fold", "cascode", "output", "krummenacher", "sink"):
-            if name not in self.references:
-                raise ModelError(f"the sizing file has no reference current {name}")
-        self._bias()
 
-    # Device lookups
-    def _across(self, name, vds):
+    def across(self, name, vds):
         """A drain-source voltage, refused where it leaves the device out of saturation and off the tables."""
         least = float(self.tables["nmos"].vds[0])
         if not vds >= least:
@@ -140,19 +121,19 @@ class Channel:
             _FOUND[key] = compute()
         return _FOUND[key]
 
-    def _point(self, device, vgs, vds):
+    def point(self, device, vgs, vds):
         def compute():
             values = self.tables[device.kind].point(device.l, vgs, vds)
             return Operating(device, values["id_w"] * device.w, vgs, vds, values)
         return self._remember(("point", device, vgs, vds), compute)
 
-    def _at(self, device, current, vds):
+    def at(self, device, current, vds):
         def compute():
             values = self.tables[device.kind].at_current(device.l, current / device.w, vds)
             return Operating(device, current, values["vgs"], vds, values)
         return self._remember(("at", device, current, vds), compute)
 
-    def _diode(self, device, current):
+    def diode(self, device, current):
         """A diode-connected device: bisect its gate voltage, which is also its drain voltage."""
         def compute():
             table = self.tables[device.kind]
@@ -164,21 +145,49 @@ class Channel:
             for _ in range(DIODE_BISECTIONS):
                 middle = (low + high) / 2
                 low, high = (middle, high) if table.point(device.l, middle, middle)["id_w"] < target else (low, middle)
-            return self._at(device, current, (low + high) / 2)
+            return self.at(device, current, (low + high) / 2)
         return self._remember(("diode", device, current), compute)
+
+
+class Bias:
+    """Operating points, currents, capacitances and shaping of the CSA and its column base at one corner."""
+
+    def __init__(self, data, corner, tables=gmid.DEFAULT_DIR, leakage=0.0):
+        if corner not in CORNERS:
+            raise ModelError(f"no corner named {corner!r}; the corners are {', '.join(CORNERS)}")
+        self.data = data
+        self.corner = corner
+        self.vdd, self.temp, self.mim = CORNERS[corner]
+        self.kt = K_B * (self.temp + 273.15)
+        self.leakage = leakage
+        self.lookups = Lookups(corner, tables)
+        self.source, self.tables = self.lookups.source, self.lookups.tables
+        self.csa = design.devices(data, "csa")
+        self.column = design.devices(data, "column_bias")
+        operating = data.get("operating", {})
+        self.vref = float(operating.get("vref", 0.3))
+        self.cd = float(operating.get("detector_capacitance", 100.0)) * 1e-15
+        wiring = data.get("wiring", {})
+        self.wiring = {node: float(wiring.get(node, 0.0)) * 1e-15 for node in ("input", "output", "feedback", "fold")}
+        self.references = {name: float(value) * 1e-9 for name, value in data.get("reference", {}).items()}
+        for name in ("fold", "cascode", "output", "krummenacher", "sink"):
+            if name not in self.references:
+                raise ModelError(f"the sizing file has no reference current {name}")
+        self._solve()
 
     def _mirror_into_diode(self, reference, mirror, diode, current):
         """A diode fed by the mirror of a reference diode, from the other rail."""
-        ref = self._diode(reference, current)
+        look = self.lookups
+        ref = look.diode(reference, current)
         vds = self.vdd / 2
         for _ in range(BIAS_ITERATIONS):
-            out = self._point(mirror, ref.vgs, vds)
-            top = self._diode(diode, out.current)
+            out = look.point(mirror, ref.vgs, vds)
+            top = look.diode(diode, out.current)
             vds = self.vdd - top.vgs
         return ref, out, top
 
-    def _bias(self):
-        csa, col, ref = self.csa, self.column, self.references
+    def _solve(self):
+        csa, col, ref, look = self.csa, self.column, self.references, self.lookups
         op = {}
 
         # Bias lines of the column base
@@ -192,56 +201,55 @@ class Channel:
             col["sink_ref"], col["sink_mirror"], col["sink_diode"], ref["sink"])
 
         # Cascode gate, two pmos diodes below the supply; the lower one's body effect is left out
-        op["cascode_ref"] = self._diode(col["cascode_ref"], ref["cascode"])
-        upper = self._diode(col["cascode_upper"], ref["cascode"])
-        lower = self._diode(col["cascode_lower"], ref["cascode"])
+        op["cascode_ref"] = look.diode(col["cascode_ref"], ref["cascode"])
+        upper = look.diode(col["cascode_upper"], ref["cascode"])
+        lower = look.diode(col["cascode_lower"], ref["cascode"])
         vbp_cas = self.vdd - upper.vgs - lower.vgs
         op["cascode_upper"], op["cascode_lower"] = upper, lower
 
         # Output branch and fold node
         vout = self.vref
-        op["output_sink"] = self._point(csa["output_sink"], op["output_diode"].vgs, vout)
+        op["output_sink"] = look.point(csa["output_sink"], op["output_diode"].vgs, vout)
         out_current = op["output_sink"].current
         vx = vbp_cas + 0.4
         for _ in range(BIAS_ITERATIONS):
-            op["cascode"] = self._at(csa["cascode"], out_current, self._across("cascode", vx - vout))
+            op["cascode"] = look.at(csa["cascode"], out_current, look.across("cascode", vx - vout))
             vx = vbp_cas + op["cascode"].vgs
-        op["fold"] = self._point(csa["fold"], op["fold_diode"].vgs, self.vdd - vx)
+        op["fold"] = look.point(csa["fold"], op["fold_diode"].vgs, self.vdd - vx)
 
         # Input transistor takes what the output branch leaves of the fold current
         in_current = op["fold"].current - out_current
         if in_current <= 0:
             raise ModelError(f"the fold source ({op['fold'].current * 1e9:.0f} nA) does not cover the output branch "
                              f"({out_current * 1e9:.0f} nA) at {self.corner}")
-        op["input"] = self._at(csa["input"], in_current, vx)
+        op["input"] = look.at(csa["input"], in_current, vx)
         vin = op["input"].vgs
 
         # Krummenacher pair, balanced by the compensation loop
         vkt = vout + 0.35
         for _ in range(BIAS_ITERATIONS):
-            op["krummenacher_tail"] = self._point(csa["krummenacher_tail"], op["krummenacher_diode"].vgs,
-                                                  self._across("krummenacher_tail", self.vdd - vkt))
+            op["krummenacher_tail"] = look.point(csa["krummenacher_tail"], op["krummenacher_diode"].vgs,
+                                                 look.across("krummenacher_tail", self.vdd - vkt))
             tail = op["krummenacher_tail"].current
-            op["krummenacher_ref"] = self._at(csa["krummenacher_ref"], tail / 2,
-                                              self._across("krummenacher_ref", vkt - vin))
+            op["krummenacher_ref"] = look.at(csa["krummenacher_ref"], tail / 2,
+                                             look.across("krummenacher_ref", vkt - vin))
             vkt = self.vref + op["krummenacher_ref"].vgs
-        loop_diode = self._diode(csa["loop_diode_lower"], tail / 2)
-        op["krummenacher_out"] = self._at(csa["krummenacher_out"], tail / 2,
-                                          self._across("krummenacher_out", vkt - loop_diode.vgs))
+        loop_diode = look.diode(csa["loop_diode_lower"], tail / 2)
+        op["krummenacher_out"] = look.at(csa["krummenacher_out"], tail / 2,
+                                         look.across("krummenacher_out", vkt - loop_diode.vgs))
 
         # Fixed sink and compensation source at IN
-        op["input_sink"] = self._point(csa["input_sink"], op["sink_diode"].vgs, vin)
+        op["input_sink"] = look.point(csa["input_sink"], op["sink_diode"].vgs, vin)
         comp = op["input_sink"].current + self.leakage - tail / 2
         if comp <= 0:
             raise ModelError(f"the fixed sink at IN ({op['input_sink'].current * 1e9:.2f} nA) is below half the "
                              f"Krummenacher tail ({tail / 2 * 1e9:.2f} nA) at {self.corner}, so the compensation "
                              f"source cannot balance the pair")
-        op["comp_source"] = self._at(csa["comp_source"], comp, self.vdd - vin)
-        op["comp_diode"] = self._diode(csa["comp_diode"], comp)
-        op["comp_degen"] = self._diode(csa["comp_degen"], comp)
+        op["comp_source"] = look.at(csa["comp_source"], comp, self.vdd - vin)
+        op["comp_diode"] = look.diode(csa["comp_diode"], comp)
+        op["comp_degen"] = look.diode(csa["comp_degen"], comp)
         pd = self.vdd - op["comp_diode"].vgs
-        op["comp_drive"] = self._at(csa["comp_drive"], comp,
-                                    self._across("comp_drive", pd - op["comp_degen"].vgs))
+        op["comp_drive"] = look.at(csa["comp_drive"], comp, look.across("comp_drive", pd - op["comp_degen"].vgs))
 
         self.op = op
         self.vin, self.vx, self.vout, self.vbp_cas = vin, vx, vout, vbp_cas
@@ -291,18 +299,25 @@ class Channel:
         rise, _ = self.time_constants()
         return self.op["cascode"].gm / self.fold_capacitance() * rise
 
-    # Compensation loop
+
+class CompensationLoop:
+    """The leakage compensation loop of a biased channel: its range and the baseline shift it leaves."""
+
+    def __init__(self, bias):
+        self.bias = bias
+
     def compensation_gate(self, current):
         """Loop node voltage at which the degenerated driver makes the compensation source carry this current."""
-        degen = self._diode(self.csa["comp_degen"], current)
-        diode = self._diode(self.csa["comp_diode"], current)
-        drive = self._at(self.csa["comp_drive"], current,
-                         self._across("comp_drive", self.vdd - diode.vgs - degen.vgs))
+        bias, look = self.bias, self.bias.lookups
+        degen = look.diode(bias.csa["comp_degen"], current)
+        diode = look.diode(bias.csa["comp_diode"], current)
+        drive = look.at(bias.csa["comp_drive"], current,
+                        look.across("comp_drive", bias.vdd - diode.vgs - degen.vgs))
         return degen.vgs + drive.vgs
 
     def loop_range(self, steps=40):
         """Largest sensor leakage that the loop can return, with 100 mV left across the loop source."""
-        top = self.vdd - 0.1
+        top = self.bias.vdd - 0.1
         low, high = math.log(1e-11), math.log(2e-6)
         for _ in range(steps):
             middle = (low + high) / 2
@@ -311,13 +326,14 @@ class Channel:
             except (gmid.TableError, ModelError):
                 reached = False
             low, high = (middle, high) if reached else (low, middle)
-        return math.exp(low) + self.tail / 2 - self.op["input_sink"].current
+        return math.exp(low) + self.bias.tail / 2 - self.bias.op["input_sink"].current
 
     def baseline_shift(self, leakage):
         """Output shift in volts that a sensor leakage causes, through the loop's finite gain or past its range."""
-        half = self.tail / 2
-        swing = self.feedback_resistance() * half
-        base = self.op["input_sink"].current - half
+        bias, look = self.bias, self.bias.lookups
+        half = bias.tail / 2
+        swing = bias.feedback_resistance() * half
+        base = bias.op["input_sink"].current - half
         excess = leakage - self.loop_range()
         if excess > 0:
             return swing * math.atanh(min(excess / half, 1 - 1e-9))
@@ -325,37 +341,87 @@ class Channel:
         # Loop node swing times its output conductance is the pair imbalance
         rise = self.compensation_gate(base + leakage) - self.compensation_gate(base)
         gate = self.compensation_gate(base)
-        source = self._point(self.csa["loop_source"], self.op["krummenacher_diode"].vgs, self.vdd - gate)
-        diode = self._diode(self.csa["loop_diode_lower"], half)
-        mirror = self._point(self.csa["loop_mirror_lower"], diode.vgs, self._across("loop_mirror_lower", gate / 2))
+        source = look.point(bias.csa["loop_source"], bias.op["krummenacher_diode"].vgs, bias.vdd - gate)
+        diode = look.diode(bias.csa["loop_diode_lower"], half)
+        mirror = look.point(bias.csa["loop_mirror_lower"], diode.vgs, look.across("loop_mirror_lower", gate / 2))
         imbalance = rise * (source.gds + mirror.gds / 2)
         return swing * math.atanh(min(imbalance / half, 1 - 1e-9))
 
-    # Noise
-    def _line(self, diode, mirror, reference, outputs, gain):
-        """Noise of a column-base bias line, as the current it sets in a pixel device."""
-        op = self.op
+
+class LineFilter:
+    """A column-base bias-line filter: a string of long transistors held on, and a MIM capacitor."""
+
+    def __init__(self, bias, name, line_voltage):
+        self.bias = bias
+        self.name = name
+        self.resistor = bias.column[name]
+        self.capacitor = bias.column[f"{name}_cap"]
+        self.line_voltage = line_voltage
+
+    def resistance(self):
+        """Channel resistance of the string near zero drain voltage. The gm/ID tables start at 50 mV and
+        hold no body effect, so the figure is low by a factor that the filter bench shows."""
+        bias, device = self.bias, self.resistor
+        vgs = bias.vdd - self.line_voltage if device.kind == "nmos" else self.line_voltage
+        unit = bias.lookups.point(device, vgs, float(bias.lookups.tables[device.kind].vds[0]))
+        return device.series / unit.gds
+
+    def capacitance(self):
+        cap = self.capacitor
+        return MIM_AREA * self.bias.mim * cap.w * cap.l + MIM_EDGE * 2 * (cap.w + cap.l)
+
+    def pole(self):
+        return self.resistance() * self.capacitance()
+
+    def white(self):
+        """Thermal noise of the string as a voltage density on the line, before the low-pass."""
+        return 4 * self.bias.kt * self.resistance()
+
+
+class NoiseReferral:
+    """The noise sources of a biased channel, referred to the input, and their ENC."""
+
+    def __init__(self, bias):
+        self.bias = bias
+
+    def _line(self, diode, mirror, reference, outputs, gain, line_filter=None):
+        """Noise of a column-base bias line, as the current it sets in a pixel device. A filtered line is
+        low-passed by the filter, whose pole lies far below the diode's own."""
+        op = self.bias.op
         current_gain = op[mirror].gm / op[reference].gm
         white = op[diode].thermal + op[mirror].thermal + current_gain ** 2 * op[reference].thermal
         flicker = op[diode].flicker + op[mirror].flicker + current_gain ** 2 * op[reference].flicker
         cap = op[diode].cgg + op[mirror].drain_cap + sum(op[device].cgg for device in outputs)
         pole = cap / op[diode].gm
+        if line_filter is not None:
+            pole = max(pole, line_filter.pole())
         scale = gain ** 2
         return white * scale, flicker * scale, pole
 
+    def _filter_source(self, line_filter, output):
+        """The filter string's own thermal noise, as the current it sets in the pixel device."""
+        gm = self.bias.op[output].gm
+        return Source(f"{line_filter.name} string", "series", line_filter.white() * gm ** 2, 0.0,
+                      line_filter.pole())
+
     def sources(self):
-        op = self.op
+        op = self.bias.op
         found = []
 
         # Currents that add at the fold or output node, like the input transistor's own
         for name in ("input", "fold", "output_sink"):
             found.append(Source(name, "series", op[name].thermal, op[name].flicker))
+        bias = self.bias
+        fold_filter = LineFilter(bias, "fold_filter", bias.vdd - op["fold_diode"].vgs)
+        output_filter = LineFilter(bias, "output_filter", op["output_diode"].vgs)
         white, flicker, pole = self._line("fold_diode", "fold_mirror", "fold_ref", ["fold"],
-                                          op["fold"].gm / op["fold_diode"].gm)
+                                          op["fold"].gm / op["fold_diode"].gm, fold_filter)
         found.append(Source("fold bias line", "series", white, flicker, pole))
+        found.append(self._filter_source(fold_filter, "fold"))
         white, flicker, pole = self._line("output_diode", "output_mirror", "output_ref",
-                                          ["output_sink"], op["output_sink"].gm / op["output_diode"].gm)
+                                          ["output_sink"], op["output_sink"].gm / op["output_diode"].gm, output_filter)
         found.append(Source("output bias line", "series", white, flicker, pole))
+        found.append(self._filter_source(output_filter, "output_sink"))
 
         # Currents into IN
         found.append(Source("input_sink", "parallel", op["input_sink"].thermal, op["input_sink"].flicker))
@@ -381,39 +447,46 @@ class Channel:
         found.append(Source("Krummenacher bias line", "parallel", white, flicker, pole))
 
         # Sensor leakage
-        if self.leakage > 0:
-            found.append(Source("leakage", "parallel", 2 * Q_E * self.leakage, 0.0))
+        if self.bias.leakage > 0:
+            found.append(Source("leakage", "parallel", 2 * Q_E * self.bias.leakage, 0.0))
         return found
 
     def enc_terms(self):
         """ENC of every source in electrons rms, and the total."""
-        rise, fall = self.time_constants()
-        cf = self.feedback_capacitance()
-        ctotal = self.input_capacitance() + cf
-        gm = self.op["input"].gm
+        bias = self.bias
+        rise, fall = bias.time_constants()
+        cf = bias.feedback_capacitance()
+        ctotal = bias.input_capacitance() + cf
+        gm = bias.op["input"].gm
         result = {}
         for source in self.sources():
             if source.group == "series":
                 terms = enc.enc_terms(tau1=rise, tau2=fall, c_feedback=cf, c_total=ctotal,
                                       series_white=source.white / gm ** 2, series_flicker=source.flicker / gm ** 2,
-                                      feedback_resistance=math.inf, temperature=self.temp + 273.15,
+                                      feedback_resistance=math.inf, temperature=bias.temp + 273.15,
                                       f_low=NOISE_F_LOW, pole=source.pole)
             else:
                 terms = enc.enc_terms(tau1=rise, tau2=fall, c_feedback=cf, c_total=ctotal,
                                       parallel_white=source.white, parallel_flicker=source.flicker,
-                                      feedback_resistance=math.inf, temperature=self.temp + 273.15,
+                                      feedback_resistance=math.inf, temperature=bias.temp + 273.15,
                                       f_low=NOISE_F_LOW, pole=source.pole)
             result[source.name] = float(terms["total"])
         result["total"] = math.sqrt(sum(value ** 2 for value in result.values()))
         return result
 
-    # Pulse response
+
+class PulseResponse:
+    """The pulse response of a biased channel, integrated in time."""
+
+    def __init__(self, bias):
+        self.bias = bias
+
     def pulses(self, charges=PULSE_CHARGES, steps=6000, window=200e-9):
         """Peak amplitude and peaking time of each charge, with the pair's tanh discharge."""
-        rise, fall = self.time_constants()
-        cf = self.feedback_capacitance()
-        half_tail = self.tail / 2
-        swing = self.feedback_resistance() * half_tail
+        rise, fall = self.bias.time_constants()
+        cf = self.bias.feedback_capacitance()
+        half_tail = self.bias.tail / 2
+        swing = self.bias.feedback_resistance() * half_tail
         charges = np.asarray(charges, dtype=float)
         pulse = charges * Q_E / PULSE_LENGTH
 
@@ -443,6 +516,71 @@ class Channel:
             peak = np.where(higher, volts, peak)
             peak_time = np.where(higher, (index + 1) * step, peak_time)
         return peak, peak_time
+
+
+class Channel:
+    """The CSA and its column base at one corner, biased from the sizing file and the gm/ID tables."""
+
+    def __init__(self, data, corner, tables=gmid.DEFAULT_DIR, leakage=0.0):
+        bias = Bias(data, corner, tables, leakage)
+        self._bias = bias
+        self._loop = CompensationLoop(bias)
+        self._noise = NoiseReferral(bias)
+        self._response = PulseResponse(bias)
+
+        # Expose the bias's settings and operating point
+        self.data, self.corner, self.leakage = bias.data, bias.corner, bias.leakage
+        self.vdd, self.temp, self.mim, self.kt = bias.vdd, bias.temp, bias.mim, bias.kt
+        self.source, self.tables, self.csa, self.column = bias.source, bias.tables, bias.csa, bias.column
+        self.vref, self.cd, self.wiring, self.references = bias.vref, bias.cd, bias.wiring, bias.references
+        self.op, self.vin, self.vx, self.vout, self.vbp_cas = bias.op, bias.vin, bias.vx, bias.vout, bias.vbp_cas
+        self.tail = bias.tail
+
+    # Bias
+    def supply_current(self):
+        return self._bias.supply_current()
+
+    def feedback_capacitance(self):
+        return self._bias.feedback_capacitance()
+
+    def input_capacitance(self):
+        return self._bias.input_capacitance()
+
+    def output_capacitance(self):
+        return self._bias.output_capacitance()
+
+    def fold_capacitance(self):
+        return self._bias.fold_capacitance()
+
+    def feedback_resistance(self):
+        return self._bias.feedback_resistance()
+
+    def time_constants(self):
+        return self._bias.time_constants()
+
+    def fold_pole_ratio(self):
+        return self._bias.fold_pole_ratio()
+
+    # Compensation loop
+    def compensation_gate(self, current):
+        return self._loop.compensation_gate(current)
+
+    def loop_range(self, steps=40):
+        return self._loop.loop_range(steps)
+
+    def baseline_shift(self, leakage):
+        return self._loop.baseline_shift(leakage)
+
+    # Noise
+    def sources(self):
+        return self._noise.sources()
+
+    def enc_terms(self):
+        return self._noise.enc_terms()
+
+    # Pulse response
+    def pulses(self, charges=PULSE_CHARGES, steps=6000, window=200e-9):
+        return self._response.pulses(charges, steps, window)
 
     def figures(self, threshold=PULSE_CHARGES[0]):
         """Every predicted figure of this corner; the peak loss is taken at the threshold and at 10000 e-."""

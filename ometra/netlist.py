@@ -39,15 +39,21 @@ CONNECTIONS = {
     },
     "column_bias": {
         "fold_ref": ("IREF_FOLD", "IREF_FOLD", "VSS", "VSS"),
-        "fold_mirror": ("VBP_FOLD", "IREF_FOLD", "VSS", "VSS"),
-        "fold_diode": ("VBP_FOLD", "VBP_FOLD", "VDDA", "VDDA"),
+        "fold_mirror": ("FOLD_DIODE", "IREF_FOLD", "VSS", "VSS"),
+        "fold_diode": ("FOLD_DIODE", "FOLD_DIODE", "VDDA", "VDDA"),
+        "fold_filter": ("VBP_FOLD", "VDDA", "FOLD_DIODE", "VSS"),
+        "fold_filter_cap": ("VBP_FOLD", "VDDA"),
         "cascode_ref": ("IREF_CAS", "IREF_CAS", "VSS", "VSS"),
-        "cascode_mirror": ("VBP_CAS", "IREF_CAS", "VSS", "VSS"),
+        "cascode_mirror": ("CAS_DIODE", "IREF_CAS", "VSS", "VSS"),
         "cascode_upper": ("CASM", "CASM", "VDDA", "VDDA"),
-        "cascode_lower": ("VBP_CAS", "VBP_CAS", "CASM", "VDDA"),
+        "cascode_lower": ("CAS_DIODE", "CAS_DIODE", "CASM", "VDDA"),
+        "cascode_filter": ("VBP_CAS", "VDDA", "CAS_DIODE", "VSS"),
+        "cascode_filter_cap": ("VBP_CAS", "VDDA"),
         "output_ref": ("IREF_OUT", "IREF_OUT", "VDDA", "VDDA"),
-        "output_mirror": ("VBN_OUT", "IREF_OUT", "VDDA", "VDDA"),
-        "output_diode": ("VBN_OUT", "VBN_OUT", "VSS", "VSS"),
+        "output_mirror": ("OUT_DIODE", "IREF_OUT", "VDDA", "VDDA"),
+        "output_diode": ("OUT_DIODE", "OUT_DIODE", "VSS", "VSS"),
+        "output_filter": ("VBN_OUT", "VDDA", "OUT_DIODE", "VSS"),
+        "output_filter_cap": ("VBN_OUT", "VSS"),
         "krummenacher_ref": ("IREF_KRUM", "IREF_KRUM", "VSS", "VSS"),
         "krummenacher_mirror": ("VBP_KRUM", "IREF_KRUM", "VSS", "VSS"),
         "krummenacher_diode": ("VBP_KRUM", "VBP_KRUM", "VDDA", "VDDA"),
@@ -72,7 +78,14 @@ def device_line(dev, nets):
         raise design.DesignError(f"{dev.name} is a {dev.kind} with {len(nets)} terminals, not {wanted}")
     if dev.kind == "cmim":
         return f"X{dev.name} {' '.join(nets)} {dev.model} w={_fmt(dev.w)} l={_fmt(dev.l)}"
-    return f"X{dev.name} {' '.join(nets)} {dev.model} w={_fmt(dev.w)} l={_fmt(dev.l)} ng={dev.ng}"
+    if dev.series == 1:
+        return f"X{dev.name} {' '.join(nets)} {dev.model} w={_fmt(dev.w)} l={_fmt(dev.l)} ng={dev.ng}"
+
+    # Write a series string unit by unit, as the layout draws it
+    drain, gate, source, bulk = nets
+    return "\n".join(f"X{dev.name}__s{index} {unit_drain} {gate} {unit_source} {bulk} {dev.model} "
+                     f"w={_fmt(dev.w)} l={_fmt(dev.l)} ng={dev.ng}"
+                     for index, (unit_drain, unit_source) in enumerate(dev.units(drain, source), start=1))
 
 
 def subckt(data, cell):

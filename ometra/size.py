@@ -27,9 +27,22 @@ DETAILED = 12
 
 # Wiring on IN, OUT, across the feedback capacitor and on the fold node, in fF, from the extraction of the
 # channel drawn from this sizing
-WIRING = {"input": 15.6, "output": 9.1, "feedback": 0.53, "fold": 15.2}
+WIRING = {"input": 12.6, "output": 8.1, "feedback": 0.52, "fold": 14.8}
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+# Sizes that the template sets by hand, which the search takes as they are, with the reason for each
+HAND_SET = {
+    "column-base filters (fold, cascode and output lines)": "one to three long NMOS in series and a MIM "
+    "capacitor of 1 to 1.5 pF each; the string is short because its gate current offsets the line with the "
+    "square of its length",
+    "Krummenacher tail (4 nA) and pair": "set for linearity and the loop's range; the faster discharge that the "
+    "model would choose is not held to the pulse bench yet",
+    "fixed sink at IN (3 nA, one 0.15 um by 10 um unit)": "set above half the tail so that the compensation "
+    "source stays on without leakage, in a small unit to keep its induced gate noise low",
+    "fold-source unit (1 um by 4 um)": "set long to lower the fold source's gm within the headroom at ss",
+    "feedback capacitor, loop capacitor and loop devices": "set by hand with the first layout",
+}
 
 
 class SizingError(ValueError):
@@ -242,4 +255,8 @@ def write(spec, out, tables=gmid.DEFAULT_DIR, report=print):
     for corner, figures in fault.items():
         report(f"size: mirror cut to a quarter at {corner}: ENC {figures['enc_e']:.1f} e-, "
                f"peaking time {figures['peaking_time_ns']:.1f} ns")
+
+    # Name what the search left to the template
+    for name, reason in HAND_SET.items():
+        report(f"size: set by hand: {name}: {reason}")
     return out, choice, predicted

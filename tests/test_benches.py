@@ -11,12 +11,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ometra import measure, spice
+from ometra import design, measure, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
+TABLES = ROOT / "build" / "gmid"
 KT = 1.380649e-23 * 300.15
+Q_E = 1.602176634e-19
 
 
 def source_lines(deck):
@@ -88,6 +90,13 @@ CORNER_ENV = {
 }
 
 
+def copy_noise_sources(folder):
+    """The noise summary and the cells of the extracted channel's run at tt, which the noise post script
+    splits by role beside the recorded spectrum."""
+    for name in ("noise_sources.txt", "cells.spice"):
+        shutil.copy(CASES / "noise_run_tt" / name, Path(folder) / name)
+
+
 def run_post(script, folder, corner="tt", **extra):
     env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin", **CORNER_ENV[corner], **extra}
     return subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, capture_output=True, text=True, env=env)
@@ -117,6 +126,7 @@ def test_noise_post_on_recorded_runs(tmp_path):
         folder.mkdir()
         shutil.copy(CASES / f"noise_spectrum_{corner}.txt", folder / "noise_spectrum.txt")
         shutil.copy(CASES / f"noise_gain_{corner}.txt", folder / "noise_gain.txt")
+        copy_noise_sources(folder)
         done = run_post("noise_post.py", folder, corner)
         if passes:
             assert done.returncode == 0, done.stderr
@@ -128,6 +138,7 @@ def test_noise_post_on_recorded_runs(tmp_path):
             error = abs(found["enc_model_e"] - found["enc_e"]) / found["enc_e"] * 100
             print(f"model {found['enc_model_e']} e- against {found['enc_e']} e-: {found['enc_model_error_pct']} %")
             assert found["enc_model_error_pct"] == pytest.approx(error, rel=1e-3, abs=1e-3)
+            assert "enc_part_column_fold_line_e" in found
         else:
             # The slow corner's spectrum holds 1.22 % in its lowest decade, so the bench must fail
             assert done.returncode == 1
@@ -144,6 +155,7 @@ def test_noise_post_refuses_a_mislabelled_corner(tmp_path, extra):
     print(f"run the noise post script at tt with {extra}")
     shutil.copy(CASES / "noise_spectrum_tt.txt", tmp_path / "noise_spectrum.txt")
     shutil.copy(CASES / "noise_gain_tt.txt", tmp_path / "noise_gain.txt")
+    copy_noise_sources(tmp_path)
     done = run_post("noise_post.py", tmp_path, "tt", **extra)
     print(done.stderr)
     assert done.returncode == 1
@@ -154,6 +166,7 @@ def test_noise_post_leaves_the_model_out_at_a_crossing(tmp_path):
     print("run the noise post script at a corner crossing, where the sizing model has no tables")
     shutil.copy(CASES / "noise_spectrum_tt.txt", tmp_path / "noise_spectrum.txt")
     shutil.copy(CASES / "noise_gain_tt.txt", tmp_path / "noise_gain.txt")
+    copy_noise_sources(tmp_path)
     done = run_post("noise_post.py", tmp_path, "tt", SIGNOFF_CORNER="ss_cold", SIGNOFF_TEMP="-40")
     print(done.stdout)
     assert done.returncode == 0, done.stderr
@@ -170,6 +183,7 @@ def test_noise_post_needs_the_tables(tmp_path):
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(CASES / "noise_spectrum_tt.txt", tmp_path / "noise_spectrum.txt")
     shutil.copy(CASES / "noise_gain_tt.txt", tmp_path / "noise_gain.txt")
+    copy_noise_sources(tmp_path)
     env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin", **CORNER_ENV["tt"]}
     done = subprocess.run([sys.executable, str(copy / "benches" / "noise_post.py")], cwd=copy, capture_output=True,
                           text=True, env=env)
@@ -227,3 +241,105 @@ def test_noise_free_benches_repeat():
     for bench, (first, second) in results.items():
         print(f"{bench}: {first}")
         assert first == second, f"{bench} printed {first} and then {second}"
+
+
+def supply_step_run(folder):
+    """A copy of the synthetic supply step run, whose pulses peak at 5, -16 and 80 mV."""
+    for path in sorted((CASES / "supply_step").glob("*.txt")):
+        shutil.copy(path, folder / path.name)
+    return folder
+
+
+def test_supply_step_post_on_synthetic_run(tmp_path):
+    print("run the supply step post script on pulses of 5 mV for 200 e-, -16 mV and 80 mV for 10 mV steps")
+    done = run_post("supply_step_post.py", supply_step_run(tmp_path))
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    found = spice.figures(done.stdout)
+
+    # 5 mV over 200 e- is 25 uV/e-, so 80 mV is 3200 e- and 320 e- per mV of the 10 mV step
+    assert found["gain_uv_per_e"] == pytest.approx(25, rel=1e-6)
+    assert found["pixel_step_signed_e_per_mv"] == pytest.approx(320, rel=1e-6)
+    assert found["pixel_step_e_per_mv"] == pytest.approx(320, rel=1e-6)
+    assert found["supply_step_signed_e_per_mv"] == pytest.approx(-64, rel=1e-6)
+    assert found["supply_step_e_per_mv"] == pytest.approx(64, rel=1e-6)
+    assert (found["gain_peak_ns"], found["supply_step_peak_ns"], found["pixel_step_peak_ns"]) == (36, 50, 56)
+
+
+def replace_line(path, number, text):
+    lines = path.read_text().splitlines()
+    lines[number] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_column(path):
+    rows = [line.split()[:3] for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def step_vcol(path):
+    table = np.loadtxt(path)
+    table[:, 3] = table[:, 2]
+    np.savetxt(path, table, fmt="% .10e")
+
+
+def flip(path):
+    table = np.loadtxt(path)
+    table[:, 1] = 0.6 - table[:, 1]
+    np.savetxt(path, table, fmt="% .10e")
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (lambda run: (run / "supply_step_pixel.txt").unlink(), "no data file"),
+    (lambda run: (run / "supply_step_setup.txt").unlink(), "no data file"),
+    (lambda run: replace_line(run / "supply_step_whole.txt", 60, "1.2E-07 failed 1.21 1.21"), "not a number"),
+    (lambda run: (run / "supply_step_gain.txt").write_text(""), "holds no data"),
+    (lambda run: drop_column(run / "supply_step_pixel.txt"), "3 fields"),
+    (lambda run: step_vcol(run / "supply_step_pixel.txt"), "pixel run moved VCOL by 10 mV, not 0 mV"),
+    (lambda run: shutil.copy(run / "supply_step_pixel.txt", run / "supply_step_whole.txt"),
+     "whole run moved VCOL by 0 mV, not 10 mV"),
+    (lambda run: shutil.copy(run / "supply_step_pixel.txt", run / "supply_step_gain.txt"),
+     "gain run moved VDDA by 10 mV, not 0 mV"),
+    (lambda run: replace_line(run / "supply_step_setup.txt", 1, "5E-08 8E-08 200 0.01"), "still growing"),
+    (lambda run: replace_line(run / "supply_step_setup.txt", 1, "5E-08 3.5E-07 200 0"), "must be positive"),
+    (lambda run: flip(run / "supply_step_gain.txt"), "wrong sign"),
+    (lambda run: (run / "supply_step_setup.txt").write_text("h\n5E-08 3.5E-07 200 0.01\n5E-08 3.5E-07 200 0.01\n"),
+     "2 rows"),
+], ids=["no-pixel", "no-setup", "garbled", "empty", "three-columns", "vcol-stepped", "vcol-held", "gain-stepped",
+        "window-too-short", "no-step", "falling-gain", "two-setups"])
+def test_supply_step_post_refuses_bad_runs(tmp_path, spoil, words):
+    print(f"supply_step_post.py must fail with '{words}'")
+    run = supply_step_run(tmp_path)
+    spoil(run)
+    done = run_post("supply_step_post.py", run)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert re.search(words, done.stderr), done.stderr
+    assert "e_per_mv" not in done.stdout
+
+
+def test_pixel_step_against_hand_calculation():
+    print("compare the pixel's VDDA step at tt with (gm_fold / gm_in) x C_in / q from the sizing model")
+    if not (TABLES / "tt_nmos.npz").is_file():
+        pytest.fail("no gm/ID tables in build/gmid: run make gmid first")
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on the path")
+    for built in ("netlist/channel.spice", "gds/channel.gds"):
+        if not (ROOT / "build" / built).is_file():
+            pytest.fail(f"build/{built} is missing; run make build first")
+
+    # Refer the fold current step to the input and charge everything at IN, feedback included
+    channel = model.Channel(design.load(ROOT / "design" / "channel.toml"), "tt", TABLES)
+    fold, gate = channel.op["fold"].gm, channel.op["input"].gm
+    capacitance = channel.input_capacitance() + channel.feedback_capacitance()
+    hand = fold / gate * capacitance * 1e-3 / Q_E
+    print(f"gm {fold * 1e6:.2f} uS over {gate * 1e6:.2f} uS, {capacitance * 1e15:.1f} fF: {hand:.1f} e- per mV")
+
+    # Allow 25 %, which still catches a factor of 2. The bench came out 7.7 % under the hand value on the
+    # sizing before the bias-line filters and 14.1 % under it on the committed one; a few percent of that is
+    # traced in README.md ("Supply step"), the rest is not explained.
+    figures = bench_figures("supply_step")
+    bench = float(figures["pixel_step_e_per_mv"])
+    print(f"bench {bench:.1f} e- per mV, {(bench / hand - 1) * 100:+.1f} % from the hand value")
+    assert float(figures["pixel_step_signed_e_per_mv"]) > 0, "a rising VDDA must act like collected electrons"
+    assert bench == pytest.approx(hand, rel=0.25)

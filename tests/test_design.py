@@ -88,3 +88,31 @@ def test_missing_and_garbled_files(tmp_path):
         design.device(data, "csa", "cascode")
     with pytest.raises(design.DesignError, match="no cell"):
         design.devices(data, "discriminator")
+
+
+@pytest.mark.parametrize("value", [0, -2, 1.5, "3", True])
+def test_garbled_series_fails(tmp_path, value):
+    print(f"refuse a series count of {value!r}")
+    text = design.DEFAULT.read_text().replace("series = 3", f"series = {value!r}".replace("'", '"').replace("True", "true"), 1)
+    path = tmp_path / "channel.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match="series"):
+        design.devices(design.load(path), "column_bias")
+
+
+def test_capacitor_in_series_fails(tmp_path):
+    print("refuse a MIM capacitor drawn as a series string")
+    text = design.DEFAULT.read_text().replace('[column_bias.fold_filter_cap]\nkind = "cmim"\n',
+                                              '[column_bias.fold_filter_cap]\nkind = "cmim"\nseries = 2\n', 1)
+    path = tmp_path / "channel.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match="capacitor"):
+        design.devices(design.load(path), "column_bias")
+
+
+def test_series_units_chain_through_named_nets():
+    print("list the units of a string of two and of a single device")
+    two = design.Device("cascode_filter", "nmos", 0.15, 40.0, 1, 2)
+    assert two.units("VBP_CAS", "CAS_DIODE") == [("VBP_CAS", "CASCODE_FILTER_S1"), ("CASCODE_FILTER_S1", "CAS_DIODE")]
+    one = design.Device("output_filter", "nmos", 0.15, 40.0, 1)
+    assert one.units("VBN_OUT", "OUT_DIODE") == [("VBN_OUT", "OUT_DIODE")]

@@ -103,7 +103,7 @@ def test_bad_sizing_files(tmp_path):
 def test_device_count(built, cell):
     sizes = design.devices(design.load(), cell)
     assert set(sizes) == set(layout.DEVICES[cell])
-    fingers = sum(d.ng for d in sizes.values() if d.kind != "cmim")
+    fingers = sum(d.ng * d.series for d in sizes.values() if d.kind != "cmim")
     caps = sum(1 for d in sizes.values() if d.kind == "cmim")
 
     gds, top = read(built, cell)

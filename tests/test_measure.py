@@ -199,3 +199,68 @@ def test_kt_over_c_by_hand():
     freq = np.logspace(0, 13, 2601)
     density = np.sqrt(4 * KT * resistance) / np.sqrt(1 + (2 * math.pi * freq * resistance * capacitance) ** 2)
     assert measure.integrate_noise(freq, density) == pytest.approx(math.sqrt(KT / capacitance), rel=2e-3)
+
+
+def bump(time, start, peak, rise):
+    """A unipolar pulse that reaches peak exactly at start + rise."""
+    after = np.clip(time - start, 0, None) / rise
+    return peak * after * np.exp(1 - after)
+
+
+STEP_TIME = np.arange(0, 3501) * 0.1e-9
+
+
+@pytest.mark.parametrize("peak", [80e-3, -16e-3])
+def test_step_excursion_by_hand(peak):
+    print(f"find a {peak * 1e3:+g} mV excursion 56 ns after a step at 50 ns, on a 0.3 V baseline")
+    volts = 0.3 + bump(STEP_TIME, 50e-9, peak, 56e-9)
+    excursion, when = measure.step_excursion(STEP_TIME, volts, 50e-9, 350e-9)
+    assert excursion == pytest.approx(peak, rel=1e-9)
+    assert when == pytest.approx(106e-9, abs=1e-12)
+
+
+def test_step_excursion_greatest_in_both_orders():
+    print("take the larger lobe, of either sign, whether it comes first or second")
+    early, late = 60e-9, 160e-9
+    for first, second in ((4e-3, -6e-3), (6e-3, -4e-3), (-6e-3, 4e-3), (-4e-3, 6e-3)):
+        volts = 0.3 + bump(STEP_TIME, 50e-9, first, early - 50e-9) + bump(STEP_TIME, 150e-9, second, late - 150e-9)
+        excursion, when = measure.step_excursion(STEP_TIME, volts, 50e-9, 350e-9)
+        larger, at = (first, early) if abs(first) > abs(second) else (second, late)
+        print(f"  lobes {first * 1e3:+g} and {second * 1e3:+g} mV: {excursion * 1e3:+.4f} mV at {when * 1e9:.1f} ns")
+        assert when == pytest.approx(at, abs=0.2e-9)
+        assert excursion == pytest.approx(larger, rel=2e-2)
+
+
+def test_step_excursion_from_the_level_at_the_step():
+    print("measure from the level at the step, not from the first point")
+    volts = 0.29 + 0.01 * np.clip(STEP_TIME / 50e-9, 0, 1) + bump(STEP_TIME, 50e-9, 5e-3, 36e-9)
+    excursion, _ = measure.step_excursion(STEP_TIME, volts, 50e-9, 350e-9)
+    assert excursion == pytest.approx(5e-3, rel=1e-9)
+
+
+def test_step_excursion_window_that_misses_the_peak_fails():
+    print("accept a peak 1.1 ns before the window's end, refuse one 0.9 ns before it and a window that ends early")
+    volts = 0.3 + bump(STEP_TIME, 50e-9, 80e-3, 56e-9)
+    assert measure.step_excursion(STEP_TIME, volts, 50e-9, 107.1e-9)[1] == pytest.approx(106e-9, abs=1e-12)
+    with pytest.raises(measure.MeasureError, match="still growing"):
+        measure.step_excursion(STEP_TIME, volts, 50e-9, 106.9e-9)
+    with pytest.raises(measure.MeasureError, match="still growing"):
+        measure.step_excursion(STEP_TIME, volts, 50e-9, 80e-9)
+
+
+@pytest.mark.parametrize("time, volts, start, stop, words", [
+    ([0, 1e-9, 2e-9], [0.3, 0.3], 0.5e-9, 1.5e-9, "differ in length"),
+    ([0, 1e-9], [0.3, 0.3], 0.5e-9, 0.9e-9, "too short"),
+    ([0, 1e-9, 2e-9, 3e-9], [0.3, float("nan"), 0.3, 0.3], 0.5e-9, 2.5e-9, "not finite"),
+    ([0, 2e-9, 1e-9, 3e-9], [0.3] * 4, 0.5e-9, 2.5e-9, "rising"),
+    ([0, 1e-9, 1e-9, 3e-9], [0.3] * 4, 0.5e-9, 2.5e-9, "rising"),
+    ([0, 1e-9, 2e-9, 3e-9], [0.3] * 4, 2e-9, 2e-9, "end after it starts"),
+    ([0, 1e-9, 2e-9, 3e-9], [0.3] * 4, 0, 2.5e-9, "no level before"),
+    ([0, 1e-9, 2e-9, 3e-9], [0.3] * 4, 0.5e-9, 3.5e-9, "before the window's end"),
+    ([0, 1e-9, 2e-9, 5e-9], [0.3] * 4, 2.2e-9, 2.8e-9, "no point"),
+], ids=["unequal", "short", "nan", "falling-time", "repeated-time", "empty-window", "no-level", "short-run",
+        "no-point"])
+def test_step_excursion_bad_input_fails(time, volts, start, stop, words):
+    print(f"refuse a waveform or window with {words}")
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.step_excursion(time, volts, start, stop)

@@ -6,7 +6,7 @@ import pytest
 
 from ometra import design, netlist
 
-DEVICE_COUNT = {"csa": 19, "column_bias": 16, "channel": 0}
+DEVICE_COUNT = {"csa": 19, "column_bias": 25, "channel": 0}
 
 
 @pytest.fixture(scope="module")
@@ -71,3 +71,26 @@ def test_wrong_terminal_count_fails():
     dev = design.Device("input", "nmos", 1.0, 0.3, 1)
     with pytest.raises(design.DesignError, match="terminals"):
         netlist.device_line(dev, ("X", "IN"))
+
+
+def test_series_string_is_chained():
+    print("write a string of three units and check that each unit's source is the next one's drain")
+    dev = design.Device("fold_filter", "nmos", 0.15, 40.0, 1, 3)
+    lines = netlist.device_line(dev, ("VBP_FOLD", "VDDA", "FOLD_DIODE", "VSS")).splitlines()
+    print("\n".join(lines))
+    nets = [line.split()[1:5] for line in lines]
+    assert [line.split()[0] for line in lines] == ["Xfold_filter__s1", "Xfold_filter__s2", "Xfold_filter__s3"]
+    assert nets[0][0] == "VBP_FOLD" and nets[-1][2] == "FOLD_DIODE"
+    assert [n[2] for n in nets[:-1]] == [n[0] for n in nets[1:]]
+    assert all(n[1] == "VDDA" and n[3] == "VSS" for n in nets)
+    assert len({n[2] for n in nets}) == 3
+
+
+def test_written_strings_match_the_sizing(written):
+    print("count the units of every series string in the column base's netlist")
+    sizes = design.devices(design.load(), "column_bias")
+    for name, device in sizes.items():
+        if device.series > 1:
+            found = [line for line in written["column_bias"].splitlines() if line.startswith(f"X{name}__s")]
+            print(f"{name}: {len(found)} units of {device.series}")
+            assert len(found) == device.series

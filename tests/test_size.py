@@ -74,6 +74,11 @@ def test_fresh_sizing_equals_committed():
     assert fresh.splitlines()[0].startswith("# Written by ometra size")
     assert fresh == kept, "design/channel.toml is stale: run make size and commit it"
 
+    # Check that every size left to the template is named with its reason
+    hand = [line for line in done.stdout.splitlines() if line.startswith("size: set by hand: ")]
+    for name in ("filters", "Krummenacher tail", "fixed sink at IN", "fold-source unit"):
+        assert any(name in line for line in hand), f"ometra size does not name {name} as set by hand"
+
 
 def test_benches_feed_the_committed_references():
     print("compare the reference currents of every bench with the sizing file")

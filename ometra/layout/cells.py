@@ -34,15 +34,21 @@ DEVICES = {
     },
     "column_bias": {
         "fold_ref": ("IREF_FOLD", "IREF_FOLD", "VSS", "VSS"),
-        "fold_mirror": ("VBP_FOLD", "IREF_FOLD", "VSS", "VSS"),
-        "fold_diode": ("VBP_FOLD", "VBP_FOLD", "VDDA", "VDDA"),
+        "fold_mirror": ("FOLD_DIODE", "IREF_FOLD", "VSS", "VSS"),
+        "fold_diode": ("FOLD_DIODE", "FOLD_DIODE", "VDDA", "VDDA"),
+        "fold_filter": ("VBP_FOLD", "VDDA", "FOLD_DIODE", "VSS"),
+        "fold_filter_cap": ("VBP_FOLD", "VDDA"),
         "cascode_ref": ("IREF_CAS", "IREF_CAS", "VSS", "VSS"),
-        "cascode_mirror": ("VBP_CAS", "IREF_CAS", "VSS", "VSS"),
+        "cascode_mirror": ("CAS_DIODE", "IREF_CAS", "VSS", "VSS"),
         "cascode_upper": ("CASM", "CASM", "VDDA", "VDDA"),
-        "cascode_lower": ("VBP_CAS", "VBP_CAS", "CASM", "VDDA"),
+        "cascode_lower": ("CAS_DIODE", "CAS_DIODE", "CASM", "VDDA"),
+        "cascode_filter": ("VBP_CAS", "VDDA", "CAS_DIODE", "VSS"),
+        "cascode_filter_cap": ("VBP_CAS", "VDDA"),
         "output_ref": ("IREF_OUT", "IREF_OUT", "VDDA", "VDDA"),
-        "output_mirror": ("VBN_OUT", "IREF_OUT", "VDDA", "VDDA"),
-        "output_diode": ("VBN_OUT", "VBN_OUT", "VSS", "VSS"),
+        "output_mirror": ("OUT_DIODE", "IREF_OUT", "VDDA", "VDDA"),
+        "output_diode": ("OUT_DIODE", "OUT_DIODE", "VSS", "VSS"),
+        "output_filter": ("VBN_OUT", "VDDA", "OUT_DIODE", "VSS"),
+        "output_filter_cap": ("VBN_OUT", "VSS"),
         "krummenacher_ref": ("IREF_KRUM", "IREF_KRUM", "VSS", "VSS"),
         "krummenacher_mirror": ("VBP_KRUM", "IREF_KRUM", "VSS", "VSS"),
         "krummenacher_diode": ("VBP_KRUM", "VBP_KRUM", "VDDA", "VDDA"),
@@ -101,9 +107,11 @@ RECIPES = {
     ),
     "column_bias": Recipe(
         lower=[["fold_ref", "fold_mirror"], ["cascode_ref", "cascode_mirror"], ["output_diode"],
-               ["krummenacher_ref", "krummenacher_mirror"], ["sink_diode"]],
+               ["krummenacher_ref", "krummenacher_mirror"], ["sink_diode"],
+               ["fold_filter"], ["cascode_filter"], ["output_filter"]],
         upper=[["fold_diode"], ["cascode_upper", "cascode_lower"], ["output_ref", "output_mirror"],
                ["krummenacher_diode"], ["sink_ref", "sink_mirror"]],
+        caps=["fold_filter_cap", "cascode_filter_cap", "output_filter_cap"],
         lower_rows=3,
         upper_rows=3,
         width=46.0,
@@ -297,6 +305,16 @@ def _units(layout, cell_name, recipe, device_name, device, limit):
     well = GROUND if device.kind == "nmos" else SUPPLY
     if bulk != well:
         raise LayoutError(f"{cell_name}.{device_name}: bulk {bulk} is not the {well} of its well or substrate")
+
+    # Draw a series string as one block per unit, chained through its inner nets
+    if device.series > 1:
+        single = dataclasses.replace(device, series=1)
+        found = []
+        for index, (unit_drain, unit_source) in enumerate(device.units(drain, source), start=1):
+            name = f"{cell_name}_{device_name}_s{index}"
+            found.append((name, mos(layout, name, single, unit_drain, gate, unit_source, recipe.alone,
+                                    recipe.full_straps)))
+        return found
     for count in range(1, device.ng + 1):
         if device.ng % count:
             continue

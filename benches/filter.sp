@@ -1,0 +1,46 @@
+* filter: corner frequency of the column base's bias-line filters
+* The column base runs from its own supply, as in the supply bench.
+
+Vdda VDDA 0 {vdd}
+Vcol VCOL 0 {vdd}
+Vref VREF 0 0.30
+
+* Feed the reference currents, with a small-signal part on the three filtered lines
+Ifold VCOL IREF_FOLD 650n ac 1n
+Icas VCOL IREF_CAS 200n ac 1n
+Iout IREF_OUT 0 200n ac 1n
+Ikrum VCOL IREF_KRUM 10n
+Isink IREF_SINK 0 15n
+
+Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK column_bias
+Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel
+Cdet IN 0 100f
+
+.control
+* Take each line over the diode node that feeds it
+ac dec 40 0.1 100meg
+let fold = vdb(vbp_fold) - vdb(xbias.fold_diode)
+let cascode = vdb(vbp_cas) - vdb(xbias.cas_diode)
+let output = vdb(vbn_out) - vdb(xbias.out_diode)
+meas ac fold_corner WHEN fold=-3 FALL=1
+meas ac cascode_corner WHEN cascode=-3 FALL=1
+meas ac output_corner WHEN output=-3 FALL=1
+
+* Report the corners in kHz
+let fold_khz = fold_corner / 1000
+let cascode_khz = cascode_corner / 1000
+let output_khz = output_corner / 1000
+echo "fold_filter_khz = $&fold_khz"
+echo "cascode_filter_khz = $&cascode_khz"
+echo "output_filter_khz = $&output_khz"
+
+* Report the offset of each line from its diode node
+op
+let fold_offset = (v(vbp_fold) - v(xbias.fold_diode)) * 1000
+let cascode_offset = (v(vbp_cas) - v(xbias.cas_diode)) * 1000
+let output_offset = (v(vbn_out) - v(xbias.out_diode)) * 1000
+echo "fold_filter_offset_mv = $&fold_offset"
+echo "cascode_filter_offset_mv = $&cascode_offset"
+echo "output_filter_offset_mv = $&output_offset"
+.endc
+.end

@@ -1,0 +1,59 @@
+* supply_step: charge that a 10 mV step of the analog supply puts on the CSA output
+* The column base runs from VCOL and the channel from VDDA; in a matrix both are one analog supply.
+
+.param qe=1.602e-19 electrons=0 tcharge=1n tevent=50n tedge=1n pixel_step=0 column_step=0
+
+* Step each supply from its operating point at tevent
+Vdda VDDA 0 pwl(0 {vdd} {tevent} {vdd} {tevent+tedge} {vdd+pixel_step})
+Vcol VCOL 0 pwl(0 {vdd} {tevent} {vdd} {tevent+tedge} {vdd+column_step})
+Vref VREF 0 0.30
+
+* Feed the reference currents from the periphery
+Ifold VCOL IREF_FOLD 650n
+Icas VCOL IREF_CAS 200n
+Iout IREF_OUT 0 200n
+Ikrum VCOL IREF_KRUM 10n
+Isink IREF_SINK 0 15n
+
+Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK column_bias
+Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel
+
+* Draw the collected charge out of the detector
+Cdet DET 0 100f
+Isig DET 0 dc 0 pulse(0 {electrons*qe/tcharge} {tevent} 0.1n 0.1n {tcharge-0.1n})
+
+* Hold the transient noise sources at zero, because the figures are mean responses
+Vnser DET IN dc 0 trnoise(0 0 0 0)
+Inpar IN 0 dc 0 trnoise(0 0 0 0)
+
+.control
+set wr_singlescale
+set charge = 200
+set step = 0.01
+set event = 50e-9
+set stop = 350e-9
+alterparam tevent = $event
+echo "event_s stop_s charge_e step_v" > supply_step_setup.txt
+echo "$event $stop $charge $step" >> supply_step_setup.txt
+
+* Measure the gain of a 200 e- pulse, as the noise bench does
+alterparam electrons = $charge
+reset
+tran 0.1n $stop
+wrdata supply_step_gain.txt v(out) v(vdda) v(vcol)
+
+* Step VDDA and VCOL together without charge
+alterparam electrons = 0
+alterparam pixel_step = $step
+alterparam column_step = $step
+reset
+tran 0.1n $stop
+wrdata supply_step_whole.txt v(out) v(vdda) v(vcol)
+
+* Step the pixel's VDDA alone
+alterparam column_step = 0
+reset
+tran 0.1n $stop
+wrdata supply_step_pixel.txt v(out) v(vdda) v(vcol)
+.endc
+.end

@@ -9,11 +9,12 @@ once and sends the gate voltages up the column, where every pixel mirrors them
 again.
 
 This release sizes the CSA's input transistor and branch currents from Ometra's
-own gm/ID tables, draws the CSA and the column base, and measures them after
-extraction against the specification's rows for noise, pulse shape, leakage,
-supply current and the sizing model's accuracy. The discriminator, trim DAC,
-injection, pixel, matrices and hand-over views are not built yet, and every part
-that is missing stands in `signoff/pending`.
+own gm/ID tables, draws the CSA and the column base with its bias-line filters,
+and measures them after extraction against the specification's rows for noise,
+pulse shape, leakage, supply current and the sizing model's accuracy. The CSA
+meets every one of those rows at the five corners, the ENC row included. The
+discriminator, trim DAC, injection, pixel, matrices and hand-over views are not
+built yet, and every part that is missing stands in `signoff/pending`.
 
 ## Setting up a machine
 
@@ -66,22 +67,23 @@ CI prints at the end of every run.
 
 ## The CSA
 
-The input transistor is an NMOS (8 um by 0.13 um in eight fingers, chosen by
-`ometra size`) in a folded cascode. A PMOS source mirrored four times from the
-column base feeds the fold node with 2.9 uA, and the input transistor carries
-what the 0.2 uA output branch leaves of it. The output branch runs through a PMOS cascode
+The input transistor is an NMOS (6 um by 0.2 um in six fingers, chosen by
+`ometra size`) in a folded cascode. A PMOS source of four 1 um by 4 um units,
+mirrored from one such unit in the column base, feeds the fold node with 2.9 uA,
+and the input transistor carries what the 0.2 uA output branch leaves of it. The output branch runs through a PMOS cascode
 (1 um by 0.5 um) into an NMOS sink. The output rises when the sensor collects
 electrons. A MIM capacitor of 1.8 um by 1.8 um (5.1 fF at the typical corner) is
 the feedback capacitor.
 
-The Krummenacher pair (two PMOS of 0.45 um by 3.35 um with a 4 nA tail) compares
-`OUT` with `VREF`. Its reference side feeds `IN`, and discharges the feedback
+The Krummenacher pair (two PMOS of 0.45 um by 3.35 um with a 4 nA tail of four
+0.3 um by 5 um units) compares `OUT` with `VREF`. Its reference side feeds `IN`, and discharges the feedback
 capacitor at up to the tail current. Its output side is mirrored onto the loop
 node `LG`, which is pulled up by half the tail current and holds a 16 um by
 16 um MIM capacitor (387 fF). The loop node drives the compensation source at
 `IN` through a degenerated NMOS and a PMOS mirror, so at DC the pair is
 balanced, `OUT` sits at `VREF`, and the sensor leakage flows through the
-compensation source instead of the pair. A fixed 3 nA sink at `IN` keeps the
+compensation source instead of the pair. A fixed 3 nA sink at `IN`, one
+0.15 um by 10 um unit of a column-base diode of five such units, keeps the
 compensation source on when there is no leakage.
 
 The pair was first drawn 0.15 um by 10 um with a 2 nA tail. After extraction
@@ -92,9 +94,17 @@ unchanged, and with the doubled tail and the shorter cascode the peak comes
 after 30 ns at tt and 37 ns at ss. The cascode, the fold source and the pair sit
 in the PMOS row next to the routing channel, which keeps `OUT` short.
 
-Devices that carry 1 nA or less are long and narrow (0.15 um by 40 um for the
-NMOS, 0.3 um by 20 um for the PMOS). Shorter devices leak enough at 85 C to upset
-the mirrors.
+The devices of the compensation loop carry 1 nA or less and are long and narrow
+(0.15 um by 40 um for the NMOS, 0.3 um by 8 um for the PMOS), because shorter
+devices leak enough at 85 C to upset the loop's mirrors. The fixed sink and the
+Krummenacher tail are short instead, because PSP's induced gate noise grows
+with the gate area at fixed current: the first sink, three fingers of 0.15 um
+by 40 um, gave 85 e- of the 185 e- at tt, most of it induced gate noise. Every
+short device still mirrors a column-base diode of its own unit, because the
+models' current at a fixed gate voltage does not scale as 1/L across lengths (a
+13 um device beside a 40 um diode carries 2 nA, not 3). The noise budget, the
+filters and the attempts that led to this design are in the user guide's CSA
+noise section (`doc/csa_noise.md`).
 
 ### Guard ring
 
@@ -145,9 +155,24 @@ rule fails it.
 | `VBP_KRUM` | bias | Krummenacher tail and loop reference (PMOS gate) |
 | `VBN_SINK` | bias | fixed sink and nA units (NMOS gate) |
 
-The column base takes five reference currents (`IREF_FOLD` 700 nA, `IREF_CAS`
-200 nA, `IREF_KRUM` 10 nA into the cell, `IREF_OUT` 200 nA and `IREF_SINK` 5 nA
-out of it) and drives the five bias lines.
+The column base takes five reference currents (`IREF_FOLD` 650 nA, `IREF_CAS`
+200 nA, `IREF_KRUM` 10 nA into the cell, `IREF_OUT` 200 nA and `IREF_SINK` 15 nA
+out of it) and drives the five bias lines. The fold, cascode and output lines
+leave through low-pass filters, each a string of long NMOS (0.15 um by 40 um,
+gate at `VDDA`) and a MIM capacitor returned to the supply of the pixel devices
+that the line biases.
+
+| Line | String | Capacitor | Returned to | Corner at the five corners |
+|---|---|---|---|---|
+| `VBP_FOLD` | 3 NMOS | 1.49 pF (11 um by 90 um) | `VDDA` | 10.5 to 20.7 kHz |
+| `VBP_CAS` | 2 NMOS | 1.0 pF (11 um by 60 um) | `VDDA` | 37 to 89 kHz |
+| `VBN_OUT` | 1 NMOS | 1.0 pF (11 um by 60 um) | `VSS` | 75 to 261 kHz |
+
+The strings are short because their gate current leaves through them, which
+offsets a line by the square of the string's length. Before the filters, the
+fold line alone cost 110 e- at tt. The filters sit in the column base because a
+pixel has no room for the capacitors; their residual noise, 3.6 e- at tt, is
+common to the pixels of a column.
 
 ## Sizing a channel
 
@@ -202,7 +227,10 @@ Radiation Sensors Readout ICs and Measurements". Recomputed from first principle
 at 300 K, the lecture's constants come out as 17.26, 1.40, 38.7 and 2000 against
 its 17.36, 1.45, 40 and 2070.
 
-`ometra.model` applies it to the channel at one corner. It biases every device
+`ometra.model` applies it to the channel at one corner, in steps: `Bias` solves
+the operating points, `CompensationLoop` estimates the loop's range and the
+baseline shift, `NoiseReferral` refers the sources to the input, and
+`PulseResponse` integrates the pulse; `Channel` puts them together. It biases every device
 of the CSA and the column base from the reference currents through the gm/ID
 tables, including the drain voltage of each mirror, and refers each device's
 noise to the input.
@@ -210,7 +238,8 @@ noise to the input.
 | Noise source | Where it adds | Reading |
 |---|---|---|
 | input transistor, fold source, output sink | fold or output node, like the input transistor's own drain current | series, divided by the input gm squared |
-| column-base fold and output lines (diode, mirror, reference) | the pixel device's current, times its gm over the diode's, squared | series, low-passed by the line's capacitance over the diode's gm |
+| column-base fold and output lines (diode, mirror, reference) | the pixel device's current, times its gm over the diode's, squared | series, low-passed by the line's filter (the string's resistance times the MIM capacitance) |
+| filter strings of the fold and output lines | the line's voltage, 4kT times the string's resistance, times the pixel device's gm squared | series, low-passed by the same filter |
 | fixed sink, compensation source, its gate (diode and degenerated driver) | `IN` | parallel |
 | Krummenacher pair and tail | `IN`, a quarter of each device's current noise | parallel |
 | column-base sink and Krummenacher lines | `IN`, through the pixel device they bias | parallel, low-passed |
@@ -254,54 +283,60 @@ candidates of least ENC` for `--tp 1n`, and `analog current: at most 500nA
 asked, best reachable 3.339uA at ff with the smallest fold reference` for
 `--current 0.5u`. A garbled argument, a missing table or a design outside the
 tables exits with status 2. The ENC is minimised, not bounded, because the
-ENC row is judged after extraction and stands in `signoff/pending` today.
+ENC row is judged after extraction.
 
-The committed sizing chose an NMOS of 8 um by 0.13 um and a fold reference of
-625 nA, down from the 700 nA of the hand sizing, because the channel's current
-at ff must leave room for the discriminator. When you change the reference
-currents, change the current sources of the benches with them;
-`test_benches_feed_the_committed_references` compares the two.
+The committed sizing chose an NMOS of 6 um by 0.2 um and a fold reference of
+650 nA. The fold reference rose from the 625 nA of the previous sizing because
+the longer fold unit copies less current, which left room in the budget at ff.
+When you change the reference currents, change the current sources of the
+benches with them; `test_benches_feed_the_committed_references` compares the
+two.
+
+The search leaves some sizes to the template, and it prints each with its
+reason as it ends (`size: set by hand: ...`): the column-base filters, the
+Krummenacher tail and pair, the fixed sink at `IN`, the fold-source unit, and
+the feedback capacitor, loop capacitor and loop devices.
 
 The table compares the model (the `[predicted]` tables of `design/channel.toml`)
 with `signoff run signoff/channel.toml` on the extracted channel.
 
 | Figure | | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ENC (e- rms) | model | 184.8 | 201.7 | 158.8 | 179.9 | 186.7 |
-| | measured | 184.8 | 200.8 | 161.1 | 181.0 | 186.5 |
-| charge gain (uV/e-) | model | 24.35 | 22.90 | 25.97 | 24.45 | 24.33 |
-| | measured | 24.81 | 22.80 | 27.29 | 24.92 | 24.76 |
-| peaking time (ns) | model | 31.1 | 33.1 | 27.7 | 30.2 | 31.4 |
-| | measured | 36.2 | 42.8 | 28.6 | 35.3 | 36.5 |
-| channel current (uA) | model | 2.932 | 2.739 | 3.161 | 2.925 | 2.939 |
-| | measured | 2.938 | 2.742 | 3.170 | 2.933 | 2.944 |
-| baseline shift at 10 nA (mV) | model | 3.6 | 11.2 | 2.2 | 3.5 | 5.1 |
-| | measured | 1.31 | 1.53 | 1.07 | 1.18 | 1.46 |
-| linearity error (%) | model | 11.7 | 9.7 | 12.7 | 11.4 | 11.9 |
-| | measured | 0.40 | 0.44 | 0.79 | 0.39 | 0.44 |
+| ENC (e- rms) | model | 123.1 | 140.4 | 103.3 | 122.8 | 123.1 |
+| | measured | 116.1 | 131.5 | 98.5 | 115.1 | 117.0 |
+| charge gain (uV/e-) | model | 24.66 | 23.04 | 26.45 | 24.70 | 24.65 |
+| | measured | 25.54 | 23.34 | 28.21 | 25.61 | 25.49 |
+| peaking time (ns) | model | 28.3 | 31.4 | 24.5 | 27.9 | 28.4 |
+| | measured | 28.3 | 35.0 | 21.7 | 27.9 | 28.4 |
+| channel current (uA) | model | 2.960 | 2.749 | 3.206 | 2.953 | 2.966 |
+| | measured | 2.919 | 2.729 | 3.146 | 2.932 | 2.885 |
+| baseline shift at 10 nA (mV) | model | 3.6 | 12.0 | 2.3 | 3.5 | 5.4 |
+| | measured | 1.32 | 1.57 | 1.08 | 1.20 | 1.47 |
+| linearity error (%) | model | 10.7 | 9.4 | 11.1 | 10.6 | 10.7 |
+| | measured | 0.22 | 0.24 | 0.17 | 0.24 | 0.19 |
 
 The ENC, the gain and the current agree within a few percent, and the `noise`
 bench's post script holds the ENC to the row `enc_model` (within 25 % at tt, ss
-and ff). The baseline shift is an upper estimate. The model's one-pole rise
-reaches its peak early and then creeps, so it peaks too soon at small charges and
-loses too much of a small pulse to the discharge. Its linearity figure is
-therefore far above the measured one, and the sizing tool prints it without
-bounding it, leaving the `linearity` row to the `pulse` bench. With the input
-mirror cut to a quarter, the model predicts 235.7 e- at tt and 257.5 e- at ss,
-and a patched copy measures 230.2 and 251.6 e- (`signoff sim
-signoff/channel.toml noise` at each corner).
+and ff). The model counts channel and flicker noise from the tables and no
+induced gate noise, so its total agrees better than its terms:
+`tests/test_model_noise.py` holds each term to the bench's breakdown at tt and
+lists five misses, which the user guide's CSA noise section gives. The model
+low-passes each filtered line with the filter's pole (the string's channel
+resistance near zero drain voltage, without body effect, times the MIM
+capacitance) and adds the string's own thermal noise. The baseline shift is an
+upper estimate. The model's one-pole rise reaches its peak early and then
+creeps, so it loses too much of a small pulse to the discharge. Its linearity
+figure is therefore far above the measured one, and the sizing tool prints it
+without bounding it, leaving the `linearity` row to the `pulse` bench. With the
+input mirror cut to a quarter, the model predicts 155.8 e- at tt and 176.4 e- at
+ss, and the faults check measures 130.9 to 175.6 e- over the five corners.
 
 Two tests in `tests/test_size.py` hold the model's pulse and loop estimates to
 the schematic and are marked as expected failures, because the model misses
 them today. `test_gain_growth_against_schematic` finds the gain growing by
-6.2 % from 1000 to 10000 e- in the model and by 0.9 % in the schematic at tt.
-`test_baseline_shift_against_schematic` finds 3.56 mV at 10 nA in the model
-against 1.31 mV in the schematic. pytest lists both as `xfail`.
-
-The model names the column-base fold line as the largest source: 134 e- of the
-185 e- at tt, against 69 e- from the input transistor and 68 e- from the fold
-source, because the pixel's fold source mirrors the column diode's noise four
-times.
+6.0 % from 1000 to 10000 e- in the model and by 0.67 % in the schematic at tt.
+`test_baseline_shift_against_schematic` finds 3.62 mV at 10 nA in the model
+against 1.32 mV in the schematic. pytest lists both as `xfail`.
 
 ![ENC against detector capacitance](doc/figures/enc_cd.png)
 
@@ -330,19 +365,42 @@ treats as no source, because these figures are mean responses. Note that
 | Bench | Figures | Method |
 |---|---|---|
 | `supply` | `analog_current_ua`, `baseline_offset_mv` | operating point |
-| `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` from 1 kHz to 10 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; the post script evaluates the sizing model for the committed sizing at the run's corner, and leaves it out at a corner crossing, which its tables do not hold |
+| `filter` | `fold_filter_khz`, `cascode_filter_khz`, `output_filter_khz`, and each line's offset from its diode node in mV | AC sweep from 0.1 Hz to 100 MHz with a small-signal part on the fold, cascode and output reference currents; the -3 dB point of each line over the diode node that feeds it, then an operating point |
+| `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_part_<group>_e`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` from 1 kHz to 100 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; ngspice's per-device summary split by schematic role and group; the post script evaluates the sizing model for the committed sizing at the run's corner, and leaves it out at a corner crossing, which its tables do not hold |
 | `pulse` | `peaking_time_ns`, `linearity_error_pct`, `gain_mv_per_ke`, `fit_intercept_mv` | ten transients from 1000 to 10000 e- in steps of 1000 e- |
 | `leakage` | `baseline_shift_mv`, `baseline_shift_15na_mv` | DC sweep of the leakage drawn out of `DET`, from 0 to 15 nA |
+| `supply_step` | `supply_step_e_per_mv`, `pixel_step_e_per_mv`, their signed values, `gain_uv_per_e` | three transients of 350 ns: a 200 e- pulse for the gain, then a 10 mV step with a 1 ns edge on `VDDA` and `VCOL` together, then on `VDDA` alone |
 
-The post scripts `benches/noise_post.py` and `benches/pulse_post.py` read the
-files that their decks write into the run folder, and compute the figures with
-`ometra.measure`. The noise spectrum is integrated with the density taken as a
-power law between points. The noise post script fails the run when the lowest
-or the highest decade holds 1 % or more of the noise power, because the band
-would then cut off part of the noise. Note that it does so today on the
-schematic at tt (`signoff sim signoff/channel.toml noise --schematic --corner
-tt`), where `OUT` carries no wiring capacitance and the highest decade holds
-1.58 % of the noise. On the extracted channel that decade holds 0.57 to 0.94 %.
+The post scripts `benches/noise_post.py`, `benches/pulse_post.py` and
+`benches/supply_step_post.py` read the files that their decks write into the
+run folder, and compute the figures with `ometra.measure`. The noise spectrum
+is integrated with the density taken as a power law between points. The noise
+post script fails the run when the lowest or the highest decade holds 1 % or
+more of the noise power, because the band would then cut off part of the noise.
+The band reaches 100 GHz because the induced gate noise of the Krummenacher
+device whose gate is on `OUT` put more than 1 % of the power into 1 to 10 GHz
+once the low-frequency noise fell. Above 1 GHz the output density falls as about
+f^-0.9, so the highest decade now holds 0.36 to 0.51 % over the five corners on
+the extracted channel, and 0.84 % on the schematic at tt (`signoff sim
+signoff/channel.toml noise --schematic --corner tt`), where `OUT` carries no
+wiring capacitance.
+
+The noise bench also writes ngspice's summary of the output noise of every
+device over the band (`noise_sources.txt`). `ometra.noise_sources` matches each
+device of the bench's `cells.spice` to its schematic role, by its model, gate,
+bulk and the unordered pair of drain and source, against the netlister's own
+text of `channel` and `column_bias`. A role is the device's instance name
+prefixed by its cell, as in `channel.input` or `column_bias.fold_diode`, and all
+fingers and series units of a device share it. The module refuses a device that
+maps to no role, two roles with one signature, a role without a device, and
+device totals that do not add in quadrature to ngspice's total within 0.1 % of
+the power. The post script prints the ENC of each group of the module's `GROUPS`
+as `enc_part_<group>_e` and writes every role with its model noise terms (`idid`
+channel noise, `igig` induced gate noise, `flicker`, ...) to
+`noise_sources_table.txt` in the run folder. Every role of the netlister must
+stand in one group, which a test checks. The kit's MIM capacitor holds a 55 mOhm
+series resistor, so the capacitors stand in groups too, at 0.1 e- or less. The
+user guide's CSA noise section gives the groups at every corner.
 
 The peaking time runs from the start of the current pulse to the maximum of
 `OUT`, and the figure is the greatest over the ten charges. The linearity error
@@ -351,55 +409,114 @@ before the pulse) from the least-squares line, in percent of the line at that
 charge. The baseline shift is the magnitude of the change of `OUT` at 10 nA of
 leakage against none. The signed shifts are printed too.
 
+### Supply step
+
+A step on the analog supply reaches the CSA as a false charge. The pixel's fold
+source has its source on `VDDA` and its gate on `VBP_FOLD`, so a step dV of
+`VDDA` alone changes the fold current by gm_fold dV. The input transistor must
+absorb that current, which acts like a series voltage of gm_fold dV / gm_in at
+`IN`. The output then moves as if a charge (gm_fold / gm_in) Cin dV had
+arrived, where Cin holds everything from `IN` to AC ground, the feedback
+capacitor included. In a matrix the column base and the pixels share one
+analog supply, and the filter capacitors return to it, so the bias lines move
+with a step of the whole supply.
+
+The `supply_step` bench steps the supplies 50 ns into each transient, from the
+operating point. Its post script takes the greatest deviation of `OUT` from its
+level at the step within the 300 ns after it (`ometra.measure.step_excursion`).
+It divides that deviation by the gain of the 200 e- pulse, measured the same
+way, and by the 10 mV step, and prints the magnitude and the signed value in
+electrons per mV. A positive value acts like collected electrons. The post
+script fails the run when a file is missing or garbled, when a supply did not
+move as its transient intends, or when the greatest deviation lies within 1 ns
+of the window's end. With the window stretched to 2 us at the five corners, on
+the channel before the bias-line filters, the greatest deviation lay 29 to 66 ns
+after the step, and nothing after 350 ns came above 35 % of it.
+
+| Figure (e- per mV, signed) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| `VDDA` and `VCOL` together | -53.6 | -59.9 | -47.6 | -52.4 | -54.2 |
+| `VDDA` alone | 204.0 | 210.9 | 189.0 | 199.4 | 206.6 |
+
+A step of 1 mV on the whole analog supply therefore costs about 50 to 60 e-,
+with the sign of a dip, and the own row `supply_step_charge` holds it under
+100 e- per mV at every corner. A step of the pixel's `VDDA` alone, such as a
+local drop, costs about 200 e- per mV, so 5 mV of it reaches the 1000 e-
+threshold. A filter capacitor returned to the wrong rail would let the fold
+source see the whole step and give about the second figure for the first.
+
+At tt the sizing model gives 21.90 uS for the fold source, 73.48 uS for the
+input transistor and 127.7 fF at `IN` with the feedback capacitor, so the hand
+value is 237.5 e- per mV against the 204.0 that the bench measures (14.1 %
+under). `test_pixel_step_against_hand_calculation` in `tests/test_benches.py`
+runs the bench at tt and holds it within 25 % of the hand value, which still
+catches a factor of 2. On the channel before the filters the bench came out
+7.7 % under the hand value. That gap was taken apart at tt on copies of the
+extracted netlist, in runs that are not part of the project. ngspice's
+operating point gave the same gm values as the model within 0.3 %, and a
+3200 e- charge the same gain as the 200 e- pulse within 0.1 %. A current step
+of gm_fold times 10 mV driven into the fold node gave 6.3 % under the hand
+value, and the cause of that difference was not isolated. The fold source's
+own output conductance added 3.2 %, the lift of `VBP_FOLD` through its
+gate-source capacitance took about 3 %, and the other paths from `VDDA` about
+2 %. The larger gap on the committed channel was not taken apart.
+
 ## Sign-off status
 
 `signoff run signoff/channel.toml` ends in `SIGNOFF OPEN`. DRC, LVS and
-extraction pass for `channel` and `column_bias`, and the `supply`, `noise`,
-`pulse` and `leakage` benches run on the extracted netlists at all five corners.
-The ENC row is missed at every corner and stands in `signoff/pending`, as does
-every row whose bench or cell is not built yet. The figures below come from the
-run on the committed sizing (`build/signoff/channel/spec/values.csv` and the
-post scripts' logs).
+extraction pass for `channel` and `column_bias`, and every row whose bench
+exists is met at all five corners, the ENC row included. The rows that stand in
+`signoff/pending` are those whose bench or cell is not built yet. The figures
+below come from that run on the committed sizing
+(`build/signoff/channel/spec/values.csv` and the post scripts' logs).
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ENC (e- rms) | at most 150 | 184.8 | 200.8 | 161.1 | 181.0 | 186.5 |
-| peaking time (ns) | at most 50 | 36.2 | 42.8 | 28.6 | 35.3 | 36.5 |
-| linearity error (%) | at most 5 | 0.40 | 0.44 | 0.79 | 0.39 | 0.44 |
-| baseline shift at 10 nA (mV) | at most 20 | 1.31 | 1.53 | 1.07 | 1.18 | 1.46 |
-| analog current (uA) | at most 5 | 2.938 | 2.742 | 3.170 | 2.933 | 2.944 |
-| sizing model against .noise (%) | at most 25, at tt, ss and ff | 0.02 | 0.45 | 1.44 | | |
+| ENC (e- rms) | at most 150 | 116.1 | 131.5 | 98.5 | 115.1 | 117.0 |
+| peaking time (ns) | at most 50 | 28.3 | 35.0 | 21.7 | 27.9 | 28.4 |
+| linearity error (%) | at most 5 | 0.22 | 0.24 | 0.17 | 0.24 | 0.19 |
+| baseline shift at 10 nA (mV) | at most 20 | 1.32 | 1.57 | 1.08 | 1.20 | 1.47 |
+| analog current (uA) | at most 5 | 2.919 | 2.729 | 3.146 | 2.932 | 2.885 |
+| sizing model against .noise (%) | at most 25, at tt, ss and ff | 6.09 | 6.79 | 4.89 | | |
+| fold filter corner (kHz), own row | at most 30 | 14.5 | 10.5 | 20.7 | 11.8 | 17.1 |
+| whole-supply step (e- per mV), own row | at most 100 | 53.6 | 59.9 | 47.6 | 52.4 | 54.2 |
 
-The same run prints these figures beside the rows:
+The stretch row `enc_stretch` (at most 100 e-) is missed at every corner but
+ff. The same run prints these figures beside the rows:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| charge gain, 200 e- pulse (uV/e-) | 24.81 | 22.80 | 27.29 | 24.92 | 24.76 |
-| output noise (mV rms) | 4.583 | 4.578 | 4.397 | 4.511 | 4.617 |
-| lowest and highest decade of the noise (%) | 0.21, 0.77 | 0.33, 0.94 | 0.13, 0.57 | 0.22, 0.80 | 0.21, 0.75 |
-| ENC predicted by the sizing model (e- rms) | 184.8 | 201.7 | 158.8 | 179.9 | 186.7 |
-| baseline shift at 15 nA (mV) | 1.62 | 1.88 | 1.34 | 1.45 | 1.82 |
+| charge gain, 200 e- pulse (uV/e-) | 25.54 | 23.34 | 28.21 | 25.61 | 25.49 |
+| output noise (mV rms) | 2.964 | 3.069 | 2.780 | 2.949 | 2.981 |
+| lowest and highest decade of the noise (%) | 0.44, 0.45 | 0.61, 0.51 | 0.29, 0.36 | 0.44, 0.46 | 0.44, 0.44 |
+| ENC predicted by the sizing model (e- rms) | 123.1 | 140.4 | 103.3 | 122.8 | 123.1 |
+| baseline shift at 15 nA (mV) | 1.63 | 1.92 | 1.35 | 1.47 | 1.84 |
+| cascode and output filter corners (kHz) | 56, 141 | 37, 75 | 88, 261 | 47, 129 | 64, 152 |
+| fold line's offset from its diode node (mV) | 1.97 | 1.15 | 2.40 | 1.23 | 3.61 |
+| step of `VDDA` alone (e- per mV) | 204.0 | 210.9 | 189.0 | 199.4 | 206.6 |
 
 The worst linearity point and the slowest peak are at 1000 e- at every corner.
-Note that the peaking time leaves room for the discriminator, which will load
-`OUT`.
+The ENC leaves 12 % of margin at ss and the peaking time 15 ns, for the
+discriminator, which will load `OUT`.
 
-The project adds one row of its own, `baseline_fast_hot`: without sensor
-leakage, the CSA output must stay within 20 mV of `VREF` with fast devices at
-85 C and 1.08 V. The same run gives -4.0 mV. The corner crossings are described
-in `doc/crossings.md`.
+The project adds rows of its own. `baseline_fast_hot` holds the CSA output
+within 20 mV of `VREF` without sensor leakage, with fast devices at 85 C and
+1.08 V (-5.8 mV in the same run), and `analog_current_fast_hot` applies the
+5 uA limit at that crossing, where gate current through the column base's
+filters is largest (2.79 uA). `fold_filter_corner` and `supply_step_charge` are
+in the table above. The corner crossings are described in `doc/crossings.md`.
 
-The mirror fault of the specification is planted by `tests/faults/mirror_quarter.patch`,
-which cuts the pixel's fold mirror from four units to one in `design/channel.toml`.
-`mirror_quarter_peaking` is caught, at 77 to 110 ns. `mirror_quarter_enc`
-cannot be caught yet, because the ENC row fails without the fault too, and it
-stands in `signoff/pending` with its analysis. The fault `guard_ring_deleted`
-is caught by the guard ring rule, which the faults check runs as a command.
+The mirror fault of the specification is planted by
+`tests/faults/mirror_quarter.patch`, which cuts the pixel's fold mirror from
+four units to one in `design/channel.toml`. The faults check catches it twice:
+`mirror_quarter_enc` at 130.9 to 175.6 e- (four corners over 150 e-) and
+`mirror_quarter_peaking` at 52.1 to 79.8 ns. The fault `guard_ring_deleted` is
+caught by the guard ring rule, which the faults check runs as a command.
 
 | Cell | Size | Wiring capacitance |
 |---|---|---|
-| `channel` (the CSA for now) | 43.2 um x 40.5 um | 312 fF, of which 15.6 fF on `IN` and 9.1 fF on `OUT` |
-| `column_bias` | 42.0 um x 61.9 um | 665 fF, on bias nets only |
+| `channel` (the CSA for now) | 41.4 um x 33.4 um | 236 fF, of which 12.3 fF on `IN` and 8.3 fF on `OUT` |
+| `column_bias` | 48.1 um x 91.2 um | 842 fF, on bias nets and the filter strings |
 
 ## CI time
 
@@ -426,11 +543,11 @@ its line here when it lands.
 
 | Folder | Contents |
 |---|---|
-| `ometra/` | the Python package: kit access, gm/ID tables, ENC model, channel model, sizing tool and its template, sizing file reader, netlister, layout generators, the guard ring rule, ngspice runner, bench measurements |
+| `ometra/` | the Python package: kit access, gm/ID tables, ENC model, channel model, sizing tool and its template, sizing file reader, netlister, layout generators, the guard ring rule, ngspice runner, bench measurements, the noise split by source |
 | `design/` | the committed sizing, `channel.toml`, written by `make size` |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `doc/` | the design review table, the corner crossings, and the user guide's figures with the scripts that draw them (`doc/figures/`) |
+| `doc/` | the design review table, the user guide's CSA noise section (`csa_noise.md`), the corner crossings, and the user guide's figures with the scripts that draw them (`doc/figures/`) |
 | `tests/` | pytest files, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for fault patches |
 
 Build products go to `build/`, which is never committed.

@@ -1,9 +1,10 @@
 # Test cases
 
-These files were written by the project's own benches and are read by the tests
-of the post scripts. They were copied from the run folders of `signoff run
-signoff/channel.toml` on the extracted CSA of commit ad1a974 (the layout before
-the cascode and the Krummenacher pair moved next to the routing channel).
+The files at the top of this folder were written by the project's own benches
+and are read by the tests of the post scripts. They were copied from the run
+folders of `signoff run signoff/channel.toml` on the extracted CSA of commit
+ad1a974 (the layout before the cascode and the Krummenacher pair moved next to
+the routing channel).
 
 | File | Bench and corner | What the tests expect |
 |---|---|---|
@@ -15,3 +16,36 @@ The figures belong to that layout and are not the current sign-off figures. That
 run's pulse window ended at 300 ns, and the `stop_s` column of
 `pulse_points_tt.txt` was added afterwards with that value, when the deck began
 to write it.
+
+The folder `noise_run_tt/` holds the four files that the `noise` bench wrote
+at tt on the extracted channel of the design with the filtered bias lines (the
+sizing committed with this folder), with the band to 100 GHz and the device
+summary (`signoff sim signoff/channel.toml noise --corner tt`).
+`test_noise_sources.py` expects its post script to print an ENC of 116.07 e-,
+0.43 e- from the filtered column fold line and 44.54 e- from the fixed sink at
+`IN`.
+The post script tests of `test_benches.py` copy its `noise_sources.txt` and
+`cells.spice` beside the older spectra above, because the post script needs
+them; the breakdown is held to its own total, not to those spectra.
+
+These files were written by hand for `test_noise_sources.py`:
+
+| File | What it holds |
+|---|---|
+| `noise_small_schematic.spice` | a cell `top` placing a subcell `amp` (an input of two fingers, a load of two series units, a cascode and a MIM capacitor) and a cell `ref` with one diode, in the netlister's form |
+| `noise_small_cells.spice` | the same cells as flat extracted subcircuits: devices renumbered, one line per finger, the second input finger and the diode with drain and source swapped, and wiring capacitors |
+| `noise_small_sources.txt` | a noise summary of those devices in the form of ngspice's `print all`, with round totals whose terms add exactly; `flicker` stands twice per transistor |
+
+The folder `supply_step/` holds a synthetic run of the `supply_step` bench,
+computed from a formula with numpy rather than simulated, on a 2 ns grid from
+0 to 350 ns. Each output is 0.3 V plus A x exp(1 - x), with x = (t - 50 ns) / T
+after 50 ns and zero before, so it peaks at exactly A when t = 50 ns + T. Each
+supply column holds 1.2 V, or steps by 10 mV over 1 ns from 50 ns where the
+transient steps that supply.
+
+| File | Pulse | What the tests expect |
+|---|---|---|
+| `supply_step_gain.txt` | A = 5 mV, T = 36 ns, for 200 e- | gain 25 uV/e- |
+| `supply_step_whole.txt` | A = -16 mV, T = 50 ns, `VDDA` and `VCOL` stepped | -64 e- per mV |
+| `supply_step_pixel.txt` | A = 80 mV, T = 56 ns, `VDDA` stepped | 320 e- per mV |
+| `supply_step_setup.txt` | step at 50 ns, window to 350 ns, 200 e-, 10 mV | |
