@@ -520,22 +520,22 @@ caught by the guard ring rule, which the faults check runs as a command.
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone of commit 46ff9f6, held to two cores with
-`taskset -c 0,1` and run with an empty `HOME`, took 362 s. The plan's budget is
+A whole `.ci/run` on a fresh clone of commit 994248b, held to two cores with
+`taskset -c 0,1` and run with an empty `HOME`, took 437 s. The plan's budget is
 60 minutes on two cores. The table gives the stages of that run and the
 simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
-| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 3 cells drawn, 2 layouts checked | 21 s |
-| pytest | 279 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients) and three tests run `ometra size` whole | 179 s |
-| `channel` DRC, LVS and extraction | 2 cells | 12 s |
-| `channel` spec | 5 corners of `supply`, `noise`, `leakage` and `pulse` (10 transients each), and `supply` once more at 85 C and 1.08 V | 78 s |
-| `channel` faults | 3 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, the third runs the guard ring rule | 83 s |
+| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 3 cells drawn, 2 layouts checked | 20 s |
+| pytest | 379 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients), the hand check runs `supply_step` at tt (3 transients) and three tests run `ometra size` whole | 218 s |
+| `channel` DRC, LVS and extraction | 2 cells | 13 s |
+| `channel` spec | 5 corners of `supply`, `filter`, `noise`, `leakage`, `pulse` (10 transients) and `supply_step` (3 transients), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V | 107 s |
+| `channel` faults | 3 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, the third runs the guard ring rule | 91 s |
 
-signoff runs its checks side by side, so the `channel` run took 162 s in all. The
+signoff runs its checks side by side, so the `channel` run took 199 s in all. The
 pulse sweep is the largest bench, at about 4 s a transient on one thread, and one
-`ometra size` takes about 50 s. The threshold search over 40 mismatch samples is
+`ometra size` takes about 40 s. The threshold search over 40 mismatch samples is
 still to come and will take most of the remaining budget, and each bench adds
 its line here when it lands.
 

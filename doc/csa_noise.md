@@ -59,9 +59,7 @@ the noise of its diode, mirror and reference into the fold source of every
 pixel, and the fixed sink at `IN` was three fingers of 0.15 um by 40 um, whose
 induced gate noise (PSP's `igig` term) made 1.90 of its 2.11 mV at tt. PSP's
 induced gate noise grows with the gate area at fixed current, so a long device
-that carries a few nA at `IN` is noisy far beyond its shot noise. Note that the
-noise study's replacement of each source by an ideal one gave the same ranking
-and about the same figures, but without the split into terms.
+that carries a few nA at `IN` is noisy far beyond its shot noise.
 
 After the change the input transistor leads, followed by the Krummenacher pair,
 the fold source and the fixed sink. The sources at `IN` still carry induced gate
@@ -161,10 +159,11 @@ attempt's sizing file, which leaves out the strings' gate current.
 
 Before these attempts, scratch runs on the extracted channel of commit 2195d2a
 with ideal filters (10 MOhm and 2 pF on each line) placed the gain: the fold
-line alone gave 150.2 / 166.5 e- at tt / ss, all three lines 141.3 / 156.1 e-,
-and the short sink and tail with all three lines 118.7 / 133.3 e-. A cascode
-under the long sink gave only 4 e-, because the sink's induced gate noise
-reaches `IN` through its own drain current.
+line alone gave 150.2 / 166.5 e- at tt / ss, all three lines 141.3 / 156.1 e-
+(both with the band to 10 GHz), and the short sink and tail with all three lines
+118.7 / 133.3 e- (band to 100 GHz). A cascode under the long sink gave only 3 to
+8 e-, because the sink's induced gate noise reaches `IN` through its own drain
+current.
 
 ## What the model misses
 
