@@ -6,6 +6,18 @@
 Vdda VDDA 0 {vdd}
 Vcol VCOL 0 {vdd}
 Vref VREF 0 0.30
+* Set the threshold 1000 e- above the baseline, from the gain at tt
+.param vstep=24.6m
+Vth VTH VREF {vstep}
+
+* Hold the injection off and the trim code at the middle of its range
+.param code=8
+Vcal VCAL 0 {vdd}
+Vinj INJ_EN 0 0
+Vtrim3 TRIM3 0 {vdd*floor(code/8)}
+Vtrim2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vtrim1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim0 TRIM0 0 {vdd*(code-2*floor(code/2))}
 
 * Feed the reference currents from the periphery
 Ifold VCOL IREF_FOLD 650n
@@ -13,9 +25,13 @@ Icas VCOL IREF_CAS 200n
 Iout IREF_OUT 0 200n
 Ikrum VCOL IREF_KRUM 10n
 Isink IREF_SINK 0 15n
+Idisc VCOL IREF_DISC 150n
+Itrim IREF_TRIM 0 16n
 
-Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK column_bias
-Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK channel
+Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK IREF_DISC IREF_TRIM
++ VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBN_TRIM column_bias
+Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBN_TRIM
++ VTH VCAL INJ_EN TRIM3 TRIM2 TRIM1 TRIM0 HIT channel
 
 * Draw the collected charge out of the detector
 Cdet DET 0 100f

@@ -5,13 +5,20 @@ from pathlib import Path
 from . import design
 
 # Bias lines from the column base to the pixel, in port order
-BIAS_LINES = ["VBP_FOLD", "VBP_CAS", "VBN_OUT", "VBP_KRUM", "VBN_SINK"]
-REFERENCES = ["IREF_FOLD", "IREF_CAS", "IREF_OUT", "IREF_KRUM", "IREF_SINK"]
+CSA_LINES = ["VBP_FOLD", "VBP_CAS", "VBN_OUT", "VBP_KRUM", "VBN_SINK"]
+BIAS_LINES = [*CSA_LINES, "VBP_DISC", "VBN_TRIM"]
+REFERENCES = ["IREF_FOLD", "IREF_CAS", "IREF_OUT", "IREF_KRUM", "IREF_SINK", "IREF_DISC", "IREF_TRIM"]
+
+# The trim bus TRIM[3:0] is written TRIM3 to TRIM0, MSB first
+TRIM = ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 
 PORTS = {
-    "csa": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES],
+    "csa": ["VDDA", "VSS", "IN", "OUT", "VREF", *CSA_LINES],
+    "discriminator": ["VDDA", "VSS", "OUT", "VTH", "HIT", "VBP_DISC", "PRE_OUT", "PRE_VTH"],
+    "trim_dac": ["VDDA", "VSS", "PRE_OUT", "PRE_VTH", "VBN_TRIM", *TRIM],
+    "injection": ["VDDA", "VSS", "IN", "VCAL", "INJ_EN"],
     "column_bias": ["VDDA", "VSS", *REFERENCES, *BIAS_LINES],
-    "channel": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES],
+    "channel": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES, "VTH", "VCAL", "INJ_EN", *TRIM, "HIT"],
 }
 
 # Terminals of each device: drain gate source bulk, or a MIM capacitor's top and bottom plate
@@ -37,6 +44,37 @@ CONNECTIONS = {
         "feedback_cap": ("OUT", "IN"),
         "loop_cap": ("LG", "VSS"),
     },
+    "discriminator": {
+        "disc_tail": ("DT", "VBP_DISC", "VDDA", "VDDA"),
+        "disc_pair_out": ("PRE_OUT", "OUT", "DT", "VDDA"),
+        "disc_pair_vth": ("PRE_VTH", "VTH", "DT", "VDDA"),
+        "disc_load_diode": ("PRE_OUT", "PRE_OUT", "VSS", "VSS"),
+        "disc_load_mirror": ("PRE_VTH", "PRE_OUT", "VSS", "VSS"),
+        "disc_gain": ("GAIN", "PRE_VTH", "VSS", "VSS"),
+        "disc_gain_load": ("GAIN", "VBP_DISC", "VDDA", "VDDA"),
+        "hit_pull_down": ("HIT", "GAIN", "VSS", "VSS"),
+        "hit_pull_up": ("HIT", "GAIN", "VDDA", "VDDA"),
+    },
+    "trim_dac": {
+        "trim_switch0": ("PRE_VTH", "TRIM0", "TRIM_S0", "VSS"),
+        "trim_switch1": ("PRE_VTH", "TRIM1", "TRIM_S1", "VSS"),
+        "trim_switch2": ("PRE_VTH", "TRIM2", "TRIM_S2", "VSS"),
+        "trim_switch3": ("PRE_VTH", "TRIM3", "TRIM_S3", "VSS"),
+        "trim_offset_switch": ("PRE_OUT", "VDDA", "TRIM_SO", "VSS"),
+        "trim_source0": ("TRIM_S0", "VBN_TRIM", "VSS", "VSS"),
+        "trim_source1": ("TRIM_S1", "VBN_TRIM", "VSS", "VSS"),
+        "trim_source2": ("TRIM_S2", "VBN_TRIM", "VSS", "VSS"),
+        "trim_source3": ("TRIM_S3", "VBN_TRIM", "VSS", "VSS"),
+        "trim_offset": ("TRIM_SO", "VBN_TRIM", "VSS", "VSS"),
+    },
+    "injection": {
+        "inj_cap": ("IN", "INJ_PLATE"),
+        "inj_switch_n": ("INJ_PLATE", "INJ_EN", "VCAL", "VSS"),
+        "inj_switch_p": ("INJ_PLATE", "INJ_EN_B", "VCAL", "VDDA"),
+        "inj_hold": ("INJ_PLATE", "INJ_EN", "VDDA", "VDDA"),
+        "inj_enable_n": ("INJ_EN_B", "INJ_EN", "VSS", "VSS"),
+        "inj_enable_p": ("INJ_EN_B", "INJ_EN", "VDDA", "VDDA"),
+    },
     "column_bias": {
         "fold_ref": ("IREF_FOLD", "IREF_FOLD", "VSS", "VSS"),
         "fold_mirror": ("FOLD_DIODE", "IREF_FOLD", "VSS", "VSS"),
@@ -60,11 +98,18 @@ CONNECTIONS = {
         "sink_ref": ("IREF_SINK", "IREF_SINK", "VDDA", "VDDA"),
         "sink_mirror": ("VBN_SINK", "IREF_SINK", "VDDA", "VDDA"),
         "sink_diode": ("VBN_SINK", "VBN_SINK", "VSS", "VSS"),
+        "disc_ref": ("IREF_DISC", "IREF_DISC", "VSS", "VSS"),
+        "disc_mirror": ("VBP_DISC", "IREF_DISC", "VSS", "VSS"),
+        "disc_diode": ("VBP_DISC", "VBP_DISC", "VDDA", "VDDA"),
+        "trim_ref": ("IREF_TRIM", "IREF_TRIM", "VDDA", "VDDA"),
+        "trim_mirror": ("VBN_TRIM", "IREF_TRIM", "VDDA", "VDDA"),
+        "trim_diode": ("VBN_TRIM", "VBN_TRIM", "VSS", "VSS"),
     },
 }
 
 # Cells placed inside other cells
-SUBCELLS = {"channel": [("csa", "xcsa")]}
+SUBCELLS = {"channel": [("csa", "xcsa"), ("discriminator", "xdisc"), ("trim_dac", "xtrim"),
+                        ("injection", "xinj")]}
 
 
 def _fmt(value):
