@@ -1,5 +1,6 @@
-* supply: quiescent analog current of one channel
+* supply: quiescent analog current of one channel at every trim code
 * The column base runs from its own supply, so VDDA carries the channel's current alone.
+* The post script reports the code that draws the most.
 
 Vdda VDDA 0 {vdd}
 Vcol VCOL 0 {vdd}
@@ -24,19 +25,24 @@ Iout IREF_OUT 0 200n
 Ikrum VCOL IREF_KRUM 10n
 Isink IREF_SINK 0 15n
 Idisc VCOL IREF_DISC 150n
-Itrim IREF_TRIM 0 16n
+Itrim VCOL IREF_TRIM 16n
 
 Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK IREF_DISC IREF_TRIM
-+ VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBN_TRIM column_bias
-Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBN_TRIM
++ VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM column_bias
+Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM
 + VTH VCAL INJ_EN TRIM3 TRIM2 TRIM1 TRIM0 HIT channel
 Cdet IN 0 100f
 
 .control
-op
-let current = -i(vdda) * 1e6
-echo "analog_current_ua = $&current"
-let offset = (v(out) - v(vref)) * 1000
-echo "baseline_offset_mv = $&offset"
+* Sweep the trim code, one operating point a code
+echo "code current_ua baseline_offset_mv" > supply_codes.txt
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  op
+  let current = -i(vdda) * 1e6
+  let offset = (v(out) - v(vref)) * 1000
+  echo "$code $&current $&offset" >> supply_codes.txt
+end
 .endc
 .end

@@ -202,3 +202,95 @@ def step_excursion(time, volts, start, stop):
         raise MeasureError(f"the greatest deviation ({deviation[worst] * 1e3:.4g} mV) lies at the end of the window "
                            f"({stop * 1e9:.4g} ns), so the response is still growing there")
     return float(deviation[worst]), when
+
+
+# Firing and trim code
+
+TRIM_CODES = 16
+
+
+def _waveform(time, volts):
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2:
+        raise MeasureError("a waveform needs at least two points, with one voltage a time point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform's time points must rise")
+    return time, volts
+
+
+def firing_levels(time, hit, opening, charge, closing):
+    """HIT at the window's opening, its greatest level from the opening to the charge, and its greatest
+    level from the charge to the window's closing."""
+    time, hit = _waveform(time, hit)
+    if not opening < charge < closing:
+        raise MeasureError(f"the window must open before the charge and close after it, not at "
+                           f"{opening:g}, {charge:g} and {closing:g} s")
+    if opening < time[0] or closing > time[-1]:
+        raise MeasureError(f"the window {opening:g} to {closing:g} s is not inside the transient "
+                           f"{time[0]:g} to {time[-1]:g} s")
+
+    def greatest(start, stop):
+        inside = (time > start) & (time < stop)
+        ends = np.interp([start, stop], time, hit)
+        return float(max(ends.max(), hit[inside].max(initial=-math.inf)))
+
+    return float(np.interp(opening, time, hit)), greatest(opening, charge), greatest(charge, closing)
+
+
+def fired(opening_level, before_level, after_level, supply, charged):
+    """Whether a pixel fired in its window, judged by level against half the supply. A charged pixel
+    counts only if HIT was low from the opening until the charge and rose after it; any other pixel has
+    fired if HIT was high at any time in the window, the opening included."""
+    levels = (opening_level, before_level, after_level, supply)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in levels):
+        raise MeasureError(f"firing levels must be finite numbers, not {levels}")
+    if supply <= 0:
+        raise MeasureError(f"the supply must be positive, not {supply:g} V")
+    half = supply / 2
+    if charged:
+        return opening_level < half and before_level < half and after_level > half
+    return max(opening_level, before_level, after_level) > half
+
+
+def first_rise(time, hit, start, supply):
+    """Time after start at which HIT first rises through half the supply, and the time it falls back
+    after that; either is None when it does not happen within the waveform."""
+    time, hit = _waveform(time, hit)
+    half = supply / 2
+    above = hit > half
+    later = time >= start
+    rise = fall = None
+    for index in range(1, len(time)):
+        if not later[index]:
+            continue
+        if rise is None and above[index] and not above[index - 1]:
+            rise = float(np.interp(half, hit[index - 1:index + 1], time[index - 1:index + 1]))
+        elif rise is not None and not above[index] and above[index - 1]:
+            fall = float(np.interp(half, hit[index - 1:index + 1][::-1], time[index - 1:index + 1][::-1]))
+            break
+    return rise, fall
+
+
+def largest_current_code(rows):
+    """The trim code that draws the most supply current, from (code, current) rows that hold each of the
+    16 codes once; returns (code, current). Of equal currents the lower code is taken."""
+    codes = {}
+    for row in rows:
+        if len(row) < 2:
+            raise MeasureError(f"a supply row needs a code and a current, not {row!r}")
+        code, current = row[0], row[1]
+        if not (math.isfinite(code) and math.isfinite(current)) or code != int(code):
+            raise MeasureError(f"code {code!r} with current {current!r} is not a whole code and a finite current")
+        if int(code) in codes:
+            raise MeasureError(f"trim code {int(code)} appears twice")
+        codes[int(code)] = float(current)
+    missing = sorted(set(range(TRIM_CODES)) - set(codes))
+    extra = sorted(set(codes) - set(range(TRIM_CODES)))
+    if missing or extra:
+        raise MeasureError(f"the supply sweep must hold codes 0 to {TRIM_CODES - 1} once each; "
+                           f"missing {missing}, outside the range {extra}")
+    code = max(sorted(codes), key=lambda c: codes[c])
+    return code, codes[code]

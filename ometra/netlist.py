@@ -6,7 +6,7 @@ from . import design
 
 # Bias lines from the column base to the pixel, in port order
 CSA_LINES = ["VBP_FOLD", "VBP_CAS", "VBN_OUT", "VBP_KRUM", "VBN_SINK"]
-BIAS_LINES = [*CSA_LINES, "VBP_DISC", "VBN_TRIM"]
+BIAS_LINES = [*CSA_LINES, "VBP_DISC", "VBP_TRIM"]
 REFERENCES = ["IREF_FOLD", "IREF_CAS", "IREF_OUT", "IREF_KRUM", "IREF_SINK", "IREF_DISC", "IREF_TRIM"]
 
 # The trim bus TRIM[3:0] is written TRIM3 to TRIM0, MSB first
@@ -15,7 +15,7 @@ TRIM = ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 PORTS = {
     "csa": ["VDDA", "VSS", "IN", "OUT", "VREF", *CSA_LINES],
     "discriminator": ["VDDA", "VSS", "OUT", "VTH", "HIT", "VBP_DISC", "PRE_OUT", "PRE_VTH"],
-    "trim_dac": ["VDDA", "VSS", "PRE_OUT", "PRE_VTH", "VBN_TRIM", *TRIM],
+    "trim_dac": ["VDDA", "VSS", "PRE_OUT", "PRE_VTH", "VBP_TRIM", *TRIM],
     "injection": ["VDDA", "VSS", "IN", "VCAL", "INJ_EN"],
     "column_bias": ["VDDA", "VSS", *REFERENCES, *BIAS_LINES],
     "channel": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES, "VTH", "VCAL", "INJ_EN", *TRIM, "HIT"],
@@ -53,19 +53,20 @@ CONNECTIONS = {
         "disc_gain": ("GAIN", "PRE_VTH", "VSS", "VSS"),
         "disc_gain_load": ("GAIN", "VBP_DISC", "VDDA", "VDDA"),
         "hit_pull_down": ("HIT", "GAIN", "VSS", "VSS"),
-        "hit_pull_up": ("HIT", "GAIN", "VDDA", "VDDA"),
+        "hit_pull_up": ("HIT", "GAIN", "HIT_LIMIT", "VDDA"),
+        "hit_limit": ("HIT_LIMIT", "VBP_DISC", "VDDA", "VDDA"),
     },
     "trim_dac": {
-        "trim_switch0": ("PRE_VTH", "TRIM0", "TRIM_S0", "VSS"),
-        "trim_switch1": ("PRE_VTH", "TRIM1", "TRIM_S1", "VSS"),
-        "trim_switch2": ("PRE_VTH", "TRIM2", "TRIM_S2", "VSS"),
-        "trim_switch3": ("PRE_VTH", "TRIM3", "TRIM_S3", "VSS"),
-        "trim_offset_switch": ("PRE_OUT", "VDDA", "TRIM_SO", "VSS"),
-        "trim_source0": ("TRIM_S0", "VBN_TRIM", "VSS", "VSS"),
-        "trim_source1": ("TRIM_S1", "VBN_TRIM", "VSS", "VSS"),
-        "trim_source2": ("TRIM_S2", "VBN_TRIM", "VSS", "VSS"),
-        "trim_source3": ("TRIM_S3", "VBN_TRIM", "VSS", "VSS"),
-        "trim_offset": ("TRIM_SO", "VBN_TRIM", "VSS", "VSS"),
+        "trim_source0": ("TRIM_S0", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_source1": ("TRIM_S1", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_source2": ("TRIM_S2", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_source3": ("TRIM_S3", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_offset": ("TRIM_SO", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_switch0": ("TRIM_S0", "TRIM0", "PRE_OUT", "VSS"),
+        "trim_switch1": ("TRIM_S1", "TRIM1", "PRE_OUT", "VSS"),
+        "trim_switch2": ("TRIM_S2", "TRIM2", "PRE_OUT", "VSS"),
+        "trim_switch3": ("TRIM_S3", "TRIM3", "PRE_OUT", "VSS"),
+        "trim_offset_switch": ("TRIM_SO", "VDDA", "PRE_VTH", "VSS"),
     },
     "injection": {
         "inj_cap": ("IN", "INJ_PLATE"),
@@ -101,9 +102,9 @@ CONNECTIONS = {
         "disc_ref": ("IREF_DISC", "IREF_DISC", "VSS", "VSS"),
         "disc_mirror": ("VBP_DISC", "IREF_DISC", "VSS", "VSS"),
         "disc_diode": ("VBP_DISC", "VBP_DISC", "VDDA", "VDDA"),
-        "trim_ref": ("IREF_TRIM", "IREF_TRIM", "VDDA", "VDDA"),
-        "trim_mirror": ("VBN_TRIM", "IREF_TRIM", "VDDA", "VDDA"),
-        "trim_diode": ("VBN_TRIM", "VBN_TRIM", "VSS", "VSS"),
+        "trim_ref": ("IREF_TRIM", "IREF_TRIM", "VSS", "VSS"),
+        "trim_mirror": ("VBP_TRIM", "IREF_TRIM", "VSS", "VSS"),
+        "trim_diode": ("VBP_TRIM", "VBP_TRIM", "VDDA", "VDDA"),
     },
 }
 

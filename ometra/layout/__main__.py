@@ -8,7 +8,7 @@ from . import LayoutError, write_all
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ometra.layout", description="Draw csa, column_bias and channel as GDS.")
+    parser = argparse.ArgumentParser(prog="python -m ometra.layout", description="Draw every cell and the channel as GDS.")
     parser.add_argument("out_dir", help="folder for CELL.gds")
     parser.add_argument("--sizing", default=design.DEFAULT, help="sizing file (default: design/channel.toml)")
     args = parser.parse_args(argv)

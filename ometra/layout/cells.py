@@ -7,7 +7,8 @@ import klayout.db as kdb
 
 from .. import design
 from . import route
-from .primitives import LayoutError, Pin, label, mim, mirror_pair, mos, new_layout, rect, ringed, snap, tap_strip
+from .primitives import (VIA, VIA_ENDCAP, LayoutError, Pin, label, mim, mirror_pair, mos, new_layout, rect, ringed,
+                         snap, tap_strip, via_stack)
 
 # Device terminals as drawn: drain gate source bulk, or a MIM capacitor's top and bottom plate
 DEVICES = {
@@ -55,14 +56,58 @@ DEVICES = {
         "sink_ref": ("IREF_SINK", "IREF_SINK", "VDDA", "VDDA"),
         "sink_mirror": ("VBN_SINK", "IREF_SINK", "VDDA", "VDDA"),
         "sink_diode": ("VBN_SINK", "VBN_SINK", "VSS", "VSS"),
+        "disc_ref": ("IREF_DISC", "IREF_DISC", "VSS", "VSS"),
+        "disc_mirror": ("VBP_DISC", "IREF_DISC", "VSS", "VSS"),
+        "disc_diode": ("VBP_DISC", "VBP_DISC", "VDDA", "VDDA"),
+        "trim_ref": ("IREF_TRIM", "IREF_TRIM", "VSS", "VSS"),
+        "trim_mirror": ("VBP_TRIM", "IREF_TRIM", "VSS", "VSS"),
+        "trim_diode": ("VBP_TRIM", "VBP_TRIM", "VDDA", "VDDA"),
+    },
+    "discriminator": {
+        "disc_tail": ("DT", "VBP_DISC", "VDDA", "VDDA"),
+        "disc_pair_out": ("PRE_OUT", "OUT", "DT", "VDDA"),
+        "disc_pair_vth": ("PRE_VTH", "VTH", "DT", "VDDA"),
+        "disc_load_diode": ("PRE_OUT", "PRE_OUT", "VSS", "VSS"),
+        "disc_load_mirror": ("PRE_VTH", "PRE_OUT", "VSS", "VSS"),
+        "disc_gain": ("GAIN", "PRE_VTH", "VSS", "VSS"),
+        "disc_gain_load": ("GAIN", "VBP_DISC", "VDDA", "VDDA"),
+        "hit_pull_down": ("HIT", "GAIN", "VSS", "VSS"),
+        "hit_pull_up": ("HIT", "GAIN", "HIT_LIMIT", "VDDA"),
+        "hit_limit": ("HIT_LIMIT", "VBP_DISC", "VDDA", "VDDA"),
+    },
+    "trim_dac": {
+        "trim_source0": ("TRIM_S0", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_source1": ("TRIM_S1", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_source2": ("TRIM_S2", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_source3": ("TRIM_S3", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_offset": ("TRIM_SO", "VBP_TRIM", "VDDA", "VDDA"),
+        "trim_switch0": ("TRIM_S0", "TRIM0", "PRE_OUT", "VSS"),
+        "trim_switch1": ("TRIM_S1", "TRIM1", "PRE_OUT", "VSS"),
+        "trim_switch2": ("TRIM_S2", "TRIM2", "PRE_OUT", "VSS"),
+        "trim_switch3": ("TRIM_S3", "TRIM3", "PRE_OUT", "VSS"),
+        "trim_offset_switch": ("TRIM_SO", "VDDA", "PRE_VTH", "VSS"),
+    },
+    "injection": {
+        "inj_cap": ("IN", "INJ_PLATE"),
+        "inj_switch_n": ("INJ_PLATE", "INJ_EN", "VCAL", "VSS"),
+        "inj_switch_p": ("INJ_PLATE", "INJ_EN_B", "VCAL", "VDDA"),
+        "inj_hold": ("INJ_PLATE", "INJ_EN", "VDDA", "VDDA"),
+        "inj_enable_n": ("INJ_EN_B", "INJ_EN", "VSS", "VSS"),
+        "inj_enable_p": ("INJ_EN_B", "INJ_EN", "VDDA", "VDDA"),
     },
 }
 
-BIAS_LINES = ["VBP_FOLD", "VBP_CAS", "VBN_OUT", "VBP_KRUM", "VBN_SINK"]
+CSA_LINES = ["VBP_FOLD", "VBP_CAS", "VBN_OUT", "VBP_KRUM", "VBN_SINK"]
+BIAS_LINES = [*CSA_LINES, "VBP_DISC", "VBP_TRIM"]
+TRIM = ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 PORTS = {
-    "csa": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES],
-    "column_bias": ["VDDA", "VSS", "IREF_FOLD", "IREF_CAS", "IREF_OUT", "IREF_KRUM", "IREF_SINK", *BIAS_LINES],
-    "channel": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES],
+    "csa": ["VDDA", "VSS", "IN", "OUT", "VREF", *CSA_LINES],
+    "discriminator": ["VDDA", "VSS", "OUT", "VTH", "HIT", "VBP_DISC", "PRE_OUT", "PRE_VTH"],
+    "trim_dac": ["VDDA", "VSS", "PRE_OUT", "PRE_VTH", "VBP_TRIM", *TRIM],
+    "injection": ["VDDA", "VSS", "IN", "VCAL", "INJ_EN"],
+    "column_bias": ["VDDA", "VSS", "IREF_FOLD", "IREF_CAS", "IREF_OUT", "IREF_KRUM", "IREF_SINK", "IREF_DISC",
+                    "IREF_TRIM", *BIAS_LINES],
+    "channel": ["VDDA", "VSS", "IN", "OUT", "VREF", *BIAS_LINES, "VTH", "VCAL", "INJ_EN", *TRIM, "HIT"],
 }
 SUPPLY, GROUND = "VDDA", "VSS"
 
@@ -73,7 +118,9 @@ class Recipe:
     A group is placed side by side in one orientation; a matched pair is one group, or one group per
     interdigitated unit when it is wider than width allows. A narrow, tall cell such as the column
     base sets share (pins of one net may share a stub), full_straps (every strap spans its device, so
-    the router can reach it anywhere) and tap_span (the tallest run of rows, in um, between tap strips)."""
+    the router can reach it anywhere) and tap_span (the tallest run of rows, in um, between tap strips).
+    A pair listed in paired is interdigitated although its gates differ. The tracks of the nets in
+    leave_left and leave_right run on to that edge of the cell, where the channel joins its cells."""
     lower: list
     upper: list
     lower_rows: int = 1
@@ -88,6 +135,9 @@ class Recipe:
     share: bool = False
     full_straps: bool = False
     tap_span: float = 0.0
+    paired: tuple = ()
+    leave_left: tuple = ()
+    leave_right: tuple = ()
 
 
 RECIPES = {
@@ -104,13 +154,15 @@ RECIPES = {
         alone=("IN",),
         first=("IN", "VSS"),
         last=("OUT",),
+        leave_left=("VDDA", "VSS", "OUT"),
+        leave_right=("IN",),
     ),
     "column_bias": Recipe(
         lower=[["fold_ref", "fold_mirror"], ["cascode_ref", "cascode_mirror"], ["output_diode"],
-               ["krummenacher_ref", "krummenacher_mirror"], ["sink_diode"],
-               ["fold_filter"], ["cascode_filter"], ["output_filter"]],
+               ["krummenacher_ref", "krummenacher_mirror"], ["sink_diode"], ["disc_ref", "disc_mirror"],
+               ["trim_ref", "trim_mirror"], ["fold_filter"], ["cascode_filter"], ["output_filter"]],
         upper=[["fold_diode"], ["cascode_upper", "cascode_lower"], ["output_ref", "output_mirror"],
-               ["krummenacher_diode"], ["sink_ref", "sink_mirror"]],
+               ["krummenacher_diode"], ["sink_ref", "sink_mirror"], ["disc_diode"], ["trim_diode"]],
         caps=["fold_filter_cap", "cascode_filter_cap", "output_filter_cap"],
         lower_rows=3,
         upper_rows=3,
@@ -118,6 +170,32 @@ RECIPES = {
         share=True,
         full_straps=True,
         tap_span=16.0,
+    ),
+    "discriminator": Recipe(
+        lower=[["disc_load_diode", "disc_load_mirror"], ["disc_gain"], ["hit_pull_down"]],
+        upper=[["disc_tail"], ["disc_pair_vth", "disc_pair_out"], ["disc_gain_load"], ["hit_pull_up"], ["hit_limit"]],
+        upper_rows=2,
+        width=46.0,
+        paired=("disc_pair_vth", "disc_pair_out"),
+        first=("OUT",),
+        last=("PRE_OUT", "PRE_VTH"),
+        leave_left=("VDDA", "VSS", "OUT", "PRE_OUT", "PRE_VTH"),
+    ),
+    "trim_dac": Recipe(
+        lower=[["trim_offset_switch"], ["trim_switch3"], ["trim_switch2"], ["trim_switch1"], ["trim_switch0"]],
+        upper=[["trim_source3", "trim_offset"], ["trim_source2"], ["trim_source1"], ["trim_source0"]],
+        upper_rows=2,
+        width=46.0,
+        last=("PRE_OUT", "PRE_VTH"),
+        leave_left=("VDDA", "VSS", "PRE_OUT", "PRE_VTH"),
+    ),
+    "injection": Recipe(
+        lower=[["inj_switch_n"], ["inj_enable_n"]],
+        upper=[["inj_switch_p"], ["inj_hold"], ["inj_enable_p"]],
+        caps=["inj_cap"],
+        width=46.0,
+        alone=("IN",),
+        leave_right=("IN",),
     ),
 }
 
@@ -127,6 +205,35 @@ ROW_GAP = 600
 ZONE_GAP = 400
 TAP_GAP = 600
 CAP_GAP = 2400
+
+# Cells drawn on their own
+CELLS = ["csa", "discriminator", "trim_dac", "injection", "column_bias"]
+
+# Rows of the channel from the bottom up, each cell flipped or not. The trim DAC is flipped so that its
+# tracks face the discriminator's, and the injection sits beside the discriminator to save a row.
+STACK = [[("csa", False)], [("discriminator", False), ("injection", False)], [("trim_dac", True)]]
+
+# Cells in the order in which they carry the labels of the channel's ports
+LABELLED = ["csa", "discriminator", "trim_dac", "injection"]
+
+# Nets that the channel joins between its cells
+JOINED = ["VSS", "VDDA", "IN", "OUT", "PRE_OUT", "PRE_VTH"]
+
+# Columns nearest the cells, in this order, so that ground lies between the CSA's nets and the supply
+NEAREST = ("IN", "OUT", "VSS")
+
+# Cell spacing and the Metal4 columns beside the cells, in nm. CELL_GAP keeps a tap clear of a facing
+# well (NW.f) and two facing pSD strips apart (pSD.b).
+CELL_GAP = 400
+BUS_MARGIN = 600
+BUS_PITCH = 500
+BUS_WIRE = 260
+
+# Half the Metal3 landing pad of a stack, which wires sharing a column keep clear of
+BUS_PAD = 360
+
+# Width of the Metal2 straps on the tap strips
+STRAP = 260
 
 
 def _check_sizes(cell, sizes):
@@ -239,9 +346,9 @@ def _placement(recipe, blocks, gap):
 
 
 def _draw_groups(layout, cell_name, recipe, groups, sizes, blocks, members):
-    """Draw the transistors of one zone. A pair of one gate and source is interdigitated, in as few equal
-    units as fit the recipe's width; any other device wider than that is cut into equal units of whole
-    fingers. Every unit is its own group."""
+    """Draw the transistors of one zone. A pair of one gate and source, or a paired one of one source, is
+    interdigitated in as few equal units as fit the recipe's width; any other device wider than that is cut
+    into equal units of whole fingers. Every unit is its own group."""
     table = DEVICES[cell_name]
     limit = recipe.width * 1000 if recipe.width else None
     drawn = []
@@ -250,11 +357,12 @@ def _draw_groups(layout, cell_name, recipe, groups, sizes, blocks, members):
         if len(kinds) != 1 or kinds & {"cmim"}:
             raise LayoutError(f"{cell_name}: group {group} mixes device kinds")
 
-        # Interdigitate a mirror pair where it fits
+        # Interdigitate a pair where it fits
         if len(group) == 2:
             first, second = group
             (d1, g1, s1, _), (d2, g2, s2, _) = table[first], table[second]
-            same = (g1, s1) == (g2, s2) and sizes[first].l == sizes[second].l
+            shared = g1 == g2 or {first, second} <= set(recipe.paired)
+            same = shared and s1 == s2 and sizes[first].l == sizes[second].l
             same = same and abs(sizes[first].finger_w - sizes[second].finger_w) < 1e-9
             units = _pair_units(layout, cell_name, recipe, first, second, sizes, limit) if same else None
             if units:
@@ -279,7 +387,7 @@ def _draw_groups(layout, cell_name, recipe, groups, sizes, blocks, members):
 
 def _pair_units(layout, cell_name, recipe, first, second, sizes, limit):
     """Cut a pair into the fewest equal interdigitated units that fit the width, or return None."""
-    (d1, g1, s1, _), (d2, _, _, _) = DEVICES[cell_name][first], DEVICES[cell_name][second]
+    (d1, g1, s1, _), (d2, g2, _, _) = DEVICES[cell_name][first], DEVICES[cell_name][second]
     one, two = sizes[first], sizes[second]
     for count in range(1, min(one.ng, two.ng) + 1):
         if one.ng % count or two.ng % count:
@@ -290,7 +398,7 @@ def _pair_units(layout, cell_name, recipe, first, second, sizes, limit):
         names = [stem] if count == 1 else [f"{stem}_{i}" for i in range(count)]
 
         def draw(name):
-            return mirror_pair(layout, name, unit_one, unit_two, d1, d2, g1, s1, recipe.alone, recipe.full_straps)
+            return mirror_pair(layout, name, unit_one, unit_two, d1, d2, g1, s1, recipe.alone, recipe.full_straps, g2)
 
         block = draw(names[0])
         if limit is not None and block.box.width() > limit:
@@ -336,7 +444,8 @@ def _units(layout, cell_name, recipe, device_name, device, limit):
 
 
 def build(layout, cell_name, data, tries=12):
-    """Draw one cell into layout; returns (cell, {port: (x0, x1, y)} of its labelled Metal2 tracks)."""
+    """Draw one cell into layout; returns (cell, {port: (x0, x1, y)} of its labelled Metal2 tracks,
+    {net: (x0, x1, y)} of the Metal2 straps on its outer tap strips)."""
     recipe = RECIPES[cell_name]
     sizes = design.devices(data, cell_name)
     _check_sizes(cell_name, sizes)
@@ -370,9 +479,21 @@ def build(layout, cell_name, data, tries=12):
                 raise
     top = layout.create_cell(cell_name)
 
-    # Assign tracks and size the channel
+    # Run the tracks of the leaving nets on to their edges
     spans = route.net_spans(flat, columns)
-    tracks = route.assign_tracks(spans, recipe.alone, recipe.first, recipe.last)
+    leaving = recipe.leave_left + recipe.leave_right
+    for net in leaving:
+        if net not in spans:
+            raise LayoutError(f"{cell_name}: {net} should leave the cell, but no pin of it is drawn")
+        x0, x1 = spans[net]
+        if net in recipe.leave_left:
+            x0 = snap(left) - route.MARGIN
+        if net in recipe.leave_right:
+            x1 = max(snap(right), *columns.values()) + route.MARGIN
+        spans[net] = (x0, x1)
+
+    # Assign tracks and size the channel
+    tracks = route.assign_tracks(spans, recipe.alone + leaving, recipe.first, recipe.last)
     for index, track in enumerate(tracks):
         track.y = ZONE_GAP + route.PITCH // 2 + index * route.PITCH
     height = 2 * ZONE_GAP + len(tracks) * route.PITCH
@@ -431,33 +552,174 @@ def build(layout, cell_name, data, tries=12):
         route.draw_stub(top, found, x, track_y[found[0].net])
     placed_tracks = route.draw_tracks(top, tracks)
     ports = route.label_ports(top, placed_tracks, PORTS[cell_name])
-    return top, ports
+    straps = {GROUND: (left, right, tap_y["ptap"] + 180), SUPPLY: (left, right, tap_y["ntap"] + 180)}
+    return top, ports, straps
 
 
-def channel(layout, csa, ports):
-    """The channel: the CSA placed once, every port labelled again on Metal2 in the top cell."""
+@dataclasses.dataclass
+class Placed:
+    """A cell of the channel as placed, with its tracks and tap straps in the channel's coordinates."""
+    cell: kdb.Cell
+    trans: kdb.Trans
+    row: int
+    flipped: bool
+    ports: dict
+    straps: dict
+
+    def box(self):
+        return self.cell.bbox().transformed(self.trans)
+
+
+def _moved(trans, x0, x1, y):
+    """A horizontal strip (x0, x1, y) of a cell, in the coordinates of the cell that places it with trans."""
+    a, b = trans * kdb.Point(x0, y), trans * kdb.Point(x1, y)
+    return min(a.x, b.x), max(a.x, b.x), a.y
+
+
+def stack(layout, data):
+    """Build the cells of the channel and place them row by row from the bottom up. The first cell of a row
+    is placed at the left edge, any other at the right edge of the cells below it. Returns {cell: Placed}."""
+    placed, line, below, right = {}, 0, None, 0
+    for row, names in enumerate(STACK):
+        cells = [(name, flipped, *build(layout, name, data)) for name, flipped in names]
+
+        # Merge facing wells, and keep a tap clear of the well or tap it faces
+        facing = {"well" if flipped else "tap" for _, flipped, *_ in cells}
+        if below is not None:
+            line += 0 if below == facing == {"well"} else CELL_GAP
+        below = {"tap" if flipped else "well" for _, flipped, *_ in cells}
+
+        # Place the cells side by side, clear of each other
+        end = None
+        for name, flipped, cell, ports, straps in cells:
+            box = cell.bbox()
+            x = -box.left if end is None else right - box.right
+            if end is not None and x + box.left < end + CELL_GAP:
+                raise LayoutError(f"channel: {name} does not fit beside the cells left of it")
+            if flipped:
+                trans = kdb.Trans(kdb.Trans.M0, x, line + box.top)
+            else:
+                trans = kdb.Trans(x, line - box.bottom)
+            end = x + box.right
+            tracks = {port: _moved(trans, *track) for port, track in ports.items()}
+            placed[name] = Placed(cell, trans, row, flipped, tracks,
+                                  {net: _moved(trans, *strap) for net, strap in straps.items()})
+        line += max(cell.bbox().height() for _, _, cell, *_ in cells)
+        right = max(right, end)
+    return placed
+
+
+def _bridges(top, placed):
+    """Join the tap straps of neighbours in a row on Metal2, through the gap between them. Returns
+    {cell: nets that a bridge joins to the cell left of it}."""
+    joined = {}
+    for row in range(len(STACK)):
+        cells = sorted(((n, p) for n, p in placed.items() if p.row == row), key=lambda item: item[1].box().left)
+        for (left_name, left), (name, right) in zip(cells, cells[1:]):
+            if RECIPES[left_name].leave_right or RECIPES[name].leave_left:
+                raise LayoutError(f"channel: {left_name} and {name} lie side by side, where tracks that leave "
+                                  f"them would cross the other")
+            if left.flipped != right.flipped:
+                raise LayoutError(f"channel: row {row} mixes flipped and upright cells, so its taps cannot be joined")
+            x = snap((left.box().right + right.box().left) / 2)
+
+            # Run each strap out to the middle of the gap, along it, and into the other strap
+            for net in (GROUND, SUPPLY):
+                _, x1, y1 = left.straps[net]
+                x0, _, y0 = right.straps[net]
+                half = STRAP // 2
+                rect(top, "Metal2", x1 - route.WIRE, y1 - half, x + half, y1 + half)
+                rect(top, "Metal2", x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+                rect(top, "Metal2", x - half, y0 - half, x0 + route.WIRE, y0 + half)
+            joined[name] = {GROUND, SUPPLY}
+    return joined
+
+
+def _sides(placed, joined, net):
+    """The cells that carry net to their left edge and to their right edge."""
+    found = [name for name, p in placed.items() if net in p.ports and net not in joined.get(name, ())]
+    if not found:
+        raise LayoutError(f"channel: {net} should join cells, but no cell has a track for it")
+    sides = {"left": [n for n in found if net in RECIPES[n].leave_left],
+             "right": [n for n in found if net in RECIPES[n].leave_right]}
+    for name in found:
+        if name not in sides["left"] + sides["right"]:
+            raise LayoutError(f"channel: the {net} track of {name} runs to neither edge, so it cannot be joined")
+    for side, names in sides.items():
+        if len(names) == 1:
+            raise LayoutError(f"channel: only {names[0]} carries {net} to its {side} edge, so nothing joins it there")
+    return sides
+
+
+def channel(layout, data):
+    """The channel: its cells stacked, the nets between them joined on Metal4 wires beside them and on
+    bridges between the tap straps of cells side by side, and every port labelled on Metal2 in the top cell."""
+    placed = stack(layout, data)
     top = layout.create_cell("channel")
-    top.insert(kdb.CellInstArray(csa.cell_index(), kdb.Trans()))
+    for p in placed.values():
+        top.insert(kdb.CellInstArray(p.cell.cell_index(), p.trans))
+    overhang = VIA // 2 + VIA_ENDCAP
+
+    # Bridge the tap straps of cells side by side
+    joined = _bridges(top, placed)
+
+    # Find the cells and heights of every wire on each side
+    wires = {"left": {}, "right": {}}
+    for net in JOINED:
+        for side, names in _sides(placed, joined, net).items():
+            if names:
+                rows = [placed[name].ports[net][2] for name in names]
+                wires[side][net] = (names, min(rows), max(rows))
+
+    # Give each wire a column beside the cells that it passes, sharing one where wires do not overlap
+    for side, found in wires.items():
+        if not found:
+            continue
+        spans = {net: (low - BUS_PAD, high + BUS_PAD) for net, (_, low, high) in found.items()}
+        low, high = min(s[0] for s in spans.values()), max(s[1] for s in spans.values())
+        beside = [p.box() for p in placed.values() if p.box().bottom < high and p.box().top > low]
+        if side == "left":
+            edge, step = min(box.left for box in beside) - BUS_MARGIN, -BUS_PITCH
+        else:
+            edge, step = max(box.right for box in beside) + BUS_MARGIN, BUS_PITCH
+        for index, column in enumerate(route.assign_tracks(spans, first=NEAREST)):
+            x = edge + index * step
+
+            # Draw each wire and its stacks onto the tracks
+            for net in column.nets:
+                names, low, high = found[net]
+                rect(top, "Metal4", x - BUS_WIRE // 2, low - overhang, x + BUS_WIRE // 2, high + overhang)
+                for name in names:
+                    x0, x1, y = placed[name].ports[net]
+                    if side == "left":
+                        rect(top, "Metal2", x - overhang, y - route.WIRE // 2, x0 + route.WIRE, y + route.WIRE // 2)
+                    else:
+                        rect(top, "Metal2", x1 - route.WIRE, y - route.WIRE // 2, x + overhang, y + route.WIRE // 2)
+                    via_stack(top, x, y, "Metal2", "Metal4")
+
+    # Label every port once, on the track of the first cell that has it
     for port in PORTS["channel"]:
-        x0, x1, y = ports[port]
+        owner = next((name for name in LABELLED if port in placed[name].ports), None)
+        if owner is None:
+            raise LayoutError(f"channel: no cell has a track for the port {port}")
+        x0, x1, y = placed[owner].ports[port]
         rect(top, "Metal2", x0, y - route.WIRE // 2, x1, y + route.WIRE // 2)
         label(top, "Metal2", port, snap((x0 + x1) / 2), y)
     return top
 
 
 def write_all(out_dir, sizing=design.DEFAULT):
-    """Write csa, column_bias and channel as GDS into out_dir; returns the paths."""
+    """Write every cell and the channel as GDS into out_dir; returns the paths."""
     data = design.load(sizing)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in ("csa", "column_bias", "channel"):
+    for name in (*CELLS, "channel"):
         layout = new_layout()
         if name == "channel":
-            csa, ports = build(layout, "csa", data)
-            cell = channel(layout, csa, ports)
+            cell = channel(layout, data)
         else:
-            cell, _ = build(layout, name, data)
+            cell, _, _ = build(layout, name, data)
         path = out_dir / f"{name}.gds"
         cell.write(str(path))
         box = cell.dbbox()

@@ -40,6 +40,7 @@ ACTIV_CONT = 70
 POLY_CONT = 70
 CONT_POLY_ACTIV = 140
 POLY_ACTIV = 70
+POLY_SPACE = 180
 M1_SPACE = 180
 M1_ENDCAP = 50
 VIA = 190
@@ -221,9 +222,11 @@ def mos(layout, name, device, drain, gate, source, short=(), full=False):
     return fingers(layout, name, device, gate, nets, short, full)
 
 
-def mirror_pair(layout, name, first, second, first_drain, second_drain, gate, source, short=(), full=False):
-    """Two transistors of one gate and source, interdigitated in one PCell. Drains sit on the even strips,
-    dealt so that each device gets its own finger count and the two centroids lie closest."""
+def mirror_pair(layout, name, first, second, first_drain, second_drain, gate, source, short=(), full=False,
+                second_gate=None):
+    """Two transistors of one source, interdigitated in one PCell. Drains sit on the even strips, dealt so
+    that each device gets its own finger count and the two centroids lie closest. The second device takes
+    second_gate where it has a gate of its own."""
     if first.kind != second.kind or abs(first.l - second.l) > 1e-9 or abs(first.finger_w - second.finger_w) > 1e-9:
         raise LayoutError(f"{name}: only devices of one kind, length and finger width interdigitate")
     total = first.ng + second.ng
@@ -247,17 +250,30 @@ def mirror_pair(layout, name, first, second, first_drain, second_drain, gate, so
     chosen = best[1]
     nets = [source if index % 2 else (first_drain if index in chosen else second_drain) for index in range(total + 1)]
     merged = dataclasses.replace(first, name=name, w=round(first.w + second.w, 6), ng=total)
-    return fingers(layout, name, merged, gate, nets, short, full)
+
+    # Give each finger the gate of the device whose drain strip it touches
+    gates = gate
+    if second_gate is not None and second_gate != gate:
+        drains = [index + index % 2 for index in range(total)]
+        gates = [gate if strip in chosen else second_gate for strip in drains]
+    return fingers(layout, name, merged, gates, nets, short, full)
 
 
 def fingers(layout, name, device, gate, nets, short=(), full=False):
     """Draw a PCell transistor with a contacted poly gate bar below and one Metal2 strap above for
     every net on its source and drain strips, nets[i] being the net of strip i from the left. A strap
     reaches at least to the device centre, to leave the router room, except for the nets in short.
-    With full, every strap runs the whole width of the device."""
+    With full, every strap runs the whole width of the device. A list of two nets for gate gives each
+    finger its own gate, drawn as a second bar below the first."""
     finger = device.w / device.ng
     if finger < 0.3 and round(finger * 1000) % 10:
         raise LayoutError(f"{name}: fingers of {finger:g} um are no multiple of 10 nm, so the kit's PCell draws no contacts")
+    gates = [gate] * device.ng if isinstance(gate, str) else list(gate)
+    if len(gates) != device.ng or len(set(gates)) > 2:
+        raise LayoutError(f"{name}: {len(gates)} finger gates on {len(set(gates))} nets for ng={device.ng}; "
+                          f"one or two gate nets, one per finger, can be drawn")
+    if len(set(gates)) == 2 and device.l * 1000 < CONT + 2 * POLY_CONT:
+        raise LayoutError(f"{name}: fingers of {device.l:g} um length are too short for a gate contact each")
     cell = layout.create_cell(name)
     pcell = layout.create_cell(device.kind, "SG13_dev", {"w": _param(device.w), "l": _param(device.l), "ng": str(device.ng)})
     if pcell is None:
@@ -278,17 +294,20 @@ def fingers(layout, name, device, gate, nets, short=(), full=False):
     cont_top = min(activ.bottom - CONT_POLY_ACTIV, poly_box.bottom - POLY_CONT, strip_bottom - M1_SPACE - 70)
     cont_bottom = cont_top - CONT
     bar_x0, bar_x1 = min(activ.left, poly_box.left), max(activ.right, poly_box.right)
-    rect(cell, "GatPoly", bar_x0, cont_bottom - POLY_CONT, bar_x1, poly_box.bottom)
-    for p in poly:
-        box = p.bbox()
-        rect(cell, "GatPoly", box.left, poly_box.bottom, box.right, box.bottom)
-    for x in even_positions(bar_x0 + POLY_CONT, bar_x1 - POLY_CONT, CONT, 360):
-        via(cell, "Cont", x, cont_bottom + CONT // 2, CONT)
     gate_y = cont_bottom + CONT // 2
-    rect(cell, "Metal1", bar_x0, gate_y - 150, bar_x1, gate_y + 150)
-    for x in even_positions(bar_x0 + 60, bar_x1 - 60, VIA, 500):
-        via(cell, "Via1", x, gate_y)
-    pins = [_strap_pin(cell, gate, bar_x0, bar_x1, gate_y, "g")]
+    if len(set(gates)) == 1:
+        rect(cell, "GatPoly", bar_x0, cont_bottom - POLY_CONT, bar_x1, poly_box.bottom)
+        for p in poly:
+            box = p.bbox()
+            rect(cell, "GatPoly", box.left, poly_box.bottom, box.right, box.bottom)
+        for x in even_positions(bar_x0 + POLY_CONT, bar_x1 - POLY_CONT, CONT, 360):
+            via(cell, "Cont", x, gate_y, CONT)
+        rect(cell, "Metal1", bar_x0, gate_y - 150, bar_x1, gate_y + 150)
+        for x in even_positions(bar_x0 + 60, bar_x1 - 60, VIA, 500):
+            via(cell, "Via1", x, gate_y)
+        pins = [_strap_pin(cell, gates[0], bar_x0, bar_x1, gate_y, "g")]
+    else:
+        pins = _split_gates(cell, poly, gates, poly_box.bottom, cont_bottom, gate_y)
 
     # Extend the strips up to one strap per net, drains first
     order = list(dict.fromkeys(nets[1::2] + nets[0::2]))
@@ -313,6 +332,45 @@ def fingers(layout, name, device, gate, nets, short=(), full=False):
         if layout.get_info(index).layer != LAYERS["NWell"][0]:
             box += cell.bbox(index)
     return Block(cell, box, pins, name)
+
+
+def _split_gates(cell, poly, gates, poly_bottom, cont_bottom, gate_y):
+    """Two gate bars under the fingers. The net of the middle finger takes a contact on each of its
+    fingers and a Metal1 bar; the other net's fingers run on under that bar to a poly bar of their own."""
+    near = gates[len(gates) // 2]
+    far = next(net for net in gates if net != near)
+    boxes = [p.bbox() for p in poly]
+    head = cont_bottom - POLY_CONT
+
+    # Contact the near fingers one by one and join them on Metal1
+    chosen = [box for box, net in zip(boxes, gates) if net == near]
+    for box in chosen:
+        rect(cell, "GatPoly", box.left, head, box.right, poly_bottom)
+        via(cell, "Cont", box.center().x, gate_y, CONT)
+    pins = [_gate_bar(cell, near, chosen[0].left, chosen[-1].right, gate_y, "g")]
+
+    # Run the far fingers down to their own bar, clear of the near heads
+    chosen = [box for box, net in zip(boxes, gates) if net == far]
+    bar_top = head - POLY_SPACE
+    far_y = bar_top - POLY_CONT - CONT // 2
+    x0, x1 = chosen[0].left, chosen[-1].right
+    for box in chosen:
+        rect(cell, "GatPoly", box.left, bar_top, box.right, poly_bottom)
+    rect(cell, "GatPoly", x0, far_y - CONT // 2 - POLY_CONT, x1, bar_top)
+    for x in even_positions(x0 + POLY_CONT, x1 - POLY_CONT, CONT, 360):
+        via(cell, "Cont", x, far_y, CONT)
+    pins.append(_gate_bar(cell, far, x0, x1, far_y, "g2"))
+    return pins
+
+
+def _gate_bar(cell, net, x0, x1, y, role):
+    """A Metal1 bar over gate contacts, grown to hold at least one via up to its Metal2 strap."""
+    grow = max(0, VIA + 120 - (x1 - x0))
+    x0, x1 = x0 - snap(grow / 2), x1 + snap(grow / 2)
+    rect(cell, "Metal1", x0, y - 150, x1, y + 150)
+    for x in even_positions(x0 + 60, x1 - 60, VIA, 500):
+        via(cell, "Via1", x, y)
+    return _strap_pin(cell, net, x0, x1, y, role)
 
 
 def _strap_pin(cell, net, x0, x1, y, role, least=1700):

@@ -1,0 +1,58 @@
+* fire: the discriminator fires on 1500 e- and stays quiet on 500 e-, with the threshold set for 1000 e-
+* The column base runs from its own supply, as in the supply bench.
+
+.param qe=1.602e-19 electrons=1500 tcharge=1n tstart=100n
+
+Vdda VDDA 0 {vdd}
+Vcol VCOL 0 {vdd}
+Vref VREF 0 0.30
+* Set the threshold 1000 e- above the baseline, from the gain at tt
+.param vstep=24.6m
+Vth VTH VREF {vstep}
+
+* Hold the injection off and the trim code at the middle of its range
+.param code=8
+Vcal VCAL 0 {vdd}
+Vinj INJ_EN 0 0
+Vtrim3 TRIM3 0 {vdd*floor(code/8)}
+Vtrim2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vtrim1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim0 TRIM0 0 {vdd*(code-2*floor(code/2))}
+
+* Feed the reference currents from the periphery
+Ifold VCOL IREF_FOLD 650n
+Icas VCOL IREF_CAS 200n
+Iout IREF_OUT 0 200n
+Ikrum VCOL IREF_KRUM 10n
+Isink IREF_SINK 0 15n
+Idisc VCOL IREF_DISC 150n
+Itrim VCOL IREF_TRIM 16n
+
+Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK IREF_DISC IREF_TRIM
++ VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM column_bias
+Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM
++ VTH VCAL INJ_EN TRIM3 TRIM2 TRIM1 TRIM0 HIT channel
+
+* Draw the collected charge out of the detector
+Cdet DET 0 100f
+Isig DET 0 dc 0 pulse(0 {electrons*qe/tcharge} {tstart} 0.1n 0.1n {tcharge-0.1n})
+
+* Hold the transient noise sources at zero, because the figures are mean responses
+Vnser DET IN dc 0 trnoise(0 0 0 0)
+Inpar IN 0 dc 0 trnoise(0 0 0 0)
+
+.control
+* Run each charge, keeping HIT for the post script, which applies the firing rule; the window opens
+* at 50 ns and the charge arrives at tstart
+set stop = 700e-9
+echo "charge_e supply_v opening_s charge_s closing_s" > fire_setup.txt
+foreach charge 500 1500
+  alterparam electrons = $charge
+  reset
+  tran 0.1n $stop
+  wrdata fire_$charge v(hit) v(out)
+  let supply = v(vdda)[0]
+  echo "$charge $&supply 50e-9 100e-9 $stop" >> fire_setup.txt
+end
+.endc
+.end

@@ -1,0 +1,67 @@
+* injection_check: the CSA peak from a VCAL step through the injection circuit against an ideal current pulse
+* of the same charge
+* The column base runs from its own supply, as in the supply bench.
+
+.param qe=1.602e-19 electrons=3000 tcharge=1n tstart=20n inject=1
+* Nominal injection capacitance: the kit's 1.5 fF/um2 and 40 aF/um of edge on a 2 um by 2 um cap_cmim
+.param cinj=6.32f
+
+Vdda VDDA 0 {vdd}
+Vcol VCOL 0 {vdd}
+Vref VREF 0 0.30
+* Set the threshold 1000 e- above the baseline, from the gain at tt
+.param vstep=24.6m
+Vth VTH VREF {vstep}
+
+* Hold the trim code at the middle of its range
+.param code=8
+* Close the injection switch; VCAL falls by the step that puts the charge on the nominal capacitance
+Vcal VCAL 0 pulse({vdd} {vdd - inject*electrons*qe/cinj} {tstart} 1n 1n 1 2)
+Vinj INJ_EN 0 {vdd}
+Vtrim3 TRIM3 0 {vdd*floor(code/8)}
+Vtrim2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vtrim1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim0 TRIM0 0 {vdd*(code-2*floor(code/2))}
+
+* Feed the reference currents from the periphery
+Ifold VCOL IREF_FOLD 650n
+Icas VCOL IREF_CAS 200n
+Iout IREF_OUT 0 200n
+Ikrum VCOL IREF_KRUM 10n
+Isink IREF_SINK 0 15n
+Idisc VCOL IREF_DISC 150n
+Itrim VCOL IREF_TRIM 16n
+
+Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK IREF_DISC IREF_TRIM
++ VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM column_bias
+Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM
++ VTH VCAL INJ_EN TRIM3 TRIM2 TRIM1 TRIM0 HIT channel
+
+* Draw the collected charge out of the detector
+Cdet DET 0 100f
+Isig DET 0 dc 0 pulse(0 {(1-inject)*electrons*qe/tcharge} {tstart} 0.1n 0.1n {tcharge-0.1n})
+
+* Hold the transient noise sources at zero, because the figures are mean responses
+Vnser DET IN dc 0 trnoise(0 0 0 0)
+Inpar IN 0 dc 0 trnoise(0 0 0 0)
+
+.control
+* Inject through the capacitor, then drive the same charge as an ideal current
+set stop = 200e-9
+tran 0.1n $stop
+meas tran baseline AVG v(out) from=5n to=20n
+meas tran peak MAX v(out) from=20n to=$stop
+let injected = (peak - baseline) * 1000
+set injected_mv = "$&injected"
+alterparam inject = 0
+reset
+tran 0.1n $stop
+meas tran baseline AVG v(out) from=5n to=20n
+meas tran peak MAX v(out) from=20n to=$stop
+let ideal = (peak - baseline) * 1000
+let error = ($injected_mv - ideal) / ideal * 100
+echo "injected_peak_mv = $injected_mv"
+echo "ideal_peak_mv = $&ideal"
+echo "injection_error_pct = $&error"
+.endc
+.end
