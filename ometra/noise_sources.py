@@ -43,6 +43,16 @@ GROUPS = {
              "channel.loop_mirror_lower", "channel.loop_source"),
     "column Krummenacher line": ("column_bias.krummenacher_ref", "column_bias.krummenacher_mirror",
                                  "column_bias.krummenacher_diode"),
+    "discriminator": ("channel.disc_tail", "channel.disc_pair_out", "channel.disc_pair_vth", "channel.disc_load_diode",
+                      "channel.disc_load_mirror", "channel.disc_gain", "channel.disc_gain_load",
+                      "channel.hit_pull_down", "channel.hit_pull_up", "channel.hit_limit"),
+    "trim DAC": ("channel.trim_source0", "channel.trim_source1", "channel.trim_source2", "channel.trim_source3",
+                 "channel.trim_offset", "channel.trim_switch0", "channel.trim_switch1", "channel.trim_switch2",
+                 "channel.trim_switch3", "channel.trim_offset_switch"),
+    "injection": ("channel.inj_switch_n", "channel.inj_switch_p", "channel.inj_hold", "channel.inj_enable_n",
+                  "channel.inj_enable_p", "channel.inj_cap"),
+    "column discriminator line": ("column_bias.disc_ref", "column_bias.disc_mirror", "column_bias.disc_diode"),
+    "column trim line": ("column_bias.trim_ref", "column_bias.trim_mirror", "column_bias.trim_diode"),
     # The kit's MIM capacitor holds a 55 mOhm series resistor, whose thermal noise ngspice reports
     "MIM capacitors": ("channel.feedback_cap", "channel.loop_cap"),
 }
@@ -254,8 +264,10 @@ class Sources:
 
 def read_sources(path):
     """ngspice's noise summary as written by `print all` in the noise2 plot: the output total and each
-    device's output total with its terms (duplicated term names summed in quadrature). The device totals
-    must add in quadrature to the output total within TOTAL_TOLERANCE of the power."""
+    device's output total with its terms (duplicated term names summed in quadrature). A device's terms
+    must add in quadrature to its total within TOTAL_TOLERANCE of the power, give or take the cross
+    product of its correlated drain and induced gate noise, and the device totals to the output total
+    within TOTAL_TOLERANCE."""
     path = Path(path)
     if not path.is_file():
         raise NoiseSourceError(f"no noise summary at {path}")
@@ -312,12 +324,15 @@ def read_sources(path):
         terms = devices[owner].terms
         terms[term] = math.sqrt(terms.get(term, 0.0) ** 2 + power)
 
-    # Each device's terms must add to its total, and the devices to the output total
+    # Each device's terms must add to its total, and the devices to the output total. PSP correlates
+    # the induced gate noise with the drain noise, which matters in a switch held on hard, so the
+    # two may add or cancel up to their full cross product.
     for device in devices.values():
         if not device.terms:
             continue
         power = sum(value ** 2 for value in device.terms.values())
-        if abs(power - device.total ** 2) > TOTAL_TOLERANCE * device.total ** 2 + 1e-9 * total ** 2:
+        correlated = 2 * device.terms.get("idid", 0.0) * device.terms.get("igig", 0.0)
+        if abs(power - device.total ** 2) > TOTAL_TOLERANCE * device.total ** 2 + correlated + 1e-9 * total ** 2:
             raise NoiseSourceError(f"{path}: the terms of {device.name} add to {math.sqrt(power):.6g} V, "
                                    f"not to its total {device.total:.6g} V")
     power = sum(device.total ** 2 for device in devices.values())

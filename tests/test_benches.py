@@ -30,7 +30,8 @@ def source_lines(deck):
     return params[0], sources[0]
 
 
-@pytest.mark.parametrize("deck, electrons", [("pulse.sp", 1000), ("pulse.sp", 10000), ("noise.sp", 200)])
+@pytest.mark.parametrize("deck, electrons", [("pulse.sp", 1000), ("pulse.sp", 10000), ("noise.sp", 200),
+                                             ("fire.sp", 500), ("fire.sp", 1500)])
 def test_injected_charge_by_hand(tmp_path, deck, electrons):
     print(f"integrate the signal current of {deck} at {electrons} e-")
     param, source = source_lines(deck)
@@ -44,7 +45,7 @@ def test_injected_charge_by_hand(tmp_path, deck, electrons):
         ".control",
         f"alterparam electrons = {electrons}",
         "reset",
-        "tran 0.01n 60n",
+        "tran 0.01n 160n",
         "let flow = integ(-i(vprobe))",
         "let charge_e = flow[length(flow) - 1] / 1.602e-19",
         "let direction = mean(-i(vprobe))",
@@ -343,3 +344,140 @@ def test_pixel_step_against_hand_calculation():
     print(f"bench {bench:.1f} e- per mV, {(bench / hand - 1) * 100:+.1f} % from the hand value")
     assert float(figures["pixel_step_signed_e_per_mv"]) > 0, "a rising VDDA must act like collected electrons"
     assert bench == pytest.approx(hand, rel=0.25)
+
+
+# Fire, injection and supply benches
+
+def write_hit(path, rise=None, fall=None, start_high=False, supply=1.2):
+    """A HIT and OUT waveform as the fire bench's wrdata writes it: time, HIT, time, OUT."""
+    time = np.arange(0, 700.05e-9, 0.1e-9)
+    hit = np.full_like(time, supply if start_high else 0.0)
+    if rise is not None:
+        hit[time >= rise] = supply
+    if fall is not None:
+        hit[time >= fall] = 0.0
+    np.savetxt(path, np.column_stack([time, hit, time, np.full_like(time, 0.3)]))
+
+
+def fire_run(folder, firing=None, quiet=None):
+    (folder / "fire_setup.txt").write_text("charge_e supply_v opening_s charge_s closing_s\n"
+                                           "500 1.2 50e-9 100e-9 700e-9\n1500 1.2 50e-9 100e-9 700e-9\n")
+    write_hit(folder / "fire_1500", **(firing if firing is not None else {"rise": 140e-9, "fall": 260e-9}))
+    write_hit(folder / "fire_500", **(quiet or {}))
+    return folder
+
+
+def test_fire_post_on_synthetic_run(tmp_path):
+    print("1500 e- rises 40 ns after the charge for 120 ns, 500 e- stays low")
+    done = run_post("fire_post.py", fire_run(tmp_path))
+    assert done.returncode == 0, done.stderr
+    found = spice.figures(done.stdout)
+    assert found["fires_1500"] == 1 and found["fires_500"] == 0
+    assert found["fire_delay_1500_ns"] == pytest.approx(40, abs=0.1)
+    assert found["tot_1500_ns"] == pytest.approx(120, abs=0.1)
+
+
+@pytest.mark.parametrize("firing, quiet, figure, value", [
+    ({"start_high": True}, None, "fires_1500", 0),
+    ({"rise": 80e-9}, None, "fires_1500", 0),
+    ({}, None, "fires_1500", 0),
+    (None, {"start_high": True}, "fires_500", 1),
+    (None, {"rise": 300e-9, "fall": 320e-9}, "fires_500", 1),
+], ids=["held-high", "rises-before-charge", "never-rises", "quiet-held-high", "quiet-fires"])
+def test_fire_post_judges_each_pixel_by_its_rule(tmp_path, firing, quiet, figure, value):
+    print(f"{figure} must read {value} for HIT {firing or quiet}")
+    done = run_post("fire_post.py", fire_run(tmp_path, firing, quiet))
+    assert done.returncode == 0, done.stderr
+    assert spice.figures(done.stdout)[figure] == value
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (lambda folder: (folder / "fire_500").unlink(), "no data file"),
+    (lambda folder: (folder / "fire_setup.txt").write_text("h\n1500 1.2 50e-9 100e-9 700e-9\n"), "must run 500 and 1500"),
+    (lambda folder: (folder / "fire_setup.txt").write_text("h\n500 1.2 150e-9 100e-9 700e-9\n1500 1.2 50e-9 100e-9 700e-9\n"),
+     "open before the charge"),
+    (lambda folder: (folder / "fire_1500").write_text("0 0 0 0.3\n1e-9 garbled 1e-9 0.3\n"), "not a number"),
+], ids=["missing-wave", "one-charge", "window-after-charge", "garbled-wave"])
+def test_fire_post_refuses_bad_runs(tmp_path, spoil, words):
+    print(f"the fire post script must fail with: {words}")
+    folder = fire_run(tmp_path)
+    spoil(folder)
+    done = run_post("fire_post.py", folder)
+    assert done.returncode == 1
+    assert words in done.stderr
+    assert "fires_" not in done.stdout
+
+
+def supply_run(folder, currents):
+    rows = "".join(f"{code} {current} {-0.2 - 0.01 * code}\n" for code, current in currents)
+    (folder / "supply_codes.txt").write_text("code current_ua baseline_offset_mv\n" + rows)
+    return folder
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_supply_post_takes_the_code_of_most_current(tmp_path, order):
+    print(f"code 11 draws the most, rows in {order} order")
+    currents = [(code, 4.0 + (0.3 if code == 11 else 0.01 * code)) for code in range(16)]
+    done = run_post("supply_post.py", supply_run(tmp_path, currents if order == "rising" else currents[::-1]))
+    assert done.returncode == 0, done.stderr
+    found = spice.figures(done.stdout)
+    assert found["supply_code"] == 11
+    assert found["analog_current_ua"] == pytest.approx(4.3)
+    assert found["analog_current_least_ua"] == pytest.approx(4.0)
+    assert found["baseline_offset_mv"] == pytest.approx(-0.31)
+
+
+@pytest.mark.parametrize("currents, words", [
+    ([(code, 4.0) for code in range(15)], "missing"),
+    ([(code, 4.0) for code in range(16)] + [(2, 4.1)], "twice"),
+], ids=["fifteen-codes", "repeated-code"])
+def test_supply_post_refuses_bad_sweeps(tmp_path, currents, words):
+    print(f"the supply post script must fail with: {words}")
+    done = run_post("supply_post.py", supply_run(tmp_path, currents))
+    assert done.returncode == 1
+    assert words in done.stderr
+    assert "analog_current_ua" not in done.stdout
+
+
+def kit_mim(w, l):
+    """A cap_cmim's capacitance at the typical corner, from the kit's area and edge coefficients, which the
+    kit gives per um2 and per um because its subcircuit scales w and l to um."""
+    models = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+    area = float(re.search(r"^\.LIB cap_typ\n\.param cap_carea = (\S+)", (models / "cornerCAP.lib").read_text(),
+                           re.M).group(1))
+    edge = float(re.search(r"CJSW=(\S+)\)", (models / "capacitors_mod.lib").read_text()).group(1))
+    return area * w * l + edge * 2 * (w + l)
+
+
+def test_injection_deck_matches_the_drawn_capacitor():
+    print("the injection bench's nominal capacitance against the kit's formula for the sized cap_cmim")
+    cap = design.device(design.load(), "injection", "inj_cap")
+    expected = kit_mim(cap.w, cap.l)
+    print(f"cap_cmim {cap.w} um by {cap.l} um: {expected * 1e15:.3f} fF")
+    text = (BENCHES / "injection_check.sp").read_text()
+    deck = float(re.search(r"^\.param cinj=(\S+)f$", text, re.M).group(1)) * 1e-15
+    assert deck == pytest.approx(expected, rel=2e-3)
+
+    # 40000 e- must fit in a 1.2 V step, and the step must fall so that electrons reach IN
+    assert expected * 1.2 / Q_E >= 40000
+    assert "pulse({vdd} {vdd - inject*electrons*qe/cinj}" in text
+
+
+def test_injection_step_carries_the_charge(tmp_path):
+    print("integrate the current that the bench's VCAL step pushes through the nominal capacitance")
+    text = (BENCHES / "injection_check.sp").read_text()
+    params = [line for line in text.splitlines() if line.startswith(".param") and ("electrons" in line or "cinj" in line)]
+    source = next(line for line in text.splitlines() if line.startswith("Vcal "))
+    deck = "\n".join([
+        "* charge of the injection step",
+        ".param vdd=1.2", *params,
+        source, "Cinj VCAL PROBE {cinj}", "Vprobe PROBE 0 dc 0",
+        ".control", "tran 0.01n 60n",
+        "let flow = integ(i(vprobe))",
+        "let charge_e = -flow[length(flow) - 1] / 1.602e-19",
+        'echo "charge_e = $&charge_e"', ".endc", ".end",
+    ])
+    found = spice.figures(spice.run(deck, tmp_path))
+
+    # Electrons flow into the capacitor's IN side, as the sensor delivers them
+    assert found["charge_e"] == pytest.approx(3000, rel=2e-3)

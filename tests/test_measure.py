@@ -264,3 +264,130 @@ def test_step_excursion_bad_input_fails(time, volts, start, stop, words):
     print(f"refuse a waveform or window with {words}")
     with pytest.raises(measure.MeasureError, match=words):
         measure.step_excursion(time, volts, start, stop)
+
+
+# Firing rule
+
+def hit_wave(rise=None, fall=None, start_high=False, stop=700e-9, supply=1.2):
+    """A HIT waveform on a 0.1 ns grid, low or high from the start, rising and falling at the given times."""
+    time = np.arange(0, stop + 0.05e-9, 0.1e-9)
+    hit = np.full_like(time, supply if start_high else 0.0)
+    if rise is not None:
+        hit[time >= rise] = supply
+    if fall is not None:
+        hit[time >= fall] = 0.0
+    return time, hit
+
+
+def test_firing_levels_of_a_clean_hit():
+    print("HIT rises at 130 ns after a charge at 100 ns, in a window from 50 to 700 ns")
+    time, hit = hit_wave(rise=130e-9, fall=250e-9)
+    opening, before, after = measure.firing_levels(time, hit, 50e-9, 100e-9, 700e-9)
+    assert (opening, before, after) == (0.0, 0.0, 1.2)
+    assert measure.fired(opening, before, after, 1.2, charged=True)
+
+
+@pytest.mark.parametrize("after, fires", [(0.601, True), (0.599, False)])
+def test_fired_just_past_half_the_supply(after, fires):
+    print(f"HIT reaching {after} V after the charge on a 1.2 V supply")
+    assert measure.fired(0.0, 0.0, after, 1.2, charged=True) is fires
+    assert measure.fired(0.0, 0.0, after, 1.2, charged=False) is fires
+
+
+@pytest.mark.parametrize("opening, before, charged, fires", [
+    (1.2, 1.2, True, False), (1.2, 1.2, False, True),
+    (0.0, 0.9, True, False), (0.0, 0.9, False, True),
+], ids=["high-at-opening-charged", "high-at-opening-other", "early-charged", "early-other"])
+def test_fired_by_the_rule_of_each_pixel(opening, before, charged, fires):
+    print(f"HIT {opening} V at the opening, {before} V before the charge, charged pixel {charged}")
+    assert measure.fired(opening, before, 1.2, 1.2, charged=charged) is fires
+
+
+def test_hit_held_high_is_judged_at_the_opening():
+    print("a HIT held high from the start: the charged pixel has not fired, any other has")
+    time, hit = hit_wave(start_high=True)
+    levels = measure.firing_levels(time, hit, 50e-9, 100e-9, 700e-9)
+    assert measure.fired(*levels, 1.2, charged=True) is False
+    assert measure.fired(*levels, 1.2, charged=False) is True
+
+
+def test_quiet_pixel_has_not_fired():
+    print("a HIT that stays low has fired by neither rule")
+    time, hit = hit_wave()
+    levels = measure.firing_levels(time, hit, 50e-9, 100e-9, 700e-9)
+    assert not measure.fired(*levels, 1.2, charged=True)
+    assert not measure.fired(*levels, 1.2, charged=False)
+
+
+@pytest.mark.parametrize("opening, charge, closing, words", [
+    (100e-9, 50e-9, 700e-9, "open before the charge"),
+    (50e-9, 100e-9, 800e-9, "not inside the transient"),
+    (-1e-9, 100e-9, 700e-9, "not inside the transient"),
+])
+def test_firing_window_out_of_order_fails(opening, charge, closing, words):
+    print(f"a window {opening} / {charge} / {closing} s must fail")
+    time, hit = hit_wave(rise=130e-9)
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.firing_levels(time, hit, opening, charge, closing)
+
+
+@pytest.mark.parametrize("levels, words", [
+    ((float("nan"), 0.0, 1.2, 1.2), "finite"), ((0.0, 0.0, 1.2, 0.0), "positive"), ((0.0, None, 1.2, 1.2), "finite"),
+])
+def test_fired_garbled_levels_fail(levels, words):
+    print(f"firing levels {levels} must fail")
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.fired(*levels, charged=True)
+
+
+def test_firing_levels_garbled_waveform_fails():
+    print("a waveform whose time runs back, or holds a NaN, must fail")
+    time, hit = hit_wave(rise=130e-9)
+    with pytest.raises(measure.MeasureError, match="rise"):
+        measure.firing_levels(time[::-1], hit, 50e-9, 100e-9, 700e-9)
+    hit[10] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.firing_levels(time, hit, 50e-9, 100e-9, 700e-9)
+
+
+def test_first_rise_by_hand():
+    print("HIT rises at 130 ns and falls at 250 ns")
+    time, hit = hit_wave(rise=130e-9, fall=250e-9)
+    rise, fall = measure.first_rise(time, hit, 100e-9, 1.2)
+    assert rise == pytest.approx(129.95e-9, abs=0.06e-9)
+    assert fall == pytest.approx(249.95e-9, abs=0.06e-9)
+    assert measure.first_rise(*hit_wave(), 100e-9, 1.2) == (None, None)
+
+
+# Trim code of the largest supply current
+
+@pytest.mark.parametrize("peak_code", [0, 15, 7])
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_largest_current_code_in_both_orders(peak_code, order):
+    print(f"largest current at code {peak_code}, rows in {order} order")
+    rows = [[code, 4.0 + 0.01 * code + (0.5 if code == peak_code else 0.0)] for code in range(16)]
+    if order == "falling":
+        rows = rows[::-1]
+    code, current = measure.largest_current_code(rows)
+    assert code == peak_code
+    assert current == pytest.approx(4.0 + 0.01 * peak_code + 0.5)
+
+
+def test_largest_current_tie_takes_the_lower_code():
+    print("codes 3 and 12 draw the same current")
+    rows = [[code, 5.0 if code in (3, 12) else 4.0] for code in range(16)][::-1]
+    assert measure.largest_current_code(rows) == (3, 5.0)
+
+
+@pytest.mark.parametrize("rows, words", [
+    ([[code, 4.0] for code in range(15)], "missing \\[15\\]"),
+    ([[code, 4.0] for code in range(16)] + [[3, 4.1]], "twice"),
+    ([[code, 4.0] for code in range(16)] + [[16, 4.1]], "outside the range \\[16\\]"),
+    ([[code + 0.5, 4.0] for code in range(16)], "whole code"),
+    ([[code, float("nan") if code == 4 else 4.0] for code in range(16)], "finite"),
+    ([[code] for code in range(16)], "a code and a current"),
+], ids=["missing", "duplicate", "out-of-range", "fraction", "nan", "short-row"])
+def test_largest_current_code_bad_sweep_fails(rows, words):
+    print(f"a garbled supply sweep must fail with: {words}")
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.largest_current_code(rows)

@@ -184,6 +184,27 @@ def test_garbled_summary(tmp_path, edit, message):
         small_breakdown(folder)
 
 
+def set_terms(text, idid, igig):
+    """The summary with the input device's drain and induced gate noise set, its total kept."""
+    text = text.replace("onoise_total_n.xdut.x1.nsg13_lv_nmos_idid = 4.0000000000e-04",
+                        f"onoise_total_n.xdut.x1.nsg13_lv_nmos_idid = {idid:.10e}")
+    return text.replace("onoise_total_n.xdut.x1.nsg13_lv_nmos_igig = 0.0000000000e+00",
+                        f"onoise_total_n.xdut.x1.nsg13_lv_nmos_igig = {igig:.10e}")
+
+
+@pytest.mark.parametrize("igig, passes", [(2.0e-4, True), (0.4e-4, False)])
+def test_correlated_gate_noise(tmp_path, igig, passes):
+    # A total of 4e-4 V over 3e-4 V of drain noise needs a cross term of 7e-8 V2, which 2e-4 V of gate
+    # noise can give (up to 1.2e-7 V2) and 0.4e-4 V cannot (2.4e-8 V2)
+    print(f"drain noise 3e-4 V with gate noise {igig:g} V under a device total of 4e-4 V")
+    folder = small_case(tmp_path, sources=lambda text: set_terms(text, 3.0e-4, igig))
+    if passes:
+        assert small_breakdown(folder).roles["top.input"].rms == pytest.approx(5e-4, rel=1e-9)
+    else:
+        with pytest.raises(noise_sources.NoiseSourceError, match="terms of n.xdut.x1.nsg13_lv_nmos add to"):
+            small_breakdown(folder)
+
+
 @pytest.mark.parametrize("missing", ["noise_sources.txt", "cells.spice"])
 def test_missing_file(tmp_path, missing):
     print(f"a run folder without {missing} must fail")

@@ -1,14 +1,17 @@
 """Cell recipes"""
 
+import collections
 import dataclasses
+import functools
+import itertools
 from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import design
 from . import route
-from .primitives import (VIA, VIA_ENDCAP, LayoutError, Pin, label, mim, mirror_pair, mos, new_layout, rect, ringed,
-                         snap, tap_strip, via_stack)
+from .primitives import (METAL_SPACE, VIA, VIA_ENDCAP, LayoutError, Pin, label, mim, mirror_pair, mos, new_layout,
+                         rect, ringed, snap, tap_strip, via, via_stack)
 
 # Device terminals as drawn: drain gate source bulk, or a MIM capacitor's top and bottom plate
 DEVICES = {
@@ -120,7 +123,11 @@ class Recipe:
     base sets share (pins of one net may share a stub), full_straps (every strap spans its device, so
     the router can reach it anywhere) and tap_span (the tallest run of rows, in um, between tap strips).
     A pair listed in paired is interdigitated although its gates differ. The tracks of the nets in
-    leave_left and leave_right run on to that edge of the cell, where the channel joins its cells."""
+    leave_left and leave_right run on to that edge of the cell, where the channel joins its cells. A net in
+    exits leaves through the top or bottom of the cell instead, on a Metal4 wire that the channel runs
+    straight up or down from one of its columns; an exit net with a single pin has no track. The wires
+    and columns of a net in quiet keep 1 um clear of every other net where the pins leave room. The rows
+    of a zone in flush ("lower" or "upper") start at the left edge instead of being centred."""
     lower: list
     upper: list
     lower_rows: int = 1
@@ -138,6 +145,21 @@ class Recipe:
     paired: tuple = ()
     leave_left: tuple = ()
     leave_right: tuple = ()
+    quiet: tuple = ()
+    exits: tuple = ()
+    flush: tuple = ()
+
+
+@dataclasses.dataclass
+class Wiring:
+    """The vertical Metal3 and Metal4 of a cell's nets, as (net, x, bottom, top), its Metal2 tracks
+    {net: (x0, x1, y)}, and the bare pins of its exit nets {net: (x, y, metal)}, in the cell's own
+    coordinates. Columns lie at origin plus a whole number of pitches."""
+    origin: int
+    metal3: list = dataclasses.field(default_factory=list)
+    metal4: list = dataclasses.field(default_factory=list)
+    tracks: dict = dataclasses.field(default_factory=dict)
+    bare: dict = dataclasses.field(default_factory=dict)
 
 
 RECIPES = {
@@ -154,8 +176,9 @@ RECIPES = {
         alone=("IN",),
         first=("IN", "VSS"),
         last=("OUT",),
-        leave_left=("VDDA", "VSS", "OUT"),
-        leave_right=("IN",),
+        leave_left=("VDDA", "VSS"),
+        exits=("IN", "OUT"),
+        quiet=("IN", "OUT"),
     ),
     "column_bias": Recipe(
         lower=[["fold_ref", "fold_mirror"], ["cascode_ref", "cascode_mirror"], ["output_diode"],
@@ -172,22 +195,25 @@ RECIPES = {
         tap_span=16.0,
     ),
     "discriminator": Recipe(
-        lower=[["disc_load_diode", "disc_load_mirror"], ["disc_gain"], ["hit_pull_down"]],
-        upper=[["disc_tail"], ["disc_pair_vth", "disc_pair_out"], ["disc_gain_load"], ["hit_pull_up"], ["hit_limit"]],
-        upper_rows=2,
+        lower=[["hit_pull_down"], ["disc_gain"], ["disc_load_diode", "disc_load_mirror"]],
+        upper=[["disc_tail"], ["disc_pair_vth", "disc_pair_out"], ["disc_gain_load"], ["hit_limit"], ["hit_pull_up"]],
         width=46.0,
         paired=("disc_pair_vth", "disc_pair_out"),
-        first=("OUT",),
         last=("PRE_OUT", "PRE_VTH"),
-        leave_left=("VDDA", "VSS", "OUT", "PRE_OUT", "PRE_VTH"),
+        leave_left=("VDDA", "VSS"),
+        exits=("OUT", "PRE_OUT", "PRE_VTH"),
+        quiet=("OUT", "PRE_VTH"),
     ),
     "trim_dac": Recipe(
-        lower=[["trim_offset_switch"], ["trim_switch3"], ["trim_switch2"], ["trim_switch1"], ["trim_switch0"]],
+        lower=[["trim_switch3"], ["trim_switch2"], ["trim_switch1"], ["trim_switch0"], ["trim_offset_switch"]],
         upper=[["trim_source3", "trim_offset"], ["trim_source2"], ["trim_source1"], ["trim_source0"]],
         upper_rows=2,
         width=46.0,
-        last=("PRE_OUT", "PRE_VTH"),
-        leave_left=("VDDA", "VSS", "PRE_OUT", "PRE_VTH"),
+        first=("PRE_OUT",),
+        leave_left=("VDDA", "VSS"),
+        exits=("PRE_OUT", "PRE_VTH"),
+        quiet=("PRE_VTH",),
+        flush=("lower",),
     ),
     "injection": Recipe(
         lower=[["inj_switch_n"], ["inj_enable_n"]],
@@ -195,7 +221,8 @@ RECIPES = {
         caps=["inj_cap"],
         width=46.0,
         alone=("IN",),
-        leave_right=("IN",),
+        exits=("IN",),
+        quiet=("IN",),
     ),
 }
 
@@ -209,9 +236,10 @@ CAP_GAP = 2400
 # Cells drawn on their own
 CELLS = ["csa", "discriminator", "trim_dac", "injection", "column_bias"]
 
-# Rows of the channel from the bottom up, each cell flipped or not. The trim DAC is flipped so that its
-# tracks face the discriminator's, and the injection sits beside the discriminator to save a row.
-STACK = [[("csa", False)], [("discriminator", False), ("injection", False)], [("trim_dac", True)]]
+# Rows of the channel from the bottom up, each cell flipped or not. The discriminator is flipped so that
+# its input pair sits just over the CSA's output, and the injection beside it to save a row. The trim DAC
+# stands upright, so that its switches face the discriminator's load and gain stage.
+STACK = [[("csa", False)], [("discriminator", True), ("injection", True)], [("trim_dac", False)]]
 
 # Cells in the order in which they carry the labels of the channel's ports
 LABELLED = ["csa", "discriminator", "trim_dac", "injection"]
@@ -221,6 +249,12 @@ JOINED = ["VSS", "VDDA", "IN", "OUT", "PRE_OUT", "PRE_VTH"]
 
 # Columns nearest the cells, in this order, so that ground lies between the CSA's nets and the supply
 NEAREST = ("IN", "OUT", "VSS")
+
+# Widest channel, the column pitch of the pixel matrix, in nm
+WIDTH = 50000
+
+# Placements of a cell, and of a row, that the channel weighs
+WAYS = 60
 
 # Cell spacing and the Metal4 columns beside the cells, in nm. CELL_GAP keeps a tap clear of a facing
 # well (NW.f) and two facing pSD strips apart (pSD.b).
@@ -232,8 +266,20 @@ BUS_WIRE = 260
 # Half the Metal3 landing pad of a stack, which wires sharing a column keep clear of
 BUS_PAD = 360
 
+# Empty columns and tracks between a quiet net's wire and any other, and a supply's, which keeps 1 um at the
+# 420 nm pitch
+CLEAR = 1
+RAIL_CLEAR = 2
+
+# Half the height of a via stack's landing pad
+PAD = 360
+
 # Width of the Metal2 straps on the tap strips
 STRAP = 260
+
+
+def _spacing(recipe):
+    return route.Spacing(recipe.quiet, CLEAR, (GROUND, SUPPLY), RAIL_CLEAR)
 
 
 def _check_sizes(cell, sizes):
@@ -263,8 +309,8 @@ def _rows(groups, count, widths, near):
     return [[groups[i] for i in sorted(row)] for row in rows if row]
 
 
-def _pack(rows, blocks, gap):
-    """x offsets of every block, each row centred on the widest."""
+def _pack(rows, blocks, gap, flush=False):
+    """x offsets of every block, each row centred on the widest, or from the left edge with flush."""
     offsets, widths = {}, []
     for row in rows:
         x = 0
@@ -276,7 +322,7 @@ def _pack(rows, blocks, gap):
         widths.append(x - gap)
     full = max(widths, default=0)
     for row, width in zip(rows, widths):
-        shift = snap((full - width) / 2)
+        shift = 0 if flush else snap((full - width) / 2)
         for group in row:
             for name in group:
                 offsets[name] += shift
@@ -314,13 +360,13 @@ def _placement(recipe, blocks, gap):
             count += 1
             zones[side] = _rows(groups, count, widths, recipe.near)
 
-    # Pack each zone and centre it on the wider one
-    packed = {side: _pack(zones[side], blocks, gap) for side in zones}
+    # Pack each zone and centre it on the wider one, unless it is flush left
+    packed = {side: _pack(zones[side], blocks, gap, side in recipe.flush) for side in zones}
     width = max(full for _, full in packed.values())
     offsets = {}
-    for found, full in packed.values():
+    for side, (found, full) in packed.items():
         for name, x in found.items():
-            offsets[name] = x + snap((width - full) / 2)
+            offsets[name] = x + (0 if side in recipe.flush else snap((width - full) / 2))
     left, right = 0, width
 
     # Place the caps side by side, centred over the rows
@@ -341,7 +387,7 @@ def _placement(recipe, blocks, gap):
     pins += [(None, Pin(GROUND, "Metal2", left, right, 0, f"ptap{i}")) for i in breaks["lower"]]
     pins += [(None, Pin(SUPPLY, "Metal2", left, right, 0, f"ntap{i}")) for i in breaks["upper"]]
     flat = [Pin(p.net, p.metal, p.x0 + offsets.get(n, 0), p.x1 + offsets.get(n, 0), p.y, p.owner) for n, p in pins]
-    columns = route.assign_columns(flat, snap(left), recipe.share)
+    columns = route.assign_columns(flat, snap(left), recipe.share, _spacing(recipe))
     return zones, breaks, offsets, (left, right), pins, flat, columns
 
 
@@ -445,7 +491,7 @@ def _units(layout, cell_name, recipe, device_name, device, limit):
 
 def build(layout, cell_name, data, tries=12):
     """Draw one cell into layout; returns (cell, {port: (x0, x1, y)} of its labelled Metal2 tracks,
-    {net: (x0, x1, y)} of the Metal2 straps on its outer tap strips)."""
+    {net: (x0, x1, y)} of the Metal2 straps on its outer tap strips, its Wiring)."""
     recipe = RECIPES[cell_name]
     sizes = design.devices(data, cell_name)
     _check_sizes(cell_name, sizes)
@@ -453,11 +499,16 @@ def build(layout, cell_name, data, tries=12):
     placed = [n for side in (recipe.lower, recipe.upper) for g in side for n in g] + list(recipe.caps)
     if sorted(placed) != sorted(table):
         raise LayoutError(f"{cell_name}: the recipe places {sorted(placed)}, the table has {sorted(table)}")
+    for net in recipe.exits:
+        if net not in PORTS[cell_name]:
+            raise LayoutError(f"{cell_name}: {net} should leave the cell, but it is no port of the cell")
+        if net in recipe.leave_left + recipe.leave_right:
+            raise LayoutError(f"{cell_name}: {net} cannot leave both at an edge and through the top or bottom")
 
     # Draw the caps, then every group of transistors
     blocks, members = {}, {}
     for name in recipe.caps:
-        blocks[name] = mim(layout, f"{cell_name}_{name}", sizes[name], *table[name])
+        blocks[name] = mim(layout, f"{cell_name}_{name}", sizes[name], *table[name], quiet=table[name][0] in recipe.quiet)
         members[name] = (name,)
     for side, groups, kind in (("lower", recipe.lower, "nmos"), ("upper", recipe.upper, "pmos")):
         for name in (n for g in groups for n in g):
@@ -479,8 +530,13 @@ def build(layout, cell_name, data, tries=12):
                 raise
     top = layout.create_cell(cell_name)
 
+    # Leave the pin of an exit net that has no other pin bare, without a stub or track
+    count = collections.Counter(pin.net for pin in flat)
+    bare = {index for index, pin in enumerate(flat) if pin.net in recipe.exits and count[pin.net] == 1}
+    routed = [index for index in range(len(flat)) if index not in bare]
+
     # Run the tracks of the leaving nets on to their edges
-    spans = route.net_spans(flat, columns)
+    spans = route.net_spans([flat[i] for i in routed], dict(enumerate(columns[i] for i in routed)))
     leaving = recipe.leave_left + recipe.leave_right
     for net in leaving:
         if net not in spans:
@@ -493,7 +549,7 @@ def build(layout, cell_name, data, tries=12):
         spans[net] = (x0, x1)
 
     # Assign tracks and size the channel
-    tracks = route.assign_tracks(spans, recipe.alone + leaving, recipe.first, recipe.last)
+    tracks = route.assign_tracks(spans, recipe.alone + leaving, recipe.first, recipe.last, _spacing(recipe))
     for index, track in enumerate(tracks):
         track.y = ZONE_GAP + route.PITCH // 2 + index * route.PITCH
     height = 2 * ZONE_GAP + len(tracks) * route.PITCH
@@ -540,31 +596,46 @@ def build(layout, cell_name, data, tries=12):
     well = well.enlarged(310, 310)
     rect(top, "NWell", well.left, well.bottom, well.right, well.top)
 
-    # Route the pins of every column to their track and label the ports
-    stubs = {}
+    # Route the pins of every column to their track, and label each bare pin where it lies
+    stubs, wiring = {}, Wiring(snap(left))
     for index, (name, pin) in enumerate(pins):
         if name is None:
             moved = Pin(pin.net, pin.metal, left, right, tap_y[pin.owner] + 180, pin.owner)
         else:
             moved = pin.moved(trans[name])
-        stubs.setdefault(columns[index], []).append(moved)
+        if index in bare:
+            wiring.bare[pin.net] = (columns[index], moved.y, moved.metal)
+            label(top, moved.metal, pin.net, columns[index], moved.y)
+
+            # Keep the landing of the channel's wire clear of other nets' pads and wires
+            wiring.metal3.append((pin.net, columns[index], moved.y - PAD, moved.y + PAD))
+            wiring.metal4.append((pin.net, columns[index], moved.y - PAD, moved.y + PAD))
+        else:
+            stubs.setdefault(columns[index], []).append(moved)
     for x, found in stubs.items():
-        route.draw_stub(top, found, x, track_y[found[0].net])
-    placed_tracks = route.draw_tracks(top, tracks)
-    ports = route.label_ports(top, placed_tracks, PORTS[cell_name])
+        net = found[0].net
+        wiring.metal3.append((net, x, *route.draw_stub(top, found, x, track_y[net])))
+        wiring.metal4 += [(net, x, pin.y - PAD, pin.y + PAD) for pin in found if pin.metal == "Metal5"]
+
+    # Draw the tracks and label the ports on them
+    wiring.tracks = route.draw_tracks(top, tracks)
+    ports = route.label_ports(top, wiring.tracks, [p for p in PORTS[cell_name] if p not in wiring.bare])
     straps = {GROUND: (left, right, tap_y["ptap"] + 180), SUPPLY: (left, right, tap_y["ntap"] + 180)}
-    return top, ports, straps
+    return top, ports, straps, wiring
 
 
 @dataclasses.dataclass
 class Placed:
-    """A cell of the channel as placed, with its tracks and tap straps in the channel's coordinates."""
+    """A cell of the channel as placed, with its tracks and tap straps in the channel's coordinates, and the
+    Metal4 links of its exit nets to the cells below it as (net, x, bottom, bottom metal, top, top metal)."""
     cell: kdb.Cell
     trans: kdb.Trans
     row: int
     flipped: bool
     ports: dict
     straps: dict
+    wiring: Wiring = None
+    links: list = dataclasses.field(default_factory=list)
 
     def box(self):
         return self.cell.bbox().transformed(self.trans)
@@ -576,11 +647,117 @@ def _moved(trans, x0, x1, y):
     return min(a.x, b.x), max(a.x, b.x), a.y
 
 
+def _crowded(pieces, net, x, low, high):
+    """Whether a vertical piece of another net lies less than a pitch from x between low and high."""
+    return any(owner != net and abs(px - x) < route.PITCH and bottom < high and top > low
+               for owner, px, bottom, top in pieces)
+
+
+def reach(wiring, box, net, upward):
+    """Points (x, y, metal) where a Metal4 wire that runs straight to the top edge (upward) or the bottom edge
+    of a cell can meet net, in the cell's coordinates: its bare pin, the ends of its stubs, and the free
+    columns along its track."""
+    end = route.WIRE // 2 + VIA_ENDCAP
+    found = []
+    if net in wiring.bare:
+        found.append(wiring.bare[net])
+    for owner, x, bottom, top in wiring.metal3:
+        if owner == net and net not in wiring.bare:
+            found.append((x, top - end if upward else bottom + end, "Metal3"))
+
+    # Take the columns along the track where a landing pad clears the other stubs
+    if net in wiring.tracks:
+        x0, x1, y = wiring.tracks[net]
+        first = -(-(x0 + end - wiring.origin) // route.PITCH)
+        last = (x1 - end - wiring.origin) // route.PITCH
+        for column in range(first, last + 1):
+            x = wiring.origin + column * route.PITCH
+            if not _crowded(wiring.metal3, net, x, y - PAD - METAL_SPACE, y + PAD + METAL_SPACE):
+                found.append((x, y, "Metal2"))
+
+    # Keep the points with a clear run to the edge
+    edge = box.top if upward else box.bottom
+    clear = []
+    for x, y, metal in found:
+        low, high = sorted((y, edge))
+        if not _crowded(wiring.metal4, net, x, low - PAD - METAL_SPACE, high + METAL_SPACE):
+            clear.append((x, y, metal))
+    return clear
+
+
+def _line_up(placed, row, name, flipped, wiring, box, place):
+    """Ways to place a cell of a row over the row below so that the Metal4 wires of their common exit nets
+    run straight: [(x offset, links, length of the wires)] that join every such net, the shortest wires
+    first. place(x) gives the cell's transformation at x offset."""
+    below = [(other, p) for other, p in placed.items() if p.row == row - 1]
+    joins = [(net, other, p) for net in RECIPES[name].exits for other, p in below if net in RECIPES[other].exits]
+    if not joins:
+        return []
+
+    # Pair every point of a net below with every point of it in this cell
+    ways = {}
+    probe = place(0)
+    for net, other, lower in joins:
+        starts = []
+        for x, y, metal in reach(lower.wiring, lower.cell.bbox(), net, not lower.flipped):
+            point = lower.trans * kdb.Point(x, y)
+            starts.append((point.x, point.y, metal))
+        for x, y, metal in reach(wiring, box, net, flipped):
+            point = probe * kdb.Point(x, y)
+            for start_x, start_y, start_metal in starts:
+                if point.y > start_y:
+                    link = (net, start_x, start_y, start_metal, point.y, metal)
+                    ways.setdefault(start_x - point.x, {}).setdefault(net, []).append(link)
+
+    # Take the shortest wire of each net that clears the wires already taken
+    found = []
+    for offset, candidates in ways.items():
+        links = []
+        for net, _, _ in joins:
+            choice = min((link for link in candidates.get(net, []) if not any(_clash(link, l) for l in links)),
+                         key=lambda link: link[4] - link[2], default=None)
+            if choice is None:
+                break
+            links.append(choice)
+        else:
+            found.append((offset, links, sum(link[4] - link[2] for link in links)))
+    return sorted(found, key=lambda way: (way[2], abs(way[0])))
+
+
+def _clash(link, other):
+    """Whether two Metal4 links of the channel share a column where their wires or landing pads meet."""
+    _, x, bottom, _, top, _ = link
+    _, other_x, other_bottom, _, other_top, _ = other
+    reach_out = 2 * PAD + METAL_SPACE
+    return abs(x - other_x) < route.PITCH and bottom < other_top + reach_out and other_bottom < top + reach_out
+
+
+def _place(box, flipped, line, x):
+    """The transformation of a cell with bounding box box at x, its lower edge on line."""
+    if flipped:
+        return kdb.Trans(kdb.Trans.M0, x, line + box.top)
+    return kdb.Trans(x, line - box.bottom)
+
+
+def _side_room():
+    """Room beside the cells for the Metal4 columns of the nets that leave on the left and on the right."""
+    room = []
+    for side in ("leave_left", "leave_right"):
+        nets = {net for row in STACK for name, _ in row for net in getattr(RECIPES[name], side)}
+        room.append(BUS_MARGIN + (len(nets) - 1) * BUS_PITCH + VIA // 2 + VIA_ENDCAP if nets else 0)
+    return room
+
+
 def stack(layout, data):
-    """Build the cells of the channel and place them row by row from the bottom up. The first cell of a row
-    is placed at the left edge, any other at the right edge of the cells below it. Returns {cell: Placed}."""
-    placed, line, below, right = {}, 0, None, 0
+    """Build the cells of the channel and place them row by row from the bottom up, each row's cells left to
+    right in their order. A cell that shares exit nets with the row below goes where their wires run
+    straight; any other cell goes at the left edge if it is first in its row, else at the right edge of the
+    cells below it. Of the placements that fit the width, the one with the shortest exit wires in all wins.
+    Returns {cell: Placed}."""
+    levels, line, below = [], 0, None
     for row, names in enumerate(STACK):
+        if len({flipped for _, flipped in names}) > 1:
+            raise LayoutError(f"channel: row {row} mixes flipped and upright cells, so its taps cannot be joined")
         cells = [(name, flipped, *build(layout, name, data)) for name, flipped in names]
 
         # Merge facing wells, and keep a tap clear of the well or tap it faces
@@ -588,25 +765,81 @@ def stack(layout, data):
         if below is not None:
             line += 0 if below == facing == {"well"} else CELL_GAP
         below = {"tap" if flipped else "well" for _, flipped, *_ in cells}
-
-        # Place the cells side by side, clear of each other
-        end = None
-        for name, flipped, cell, ports, straps in cells:
-            box = cell.bbox()
-            x = -box.left if end is None else right - box.right
-            if end is not None and x + box.left < end + CELL_GAP:
-                raise LayoutError(f"channel: {name} does not fit beside the cells left of it")
-            if flipped:
-                trans = kdb.Trans(kdb.Trans.M0, x, line + box.top)
-            else:
-                trans = kdb.Trans(x, line - box.bottom)
-            end = x + box.right
-            tracks = {port: _moved(trans, *track) for port, track in ports.items()}
-            placed[name] = Placed(cell, trans, row, flipped, tracks,
-                                  {net: _moved(trans, *strap) for net, strap in straps.items()})
+        levels.append((line, cells))
         line += max(cell.bbox().height() for _, _, cell, *_ in cells)
-        right = max(right, end)
-    return placed
+
+    failures = []
+    found = _arrange(levels, 0, {}, _side_room(), failures)
+    if found is None:
+        raise LayoutError(failures[-1])
+    return found[1]
+
+
+def _arrange(levels, row, placed, room, failures):
+    """The placement of the rows from row up, over the cells placed so far, with the shortest exit wires in
+    all: (length, {cell: Placed}), or None with the reason appended to failures."""
+    if row == len(levels):
+        return 0, placed
+    line, cells = levels[row]
+
+    # List the ways to place each cell of the row
+    options = []
+    for name, flipped, cell, ports, straps, wiring in cells:
+        box = cell.bbox()
+        ways = _line_up(placed, row, name, flipped, wiring, box, functools.partial(_place, box, flipped, line))
+        shared = any(set(RECIPES[name].exits) & set(RECIPES[other].exits)
+                     for other, p in placed.items() if p.row == row - 1)
+        if shared and not ways:
+            raise LayoutError(f"channel: no place for {name} lines up its exit wires with the cells below it")
+        options.append(ways[:WAYS] or [(None, [], 0)])
+
+    # Keep the combinations whose cells lie left to right, clear of each other and within the width
+    right = max((p.box().right for p in placed.values()), default=0)
+    fitting, beside, apart = [], False, False
+    for combo in itertools.product(*options):
+        boxes, xs = [], []
+        for (name, flipped, cell, *_), (x, _, _) in zip(cells, combo):
+            box = cell.bbox()
+            if x is None:
+                x = -box.left if not boxes else right - box.right
+            moved = box.transformed(_place(box, flipped, line, x))
+            if boxes and moved.left < boxes[-1].right + CELL_GAP:
+                break
+            boxes.append(moved)
+            xs.append(x)
+        else:
+            beside = True
+            links = [link for way in combo for link in way[1]]
+            below = [link for p in placed.values() for link in p.links]
+            if any(_clash(a, b) for i, a in enumerate(links) for b in links[i + 1:] + below):
+                continue
+            apart = True
+            every = boxes + [p.box() for p in placed.values()]
+            width = max(b.right for b in every) + room[1] - min(b.left for b in every) + room[0]
+            if width <= WIDTH:
+                fitting.append((sum(way[2] for way in combo), xs, combo))
+    if not fitting:
+        names = " and ".join(name for name, *_ in cells)
+        if not beside:
+            failures.append(f"channel: {cells[-1][0]} does not fit beside the cells left of it")
+        elif not apart:
+            failures.append(f"channel: no place for {names} keeps its exit wires apart from the others")
+        else:
+            failures.append(f"channel: no place for {names} keeps the channel within {WIDTH / 1000:g} um")
+        return None
+
+    # Place the rest on the best of them
+    best = None
+    for length, xs, combo in sorted(fitting, key=lambda item: item[0])[:WAYS]:
+        chosen = dict(placed)
+        for (name, flipped, cell, ports, straps, wiring), x, (_, links, _) in zip(cells, xs, combo):
+            trans = _place(cell.bbox(), flipped, line, x)
+            chosen[name] = Placed(cell, trans, row, flipped, {port: _moved(trans, *t) for port, t in ports.items()},
+                                  {net: _moved(trans, *s) for net, s in straps.items()}, wiring, links)
+        rest = _arrange(levels, row + 1, chosen, room, failures)
+        if rest is not None and (best is None or length + rest[0] < best[0]):
+            best = (length + rest[0], rest[1])
+    return best
 
 
 def _bridges(top, placed):
@@ -651,14 +884,40 @@ def _sides(placed, joined, net):
     return sides
 
 
+def _land(top, x, y, metal):
+    """Join the end of a Metal4 wire at (x, y) to the net's metal there."""
+    if metal == "Metal5":
+        via(top, "Via4", x, y)
+    elif metal == "Metal3":
+        via(top, "Via3", x, y)
+    else:
+        via_stack(top, x, y, metal, "Metal4")
+
+
 def channel(layout, data):
-    """The channel: its cells stacked, the nets between them joined on Metal4 wires beside them and on
-    bridges between the tap straps of cells side by side, and every port labelled on Metal2 in the top cell."""
+    """The channel: its cells stacked, the exit nets joined on straight Metal4 wires between the rows, the other
+    nets between cells on Metal4 wires beside them and on bridges between the tap straps of cells side by
+    side, and every port labelled on Metal2 in the top cell."""
     placed = stack(layout, data)
     top = layout.create_cell("channel")
     for p in placed.values():
         top.insert(kdb.CellInstArray(p.cell.cell_index(), p.trans))
     overhang = VIA // 2 + VIA_ENDCAP
+
+    # Draw the exit wires
+    linked = set()
+    for p in placed.values():
+        for net, x, low, low_metal, high, high_metal in p.links:
+            rect(top, "Metal4", x - route.WIRE // 2, low - overhang, x + route.WIRE // 2, high + overhang)
+            _land(top, x, low, low_metal)
+            _land(top, x, high, high_metal)
+            linked.add(net)
+
+    # Check that the wires reach every cell of each exit net
+    for net in linked:
+        holders = [n for n, p in placed.items() if net in p.ports or net in p.wiring.bare]
+        if len(holders) > 1 + sum(1 for p in placed.values() for link in p.links if link[0] == net):
+            raise LayoutError(f"channel: the exit wires of {net} do not reach all of {sorted(holders)}")
 
     # Bridge the tap straps of cells side by side
     joined = _bridges(top, placed)
@@ -666,6 +925,8 @@ def channel(layout, data):
     # Find the cells and heights of every wire on each side
     wires = {"left": {}, "right": {}}
     for net in JOINED:
+        if net in linked:
+            continue
         for side, names in _sides(placed, joined, net).items():
             if names:
                 rows = [placed[name].ports[net][2] for name in names]
@@ -705,6 +966,9 @@ def channel(layout, data):
         x0, x1, y = placed[owner].ports[port]
         rect(top, "Metal2", x0, y - route.WIRE // 2, x1, y + route.WIRE // 2)
         label(top, "Metal2", port, snap((x0 + x1) / 2), y)
+    width = top.bbox().width()
+    if width > WIDTH:
+        raise LayoutError(f"channel: {width / 1000:.2f} um wide, more than the {WIDTH / 1000:g} um pitch")
     return top
 
 
@@ -719,7 +983,7 @@ def write_all(out_dir, sizing=design.DEFAULT):
         if name == "channel":
             cell = channel(layout, data)
         else:
-            cell, _, _ = build(layout, name, data)
+            cell = build(layout, name, data)[0]
         path = out_dir / f"{name}.gds"
         cell.write(str(path))
         box = cell.dbbox()

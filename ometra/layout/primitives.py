@@ -394,9 +394,10 @@ def ringed(layout, block, name, net, clearance=450, width=360):
     return Block(cell, outer.enlarged(PSD_ACTIV, PSD_ACTIV), pins, name)
 
 
-def mim(layout, name, device, top_net, bottom_net):
+def mim(layout, name, device, top_net, bottom_net, quiet=False):
     """A MIM capacitor from the kit's PCell. The top plate leaves on TopMetal1 for a Metal5 island at the
-    right, outside the bottom plate; both plates are offered as Metal5 pins level with the centre."""
+    right, outside the bottom plate; both plates are offered as Metal5 pins level with the centre. A quiet
+    top plate gets a smaller island further off the bottom plate."""
     cell = layout.create_cell(name)
     pcell = layout.create_cell("cmim", "SG13_dev", {"w": _param(device.w), "l": _param(device.l)})
     if pcell is None:
@@ -406,8 +407,12 @@ def mim(layout, name, device, top_net, bottom_net):
     top_plate = region(pcell, "TopMetal1").bbox()
     y = snap(top_plate.center().y)
 
-    # Draw the island and the top plate's exit to it
-    island = kdb.Box(plate.right + 600, y - 600, plate.right + 1800, y + 600)
+    # Draw the island and the top plate's exit to it. A quiet island is kept to what one column needs and
+    # stands 1.2 um off, because its edge adds to the coupling that the exit brings across the plate's margin.
+    if quiet:
+        island = kdb.Box(plate.right + 1200, y - 350, plate.right + 2300, y + 350)
+    else:
+        island = kdb.Box(plate.right + 600, y - 600, plate.right + 1800, y + 600)
     rect(cell, "Metal5", island.left, island.bottom, island.right, island.top)
     x = island.center().x
     via(cell, "TopVia1", x, y, TOPVIA)
