@@ -5,7 +5,7 @@ Vdda VDDA 0 {vdd}
 Vcol VCOL 0 {vdd}
 Vref VREF 0 0.30
 * Set the threshold 1000 e- above the baseline, from the gain at tt
-.param vstep=24.6m
+.param vstep=25.5m
 Vth VTH VREF {vstep}
 
 * Hold the injection off and the trim code at the middle of its range
@@ -24,7 +24,7 @@ Iout IREF_OUT 0 200n
 Ikrum VCOL IREF_KRUM 10n
 Isink IREF_SINK 0 15n
 Idisc VCOL IREF_DISC 150n
-Itrim VCOL IREF_TRIM 16n
+Itrim VCOL IREF_TRIM 12n
 
 Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK IREF_DISC IREF_TRIM VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM column_bias
 Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM VTH VCAL INJ_EN TRIM3 TRIM2 TRIM1 TRIM0 HIT channel
