@@ -10,7 +10,7 @@ Vth VTH VREF {vstep}
 
 * Hold the injection off and the trim code at the middle of its range
 .param code=8
-Vcal VCAL 0 {vdd}
+Vcal VCAL 0 0
 Vinj INJ_EN 0 0
 Vtrim3 TRIM3 0 {vdd*floor(code/8)}
 Vtrim2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}

@@ -2,7 +2,7 @@
 * of the same charge
 * The column base runs from its own supply, as in the supply bench.
 
-.param qe=1.602e-19 electrons=3000 tcharge=1n tstart=20n inject=1
+.param qe=1.602e-19 electrons=3000 tcharge=1n tstart=3u inject=1
 * Nominal injection capacitance: the kit's 1.5 fF/um2 and 40 aF/um of edge on a 2 um by 2 um cap_cmim
 .param cinj=6.32f
 
@@ -15,8 +15,9 @@ Vth VTH VREF {vstep}
 
 * Hold the trim code at the middle of its range
 .param code=8
-* Close the injection switch; VCAL falls by the step that puts the charge on the nominal capacitance
-Vcal VCAL 0 pulse({vdd} {vdd - inject*electrons*qe/cinj} {tstart} 1n 1n 1 2)
+* Close the injection switch. VCAL rises over 1 us, slowly enough that the holes it injects leave
+* through the feedback, and then falls in 1 ns by the step that puts the charge on the nominal capacitance.
+Vcal VCAL 0 pwl(0 0 0.5u 0 1.5u {inject*electrons*qe/cinj} {tstart} {inject*electrons*qe/cinj} {tstart+1n} 0)
 Vinj INJ_EN 0 {vdd}
 Vtrim3 TRIM3 0 {vdd*floor(code/8)}
 Vtrim2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -44,18 +45,18 @@ Vnser DET IN dc 0 trnoise(0 0 0 0)
 Inpar IN 0 dc 0 trnoise(0 0 0 0)
 
 .control
-* Inject through the capacitor, then drive the same charge as an ideal current
-set stop = 200e-9
+* Inject through the capacitor, then drive the same charge as an ideal current at the same time
+set stop = 3.2e-6
 tran 0.1n $stop
-meas tran baseline AVG v(out) from=5n to=20n
-meas tran peak MAX v(out) from=20n to=$stop
+meas tran baseline AVG v(out) from=2.9u to=3u
+meas tran peak MAX v(out) from=3u to=$stop
 let injected = (peak - baseline) * 1000
 set injected_mv = "$&injected"
 alterparam inject = 0
 reset
 tran 0.1n $stop
-meas tran baseline AVG v(out) from=5n to=20n
-meas tran peak MAX v(out) from=20n to=$stop
+meas tran baseline AVG v(out) from=2.9u to=3u
+meas tran peak MAX v(out) from=3u to=$stop
 let ideal = (peak - baseline) * 1000
 let error = ($injected_mv - ideal) / ideal * 100
 echo "injected_peak_mv = $injected_mv"

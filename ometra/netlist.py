@@ -72,7 +72,7 @@ CONNECTIONS = {
         "inj_cap": ("IN", "INJ_PLATE"),
         "inj_switch_n": ("INJ_PLATE", "INJ_EN", "VCAL", "VSS"),
         "inj_switch_p": ("INJ_PLATE", "INJ_EN_B", "VCAL", "VDDA"),
-        "inj_hold": ("INJ_PLATE", "INJ_EN", "VDDA", "VDDA"),
+        "inj_hold": ("INJ_PLATE", "INJ_EN_B", "VSS", "VSS"),
         "inj_enable_n": ("INJ_EN_B", "INJ_EN", "VSS", "VSS"),
         "inj_enable_p": ("INJ_EN_B", "INJ_EN", "VDDA", "VDDA"),
     },

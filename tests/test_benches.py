@@ -458,9 +458,8 @@ def test_injection_deck_matches_the_drawn_capacitor():
     deck = float(re.search(r"^\.param cinj=(\S+)f$", text, re.M).group(1)) * 1e-15
     assert deck == pytest.approx(expected, rel=2e-3)
 
-    # 40000 e- must fit in a 1.2 V step, and the step must fall so that electrons reach IN
+    # 40000 e- must fit in a 1.2 V step
     assert expected * 1.2 / Q_E >= 40000
-    assert "pulse({vdd} {vdd - inject*electrons*qe/cinj}" in text
 
 
 def test_injection_step_carries_the_charge(tmp_path):
@@ -472,12 +471,18 @@ def test_injection_step_carries_the_charge(tmp_path):
         "* charge of the injection step",
         ".param vdd=1.2", *params,
         source, "Cinj VCAL PROBE {cinj}", "Vprobe PROBE 0 dc 0",
-        ".control", "tran 0.01n 60n",
+        ".control", "tran 0.01n 3.1u",
         "let flow = integ(i(vprobe))",
-        "let charge_e = -flow[length(flow) - 1] / 1.602e-19",
-        'echo "charge_e = $&charge_e"', ".endc", ".end",
+        "meas tran before FIND flow AT=2.99u",
+        "meas tran after FIND flow AT=3.09u",
+        "meas tran ramp FIND flow AT=2.9u",
+        "let charge_e = -(after - before) / 1.602e-19",
+        "let ramp_e = -ramp / 1.602e-19",
+        'echo "charge_e = $&charge_e"', 'echo "ramp_e = $&ramp_e"', ".endc", ".end",
     ])
     found = spice.figures(spice.run(deck, tmp_path))
 
-    # Electrons flow into the capacitor's IN side, as the sensor delivers them
+    # Electrons flow into the capacitor's IN side on the fast edge, as the sensor delivers them, after
+    # the slow rise has pushed the same charge of the other sign
     assert found["charge_e"] == pytest.approx(3000, rel=2e-3)
+    assert found["ramp_e"] == pytest.approx(-3000, rel=2e-3)
