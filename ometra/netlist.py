@@ -46,6 +46,7 @@ CONNECTIONS = {
     },
     "discriminator": {
         "disc_tail": ("DT", "VBP_DISC", "VDDA", "VDDA"),
+        "disc_tail_cap": ("VSS", "DT", "VSS", "VSS"),
         "disc_pair_out": ("PRE_OUT", "OUT", "DT", "VDDA"),
         "disc_pair_vth": ("PRE_VTH", "VTH", "DT", "VDDA"),
         "disc_load_diode": ("PRE_OUT", "PRE_OUT", "VSS", "VSS"),

@@ -43,7 +43,7 @@ GROUPS = {
              "channel.loop_mirror_lower", "channel.loop_source"),
     "column Krummenacher line": ("column_bias.krummenacher_ref", "column_bias.krummenacher_mirror",
                                  "column_bias.krummenacher_diode"),
-    "discriminator": ("channel.disc_tail", "channel.disc_pair_out", "channel.disc_pair_vth", "channel.disc_load_diode",
+    "discriminator": ("channel.disc_tail", "channel.disc_tail_cap", "channel.disc_pair_out", "channel.disc_pair_vth", "channel.disc_load_diode",
                       "channel.disc_load_mirror", "channel.disc_gain", "channel.disc_gain_load",
                       "channel.hit_pull_down", "channel.hit_pull_up", "channel.hit_limit"),
     "trim DAC": ("channel.trim_source0", "channel.trim_source1", "channel.trim_source2", "channel.trim_source3",

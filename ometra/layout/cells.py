@@ -68,6 +68,7 @@ DEVICES = {
     },
     "discriminator": {
         "disc_tail": ("DT", "VBP_DISC", "VDDA", "VDDA"),
+        "disc_tail_cap": ("VSS", "DT", "VSS", "VSS"),
         "disc_pair_out": ("PRE_OUT", "OUT", "DT", "VDDA"),
         "disc_pair_vth": ("PRE_VTH", "VTH", "DT", "VDDA"),
         "disc_load_diode": ("PRE_OUT", "PRE_OUT", "VSS", "VSS"),
@@ -195,7 +196,7 @@ RECIPES = {
         tap_span=16.0,
     ),
     "discriminator": Recipe(
-        lower=[["hit_pull_down"], ["disc_gain"], ["disc_load_diode", "disc_load_mirror"]],
+        lower=[["hit_pull_down"], ["disc_gain"], ["disc_load_diode", "disc_load_mirror"], ["disc_tail_cap"]],
         upper=[["disc_tail"], ["disc_pair_vth", "disc_pair_out"], ["disc_gain_load"], ["hit_limit"], ["hit_pull_up"]],
         width=46.0,
         paired=("disc_pair_vth", "disc_pair_out"),
