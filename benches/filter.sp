@@ -23,8 +23,8 @@ Icas VCOL IREF_CAS 200n ac 1n
 Iout IREF_OUT 0 200n ac 1n
 Ikrum VCOL IREF_KRUM 10n
 Isink IREF_SINK 0 15n
-Idisc VCOL IREF_DISC 200n
-Itrim VCOL IREF_TRIM 15n
+Idisc VCOL IREF_DISC 170n
+Itrim VCOL IREF_TRIM 13n
 
 Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK IREF_DISC IREF_TRIM VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM column_bias
 Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM VTH VCAL INJ_EN TRIM3 TRIM2 TRIM1 TRIM0 HIT channel
