@@ -30,6 +30,8 @@ PAIRS = {
 MISSES = {
     "filtered fold line": "model 1.97 e- against 2.75 e- measured: the model counts the string's thermal "
                           "noise alone, and the measured string also carries induced gate noise (30 of its 69 uV)",
+    "fixed sink at IN": "model 40.33 e- against 46.54 e- measured: the model leaves out the injection capacitor "
+                        "at IN and the discriminator on OUT, which the complete channel added",
     "column sink line": "model 30.3 e- against 15.7 e- measured",
     "compensation source": "model 28.6 e- against 34.4 e- measured: the model leaves out the induced gate noise",
     "Krummenacher pair and tail": "model 52.2 e- against 60.7 e- measured: the model leaves out the induced gate "

@@ -306,10 +306,10 @@ def test_noise_post_prints_the_groups(tmp_path):
 
     # The groups add in quadrature to the ENC, the filtered fold line is near nothing, and the largest leads
     assert math.sqrt(sum(value ** 2 for value in parts.values())) == pytest.approx(found["enc_e"], rel=1e-3)
-    assert found["enc_e"] == pytest.approx(116.07, rel=1e-4)
-    assert parts["column_fold_line"] == pytest.approx(0.4313, rel=1e-3)
-    assert parts["fixed_sink_at_in"] == pytest.approx(44.54, rel=1e-3)
-    assert max(parts, key=parts.get) == "input_transistor"
+    assert found["enc_e"] == pytest.approx(114.9, rel=1e-4)
+    assert parts["column_fold_line"] == pytest.approx(0.4087, rel=1e-3)
+    assert parts["fixed_sink_at_in"] == pytest.approx(46.54, rel=1e-3)
+    assert max(parts, key=parts.get) == "krummenacher_pair"
     table = (tmp_path / "noise_sources_table.txt").read_text()
     assert "column_bias.fold_diode" in table and "idid=" in table
 
