@@ -92,17 +92,25 @@ yet. Figures name the command that produced them.
      - The compensation loop holds the baseline at ``VREF`` (``supply`` bench
        in ``signoff run signoff/channel.toml``, ``baseline_offset_mv`` within
        0.6 mV at the five corners and -4.3 mV at fast devices, 85 C and
-       1.08 V). ``VTH`` as ``VREF`` plus one step is not
-       built yet, because the discriminator is not.
-     - Own row ``baseline_fast_hot``. The per-corner threshold figures and the
-       matrix rows are pending.
+       1.08 V). Every bench drives ``VTH`` from one source stacked on
+       ``VREF``, 25.7 mV, which is 1000 e- at the typical gain of the complete
+       channel.
+     - Own rows ``baseline_fast_hot``, ``fire_1500`` and ``quiet_500`` at five
+       corners. The per-corner threshold figures and the matrix rows are
+       pending.
    * - R8. A ``HIT`` already high after the configuration write has no rising
        edge, so a pixel stuck high counts as quiet, and a threshold search climbs
        to its bound.
      - High
-     - Not built yet. Firing is to be judged by level in a window, as the plan
-       states.
-     - Pending with the discriminator, threshold and injection benches.
+     - Firing is judged by level in a window that opens before the charge
+       (``ometra.measure.fired``). In the ``fire`` bench the charged pixel
+       counts only if ``HIT`` was low at the opening and rose after the
+       charge, and the quiet one counts as fired if ``HIT`` is high at any
+       time, the opening included.
+     - Own rows ``fire_1500`` and ``quiet_500``, and the firing tests in
+       ``tests/test_measure.py`` and ``tests/test_benches.py`` (a ``HIT`` held
+       high from the start, one that rises before the charge, one that never
+       rises). The threshold and injection benches are pending.
    * - R9. About 2400 transients for the threshold search break the CI budget.
      - High
      - Not built yet. The trim code is to come from one DC sweep and the
@@ -158,12 +166,14 @@ yet. Figures name the command that produced them.
        the analog-current row could pass at a low code while a pixel trimmed to
        code 15 draws more than 5 uA at the fast corner.
      - Medium
-     - Not built yet. The supply bench must run at the code that draws the most
-       current once the trim DAC exists. Note that the CSA alone already draws
-       3.49 uA at ff (3.23 uA at tt) in the supply bench, so the discriminator and
-       trim DAC together must stay under about 1.4 uA at ff, below the plan's
-       1.6 uA.
-     - Pending row ``ometra:bench:supply_trim_code``.
+     - The ``supply`` bench takes an operating point at each of the 16 codes
+       and its post script reports the code that draws the most. Code 15 does
+       at every corner, 3.50 to 3.98 uA, and code 0 draws 0.15 to 0.28 uA
+       less.
+     - Row ``analog_current`` and own row ``analog_current_fast_hot``, and the
+       code search's tests in ``tests/test_measure.py`` and
+       ``tests/test_benches.py`` (both orders, a tie, a missing, repeated or
+       garbled code).
    * - With the ring around the input transistor left out of the layout
        generator, the channel is still clean in DRC and matches its schematic
        in LVS (``signoff run signoff/channel.toml --only drc,lvs,pex`` on a
@@ -328,3 +338,66 @@ yet. Figures name the command that produced them.
        committed 1.49 pF).
      - Own row ``fold_filter_corner`` (at most 30 kHz at five corners), and
        the ``filter`` bench at the crossings.
+   * - The discriminator's input pair returns its gate charge to ``OUT`` when
+       it switches, and the CSA's peak at ss is flat, so the kick moves the
+       peak by many ns. On the first layout of the complete channel (a 1 um by
+       0.6 um pair on a 700 nA tail, 17 fF of wiring on ``OUT``) the peaking
+       time was 79 ns at ss, against 35 ns for the CSA alone.
+     - High
+     - The wiring on ``OUT`` was cut to 8.8 fF, the pair made 2 um by 0.3 um
+       in weak inversion on a 400 nA tail, and a 4 um by 4 um NMOS gate
+       capacitor holds the pair's tail node still. Runs on copies of the
+       extracted netlist at ss, one change at a time, gave 41 ns with the
+       pair's gate taken off ``OUT``, 55 ns on a 470 nA tail (``signoff run``
+       of commit 6a454df), 51 ns with the tail capacitor added (commit
+       b29b79c) and 46.5 ns on the 400 nA tail (commit 8502e30). Cascodes on
+       the pair's drains, a lead capacitor from ``OUT`` to the Krummenacher
+       tail node and more current in the output branch were tried on copies
+       and dropped.
+     - Row ``peaking_time`` at five corners, 29.2 to 46.5 ns.
+   * - The discriminator at low current is slow. With the trim currents sunk
+       from the pre-amplifier's mirror side, that high-impedance node was
+       starved at rest and a 1500 e- pulse at tt did not fire at all. With a
+       350 nA tail 1500 e- did not fire at sf.
+     - High
+     - The trim currents are sourced into the pre-amplifier instead, the gain
+       stage is a wide 4 um by 0.5 um NMOS that trips early, and the tail runs
+       at 400 nA. 1500 e- now fires 110 to 142 ns after the charge. The
+       stretch row ``fire_delay`` (25 ns) will be missed, and the threshold
+       bench must allow for a transient threshold above the static one.
+     - Own rows ``fire_1500`` and ``quiet_500``. The ``fire`` bench prints
+       the delay and the time over threshold.
+   * - At fast devices, 85 C and 1.08 V the supply search found a code whose
+       threshold sat at the baseline, which held the output inverter at
+       mid-rail: 12.6 uA (``signoff sim signoff/channel.toml supply --corner
+       ff`` at that crossing).
+     - High
+     - The inverter's pull-up runs through a PMOS limited to two units of the
+       discriminator line, so no code and no input can draw more than that.
+     - Own row ``analog_current_fast_hot``, 4.11 uA at the code that draws
+       most.
+   * - With the injection plate held at ``VDDA`` when ``INJ_EN`` is open, a
+       step of the whole analog supply reached ``IN`` through the injection
+       capacitor (39 e- per mV by hand for 6.32 fF), and the own row
+       ``supply_step_charge`` read 109 e- per mV at ss.
+     - Medium
+     - The plate is held at ``VSS``, and ``VCAL`` idles at ``VSS``, rises
+       slowly and injects on its fast falling edge, so closing ``INJ_EN`` puts
+       no charge on ``IN``. The row reads 51.5 to 64.3 e- per mV.
+     - Own row ``supply_step_charge`` and ``test_injection_step_carries_the_charge``
+       in ``tests/test_benches.py``, which integrates the charge of each edge
+       of the bench's ``VCAL``.
+   * - The untrimmed threshold spreads by 298 e- rms over 40 mismatch samples
+       of the schematic at tt, 180 e- of it from the CSA's baseline. Covering
+       three standard deviations on both sides with 16 codes needs a step of
+       about 120 e-, so half a step (65 e-) is not well under the 70 e- of the
+       dispersion row.
+     - Medium
+     - Open. The step (130 e- on average) covers 908 e- above and 1038 e-
+       below the nominal threshold, and the samples trimmed by their static
+       trip point spread by 36 e- rms. A larger input pair would lower the
+       spread and load ``OUT`` (row above), and the CSA's baseline spread
+       comes from the Krummenacher pair, the loop mirror and the tail against
+       the loop source.
+     - The threshold bench and the rows ``threshold_dispersion`` and
+       ``threshold_mean``, pending.

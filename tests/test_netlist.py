@@ -6,7 +6,7 @@ import pytest
 
 from ometra import design, netlist
 
-DEVICE_COUNT = {"csa": 19, "column_bias": 25, "channel": 0}
+DEVICE_COUNT = {"csa": 19, "discriminator": 11, "trim_dac": 10, "injection": 6, "column_bias": 31, "channel": 0}
 
 
 @pytest.fixture(scope="module")
@@ -40,11 +40,19 @@ def test_only_kit_devices_and_no_multiplier(written):
                 assert not re.search(r"\bm=", line)
 
 
-def test_channel_places_csa(written):
-    print("check that channel places csa on its own ports")
+def test_channel_places_its_cells(written):
+    print("check that channel places csa, discriminator, trim_dac and injection on their own ports")
     ports, body = subckt_body(written["channel"], "channel")
-    assert body == ["XCSA " + " ".join(netlist.PORTS["csa"]) + " csa"]
-    assert ".subckt csa " in written["channel"]
+    cells = ["csa", "discriminator", "trim_dac", "injection"]
+    assert body == [f"{instance.upper()} " + " ".join(netlist.PORTS[cell]) + f" {cell}"
+                    for cell, instance in zip(cells, ["xcsa", "xdisc", "xtrim", "xinj"])]
+    for cell in cells:
+        assert f".subckt {cell} " in written["channel"]
+
+    # Nets between the cells stay inside the channel, and every channel port reaches a cell
+    inner = {net for cell in cells for net in netlist.PORTS[cell]} - set(ports)
+    assert inner == {"PRE_OUT", "PRE_VTH"}
+    assert set(ports) <= {net for cell in cells for net in netlist.PORTS[cell]}
 
 
 def test_fold_carries_mirror_ratio(written):

@@ -344,15 +344,24 @@ def test_generator_layouts_pass(drawn, cell):
     assert f"contacts at most {widest} nm apart" in output
 
 
+def gate_on_in(cell):
+    """Whether a cell, or a cell it places, has a transistor whose gate is on IN."""
+    own = any(len(nets) == 4 and nets[1] == "IN" for nets in netlist.CONNECTIONS.get(cell, {}).values())
+    return own or any(gate_on_in(sub) for sub, _ in netlist.SUBCELLS.get(cell, []))
+
+
 def test_make_rules_covers_every_cell_with_an_input():
-    print("compare the Makefile's list with the cells that have an IN port")
+    print("compare the Makefile's list with the cells that have a transistor gate on IN")
     text = (ROOT / "Makefile").read_text()
     found = re.search(r"^RINGED\s*:?=\s*(.*)$", text, re.M)
     assert found, "no RINGED list in the Makefile"
     listed = set(found.group(1).split())
-    wanted = {cell for cell, ports in netlist.PORTS.items() if "IN" in ports}
-    print(f"listed {sorted(listed)}, with an IN port {sorted(wanted)}")
+    wanted = {cell for cell in netlist.PORTS if gate_on_in(cell)}
+    print(f"listed {sorted(listed)}, with a gate on IN {sorted(wanted)}")
     assert listed == wanted
+
+    # The injection cell has an IN port but only a capacitor plate on it
+    assert "IN" in netlist.PORTS["injection"] and not gate_on_in("injection")
 
 
 def test_exit_status_tells_input_from_violation(tmp_path, monkeypatch, capsys):

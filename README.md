@@ -9,12 +9,14 @@ once and sends the gate voltages up the column, where every pixel mirrors them
 again.
 
 This release sizes the CSA's input transistor and branch currents from Ometra's
-own gm/ID tables, draws the CSA and the column base with its bias-line filters,
-and measures them after extraction against the specification's rows for noise,
-pulse shape, leakage, supply current and the sizing model's accuracy. The CSA
-meets every one of those rows at the five corners, the ENC row included. The
-discriminator, trim DAC, injection, pixel, matrices and hand-over views are not
-built yet, and every part that is missing stands in `signoff/pending`.
+own gm/ID tables, draws the complete channel (CSA, discriminator, trim DAC and
+injection) and the column base with its bias-line filters, and measures them
+after extraction against the specification's rows for noise, pulse shape,
+leakage, supply current and the sizing model's accuracy, and against the
+project's own rows for firing, injection and supply steps. Every one of those
+rows is met at the five corners. The threshold-dispersion bench, the transient
+noise sources, the pixel, the matrices and the hand-over views are not built
+yet, and every part that is missing stands in `signoff/pending`.
 
 ## Setting up a machine
 
@@ -90,8 +92,9 @@ The pair was first drawn 0.15 um by 10 um with a 2 nA tail. After extraction
 its gate capacitance and the wiring on `OUT` and on the tail node held the
 discharge back, and the output peaked 55 ns after the charge at tt and 68 ns at
 ss. The wider and shorter pair has the same gate area, so its offset is
-unchanged, and with the doubled tail and the shorter cascode the peak comes
-after 30 ns at tt and 37 ns at ss. The cascode, the fold source and the pair sit
+unchanged, and with the doubled tail and the shorter cascode the CSA alone
+peaked after 30 ns at tt and 37 ns at ss. The discriminator on `OUT` adds about
+8 ns at tt and 10 ns at ss (see the sign-off status). The cascode, the fold source and the pair sit
 in the PMOS row next to the routing channel, which keeps `OUT` short.
 
 The devices of the compensation loop carry 1 nA or less and are long and narrow
@@ -173,6 +176,106 @@ offsets a line by the square of the string's length. Before the filters, the
 fold line alone cost 110 e- at tt. The filters sit in the column base because a
 pixel has no room for the capacitors; their residual noise, 3.6 e- at tt, is
 common to the pixels of a column.
+
+## The discriminator, trim DAC and injection
+
+The CSA output is DC-coupled to a continuous-time discriminator. A PMOS pair
+(2 um by 0.3 um in two fingers on each side) compares `OUT` with `VTH` over an
+NMOS mirror (0.5 um by 4 um), a common-source NMOS (4 um by 0.5 um) with a PMOS
+load amplifies the mirror side, and an inverter drives `HIT`. `HIT` is high
+while `OUT` is above threshold. The tail (two units of the column base's
+discriminator line, about 400 nA), the gain stage's load (one unit) and the
+inverter's pull-up (limited to two units) are mirrored from `VBP_DISC`. The
+limit on the pull-up matters at the fast-and-hot crossing, where a pixel whose
+threshold sits exactly at its baseline held the inverter at mid-rail and drew
+12.6 uA until the pull-up was limited.
+
+The pair is small, short and runs in weak inversion, and a 4 um by 4 um NMOS
+gate capacitor (about 200 fF) holds its tail node still. This is because the
+pair's gate charge, which it returns to `OUT` when it switches, slows the CSA's
+rise, and the CSA's peak at ss is flat enough that a small late kick moves it
+by many ns. On the extracted channel at ss, with the pair's gate taken off
+`OUT` the peak came 41 ns after the charge, with the pair on a 470 nA tail
+55 ns, with the tail capacitor added 51 ns, and with the tail at 400 nA 47 ns
+(runs on copies of the extracted netlist and `signoff run`, listed in the
+design review table). The same constraint keeps the discriminator slow: 1500 e-
+fires it more than 100 ns after the charge (see the sign-off status), far from
+the 25 ns of the stretch row `fire_delay`.
+
+`VTH` is `VREF` plus one threshold step in every bench, 25.7 mV, which is
+1000 e- at the typical gain of 25.7 uV/e- that the `noise` bench measures on
+the extracted channel.
+
+The trim DAC sources four binary branches (1, 2, 4 and 8 units of the column
+base's trim line, 0.5 um by 4 um PMOS, about 15 nA a unit) through NMOS switches
+into the pre-amplifier's diode on the `OUT` side, against a fixed branch of
+seven units into the mirror side. A higher code raises the threshold by one
+step. The gain stage trips a little before the pair balances, so seven fixed
+units put the nominal pixel near code 8. The trim current is sourced rather
+than sunk, because a sink into the mirror side starved it of current and left
+that high-impedance node too slow to follow a 1500 e- pulse.
+
+The unit was sized from 40 mismatch samples of the schematic at tt
+(`signoff sim build/dev/dev.toml op --schematic --corner tt --samples 40` on a
+scratch deck that sweeps `VTH` at every code; the deck is not part of the
+project). Their threshold at code 8 spreads by 298 e- rms, about 180 e- of it
+from the CSA's baseline (the Krummenacher pair, the loop mirror and the tail
+against the loop source) and the rest from the discriminator pair. The step is
+130 e- on average (111 to 183 e- over the samples), so the codes reach 908 e-
+above and 1038 e- below the nominal threshold, three standard deviations of the
+spread on both sides. Half a step is 65 e-, which is under the 70 e- of the
+dispersion row but not well under it. Trimmed to the nearest code by the static
+trip point, the 40 samples spread by 36 e- rms. The threshold bench, which will
+measure the trimmed threshold with pulses, is not built yet.
+
+The injection circuit is a 2 um by 2 um MIM capacitor (6.32 fF at the typical
+corner, 47000 e- for 1.2 V) from `IN` to a plate that `INJ_EN` connects to
+`VCAL` through a transmission gate, and that an NMOS holds at `VSS` otherwise.
+`VCAL` idles at `VSS`, rises slowly to the step and falls in 1 ns, and the
+falling edge injects electrons, so the CSA output rises as it does for a
+sensor hit. A plate held at `VDDA` would have put every step of the analog
+supply onto `IN` through the capacitor, 39 e- per mV, which took the supply
+step row past 100 e- per mV at ss.
+
+| Cell | Devices | Size |
+|---|---|---|
+| `csa` | 19 | 41.4 um x 35.1 um |
+| `discriminator` | 11 | 28.2 um x 13.8 um |
+| `trim_dac` | 10 | 36.3 um x 14.2 um |
+| `injection` | 6 | 9.4 um x 9.3 um |
+| `channel` | the four cells | 42.6 um x 65.0 um |
+
+The channel is drawn as its four cells stacked, the CSA at the bottom, the
+discriminator above it with the injection beside it, and the trim DAC on top.
+`OUT`, `IN`, `PRE_OUT` and `PRE_VTH` leave their cells on single Metal4 wires
+kept clear of the supplies. The channel fits the 50 um width, but at 65 um it
+is taller than the 50 um pitch that the plan aims at for the pixel, before the
+configuration latches are added.
+
+### Channel ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `VDDA` | supply | analog supply, 1.2 V |
+| `VSS` | supply | ground and substrate |
+| `IN` | input | sensor bump |
+| `OUT` | output | CSA output, labelled for probing |
+| `VREF` | input | baseline reference, 0.30 V in the benches |
+| `VTH` | input | threshold, `VREF` plus the threshold step |
+| `VCAL` | input | injection step, shared by all pixels; idles at `VSS` |
+| `INJ_EN` | input | connects `VCAL` to the injection capacitor |
+| `TRIM3` to `TRIM0` | input | trim code `TRIM[3:0]`, `TRIM3` the MSB, written as four ports in the netlists |
+| `HIT` | output | high while `OUT` is above threshold |
+| `VBP_FOLD`, `VBP_CAS`, `VBN_OUT`, `VBP_KRUM`, `VBN_SINK` | bias | CSA lines (see the CSA's ports) |
+| `VBP_DISC` | bias | discriminator tail, gain load and inverter limit (PMOS gate) |
+| `VBP_TRIM` | bias | trim unit (PMOS gate) |
+
+The column base takes two more reference currents into the cell, `IREF_DISC`
+170 nA and `IREF_TRIM` 13 nA, and mirrors each into a PMOS diode that drives its
+line. The plan's starting point gave 1.4 uA for the discriminator and 0.2 uA for
+the trim DAC's full scale. Together they add 0.6 to 0.8 uA to the CSA's 2.9 uA
+at tt, depending on the code, and `ometra size` still keeps the plan's 1.6 uA
+aside for both.
 
 ## Sizing a channel
 
@@ -357,22 +460,25 @@ therefore a pulse of N x 1.602e-19 C over 1 ns, and the CSA output rises. The
 pulse starts 20 ns into the transient.
 
 The transient noise sources sit at the CSA input, a series voltage source from
-`DET` to `IN` and a parallel current source from `IN` to ground. In `noise`,
-`pulse` and `leakage` their amplitude and time step are zero, which ngspice
-treats as no source, because these figures are mean responses. Note that
+`DET` to `IN` and a parallel current source from `IN` to ground. In every bench
+so far their amplitude and time step are zero, which ngspice treats as no
+source, because these figures are mean responses. Note that
 `signoff` still lists these decks as "decks with trnoise".
 
 | Bench | Figures | Method |
 |---|---|---|
-| `supply` | `analog_current_ua`, `baseline_offset_mv` | operating point |
+| `supply` | `analog_current_ua`, `supply_code`, `analog_current_least_ua`, `baseline_offset_mv` | an operating point at each of the 16 trim codes; the post script reports the code that draws the most, its current and its baseline |
 | `filter` | `fold_filter_khz`, `cascode_filter_khz`, `output_filter_khz`, and each line's offset from its diode node in mV | AC sweep from 0.1 Hz to 100 MHz with a small-signal part on the fold, cascode and output reference currents; the -3 dB point of each line over the diode node that feeds it, then an operating point |
 | `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_part_<group>_e`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` from 1 kHz to 100 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; ngspice's per-device summary split by schematic role and group; the post script evaluates the sizing model for the committed sizing at the run's corner, and leaves it out at a corner crossing, which its tables do not hold |
 | `pulse` | `peaking_time_ns`, `linearity_error_pct`, `gain_mv_per_ke`, `fit_intercept_mv` | ten transients from 1000 to 10000 e- in steps of 1000 e- |
 | `leakage` | `baseline_shift_mv`, `baseline_shift_15na_mv` | DC sweep of the leakage drawn out of `DET`, from 0 to 15 nA |
+| `fire` | `fires_1500`, `fires_500`, `hit_at_opening_<charge>_v`, `fire_delay_1500_ns`, `tot_1500_ns` | two transients of 700 ns at trim code 8, 1500 e- and 500 e- arriving at 100 ns; the post script judges `HIT` by the firing rule below |
+| `injection_check` | `injection_error_pct`, `injected_peak_mv`, `ideal_peak_mv` | two transients of 3.2 us with `INJ_EN` closed: 3000 e- through the injection capacitor (`VCAL` rises over 1 us and falls at 3 us by 3000 e- over the typical capacitance), then the same charge as an ideal current pulse at 3 us; the peaks above the baseline compared |
 | `supply_step` | `supply_step_e_per_mv`, `pixel_step_e_per_mv`, their signed values, `gain_uv_per_e` | three transients of 350 ns: a 200 e- pulse for the gain, then a 10 mV step with a 1 ns edge on `VDDA` and `VCOL` together, then on `VDDA` alone |
 
-The post scripts `benches/noise_post.py`, `benches/pulse_post.py` and
-`benches/supply_step_post.py` read the files that their decks write into the
+The post scripts `benches/noise_post.py`, `benches/pulse_post.py`,
+`benches/supply_step_post.py`, `benches/supply_post.py` and `benches/fire_post.py`
+read the files that their decks write into the
 run folder, and compute the figures with `ometra.measure`. The noise spectrum
 is integrated with the density taken as a power law between points. The noise
 post script fails the run when the lowest or the highest decade holds 1 % or
@@ -394,13 +500,30 @@ prefixed by its cell, as in `channel.input` or `column_bias.fold_diode`, and all
 fingers and series units of a device share it. The module refuses a device that
 maps to no role, two roles with one signature, a role without a device, and
 device totals that do not add in quadrature to ngspice's total within 0.1 % of
-the power. The post script prints the ENC of each group of the module's `GROUPS`
+the power. A device's own terms must add to its total within 0.1 % as well,
+give or take the cross product of its drain noise and its induced gate noise,
+which PSP correlates. The trim DAC's fixed switch, held on hard, showed 0.5 %
+of such a cross term. The post script prints the ENC of each group of the module's `GROUPS`
 as `enc_part_<group>_e` and writes every role with its model noise terms (`idid`
 channel noise, `igig` induced gate noise, `flicker`, ...) to
 `noise_sources_table.txt` in the run folder. Every role of the netlister must
 stand in one group, which a test checks. The kit's MIM capacitor holds a 55 mOhm
 series resistor, so the capacitors stand in groups too, at 0.1 e- or less. The
 user guide's CSA noise section gives the groups at every corner.
+
+Every bench holds `VTH` at `VREF` plus 25.7 mV, `INJ_EN` open, `VCAL` at `VSS`
+and the trim code at 8 unless its method says otherwise, and feeds the
+discriminator line with 170 nA and the trim line with 13 nA.
+
+A pixel has fired when `HIT` is above `VDDA`/2 at any time in a window that
+opens 50 ns after the operating point, before the charge, and closes at the
+transient's end. The charged pixel of `fire` counts as fired only if `HIT` was
+below `VDDA`/2 from the opening until the charge and rose above it after the
+charge, so a `HIT` stuck high fails `fire_1500`. The 500 e- run keeps the plain
+rule, in which a `HIT` high at the opening counts as fired, so a stuck `HIT`
+fails `quiet_500` as well. `ometra.measure.firing_levels` and
+`ometra.measure.fired` apply the rule, and `benches/fire_post.py` reads the
+waveforms that the deck writes.
 
 The peaking time runs from the start of the current pulse to the maximum of
 `OUT`, and the figure is the greatest over the ten charges. The linearity error
@@ -464,59 +587,89 @@ gate-source capacitance took about 3 %, and the other paths from `VDDA` about
 ## Sign-off status
 
 `signoff run signoff/channel.toml` ends in `SIGNOFF OPEN`. DRC, LVS and
-extraction pass for `channel` and `column_bias`, and every row whose bench
-exists is met at all five corners, the ENC row included. The rows that stand in
-`signoff/pending` are those whose bench or cell is not built yet. The figures
-below come from that run on the committed sizing
+extraction pass for `channel`, `column_bias`, `discriminator`, `trim_dac` and
+`injection`, and every row whose bench exists is met at all five corners. The
+rows that stand in `signoff/pending` are those whose bench or cell is not built
+yet. The figures below come from that run on commit 8502e30
 (`build/signoff/channel/spec/values.csv` and the post scripts' logs).
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ENC (e- rms) | at most 150 | 116.1 | 131.5 | 98.5 | 115.1 | 117.0 |
-| peaking time (ns) | at most 50 | 28.3 | 35.0 | 21.7 | 27.9 | 28.4 |
-| linearity error (%) | at most 5 | 0.22 | 0.24 | 0.17 | 0.24 | 0.19 |
+| ENC (e- rms) | at most 150 | 114.9 | 130.4 | 97.3 | 114.4 | 115.7 |
+| peaking time (ns) | at most 50 | 38.0 | 46.5 | 29.2 | 37.5 | 38.1 |
+| linearity error (%) | at most 5 | 0.94 | 0.71 | 0.70 | 0.97 | 0.88 |
 | baseline shift at 10 nA (mV) | at most 20 | 1.32 | 1.57 | 1.08 | 1.20 | 1.47 |
-| analog current (uA) | at most 5 | 2.919 | 2.729 | 3.146 | 2.932 | 2.885 |
-| sizing model against .noise (%) | at most 25, at tt, ss and ff | 6.09 | 6.79 | 4.89 | | |
-| fold filter corner (kHz), own row | at most 30 | 14.5 | 10.5 | 20.7 | 11.8 | 17.1 |
-| whole-supply step (e- per mV), own row | at most 100 | 53.6 | 59.9 | 47.6 | 52.4 | 54.2 |
+| analog current at the code that draws most (uA) | at most 5 | 3.712 | 3.497 | 3.978 | 3.725 | 3.682 |
+| sizing model against .noise (%) | at most 25, at tt, ss and ff | 7.17 | 7.67 | 6.20 | | |
+| fold filter corner (kHz), own row | at most 30 | 14.5 | 10.4 | 20.6 | 11.7 | 17.1 |
+| whole-supply step (e- per mV), own row | at most 100 | 57.6 | 64.3 | 51.5 | 56.6 | 58.3 |
+| 1500 e- fires, own row `fire_1500` | 1 | 1 | 1 | 1 | 1 | 1 |
+| 500 e- stays quiet, own row `quiet_500` | 0 | 0 | 0 | 0 | 0 | 0 |
+| injection against an ideal pulse (%), own row, tt only | -5 to 5 | 4.36 | | | | |
 
 The stretch row `enc_stretch` (at most 100 e-) is missed at every corner but
-ff. The same run prints these figures beside the rows:
+ff, and the stretch row `injection_check_corners`, which holds the injection
+comparison at every corner, is missed at ss (13.9 %) and ff (-5.18 %). The
+bench computes its `VCAL` step from the typical MIM capacitance, and the kit's
+MIM corners move the capacitance by 10 % at ss and ff while the CSA's gain moves
+the other way, so only the tt figure is a check of the injection circuit. At tt
+the injected peak is 4.36 % above the ideal one, about the 0.28 fF that the
+extraction finds between the plate's wiring and `IN` beside the 6.32 fF
+capacitor.
+
+The same run prints these figures beside the rows:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| charge gain, 200 e- pulse (uV/e-) | 25.54 | 23.34 | 28.21 | 25.61 | 25.49 |
-| output noise (mV rms) | 2.964 | 3.069 | 2.780 | 2.949 | 2.981 |
-| lowest and highest decade of the noise (%) | 0.44, 0.45 | 0.61, 0.51 | 0.29, 0.36 | 0.44, 0.46 | 0.44, 0.44 |
+| charge gain, 200 e- pulse (uV/e-) | 25.68 | 23.48 | 28.34 | 25.66 | 25.65 |
+| output noise (mV rms) | 2.950 | 3.061 | 2.758 | 2.936 | 2.967 |
+| lowest and highest decade of the noise (%) | 0.45, 0.87 | 0.62, 0.92 | 0.30, 0.79 | 0.45, 0.89 | 0.45, 0.86 |
+| ENC of the discriminator, the injection and the trim DAC (e- rms) | 9.2, 1.1, 0.5 | 10.4, 1.5, 0.6 | 7.8, 0.9, 0.4 | 9.3, 1.1, 0.5 | 9.2, 1.1, 0.5 |
 | ENC predicted by the sizing model (e- rms) | 123.1 | 140.4 | 103.3 | 122.8 | 123.1 |
 | baseline shift at 15 nA (mV) | 1.63 | 1.92 | 1.35 | 1.47 | 1.84 |
-| cascode and output filter corners (kHz) | 56, 141 | 37, 75 | 88, 261 | 47, 129 | 64, 152 |
-| fold line's offset from its diode node (mV) | 1.97 | 1.15 | 2.40 | 1.23 | 3.61 |
-| step of `VDDA` alone (e- per mV) | 204.0 | 210.9 | 189.0 | 199.4 | 206.6 |
+| analog current at the code that draws least (uA) | 3.506 | 3.352 | 3.701 | 3.506 | 3.494 |
+| trim code that draws most | 15 | 15 | 15 | 15 | 15 |
+| delay from the 1500 e- charge to `HIT` (ns) | 130.2 | 139.8 | 110.3 | 142.0 | 120.7 |
+| time over threshold of 1500 e- (ns) | 150.9 | 204.5 | 121.2 | 131.6 | 164.6 |
+| step of `VDDA` alone (e- per mV) | 209.3 | 218.0 | 192.3 | 204.9 | 212.0 |
+| cascode and output filter corners (kHz) | 56, 141 | 37, 75 | 88, 262 | 47, 129 | 64, 152 |
 
 The worst linearity point and the slowest peak are at 1000 e- at every corner.
-The ENC leaves 12 % of margin at ss and the peaking time 15 ns, for the
-discriminator, which will load `OUT`.
+Against the CSA alone (the run of commit 1ba5f81), the complete channel moved
+the ENC by -0.7 to -1.3 e- (the slower rise integrates less series noise, and
+the discriminator adds 8 to 10 e- in quadrature), the linearity error from 0.17
+to 0.24 % up to 0.70 to 0.97 %, and the peaking time from 28.3 to 38.0 ns at tt
+and from 35.0 to 46.5 ns at ss. The peaking time now leaves 7 % of margin at
+ss. The `fire` bench shows that the discriminator is slow: 1500 e-, half again
+the threshold, reaches `HIT` 110 to 142 ns after the charge, so the stretch row
+`fire_delay` (25 ns) will be missed when its bench is built.
 
 The project adds rows of its own. `baseline_fast_hot` holds the CSA output
 within 20 mV of `VREF` without sensor leakage, with fast devices at 85 C and
 1.08 V (-5.8 mV in the same run), and `analog_current_fast_hot` applies the
 5 uA limit at that crossing, where gate current through the column base's
-filters is largest (2.79 uA). `fold_filter_corner` and `supply_step_charge` are
-in the table above. The corner crossings are described in `doc/crossings.md`.
+filters is largest (4.11 uA at the code that draws most). `fold_filter_corner`,
+`supply_step_charge`, `fire_1500`, `quiet_500` and `injection_check` are in the
+table above. The corner crossings are described in `doc/crossings.md`; they
+were run on the CSA before the discriminator was added and have not been run
+again.
 
 The mirror fault of the specification is planted by
 `tests/faults/mirror_quarter.patch`, which cuts the pixel's fold mirror from
-four units to one in `design/channel.toml`. The faults check catches it twice:
-`mirror_quarter_enc` at 130.9 to 175.6 e- (four corners over 150 e-) and
-`mirror_quarter_peaking` at 52.1 to 79.8 ns. The fault `guard_ring_deleted` is
-caught by the guard ring rule, which the faults check runs as a command.
+four units to one in `design/channel.toml`. The faults check catches it twice,
+as `mirror_quarter_enc` (`spec:enc`, 126.7 to 170.6 e-, three corners over
+150 e-) and `mirror_quarter_peaking` (`spec:peaking_time`, 76.8 to 107.4 ns,
+all five corners over 50 ns). The fault `guard_ring_deleted` is caught by the guard
+ring rule, which the faults check runs as a command. The fault
+`trim_msb_open_lvs` (`tests/faults/trim_msb_open.patch`) draws the drain of the
+trim DAC's MSB switch on a net of its own in the layout generator only, and
+LVS fails on `trim_dac` and `channel`. The same patch will be held to the
+dispersion row once the threshold bench exists.
 
 | Cell | Size | Wiring capacitance |
 |---|---|---|
-| `channel` (the CSA for now) | 41.4 um x 33.4 um | 236 fF, of which 12.3 fF on `IN` and 8.3 fF on `OUT` |
-| `column_bias` | 48.1 um x 91.2 um | 842 fF, on bias nets and the filter strings |
+| `channel` | 42.6 um x 65.0 um | 11.7 fF on `IN`, 8.8 fF on `OUT` |
+| `column_bias` | 48.1 um x 91.2 um | on bias nets and the filter strings |
 
 ## CI time
 

@@ -18,12 +18,13 @@ run's pulse window ended at 300 ns, and the `stop_s` column of
 to write it.
 
 The folder `noise_run_tt/` holds the four files that the `noise` bench wrote
-at tt on the extracted channel of the design with the filtered bias lines (the
-sizing committed with this folder), with the band to 100 GHz and the device
-summary (`signoff sim signoff/channel.toml noise --corner tt`).
-`test_noise_sources.py` expects its post script to print an ENC of 116.07 e-,
-0.43 e- from the filtered column fold line and 44.54 e- from the fixed sink at
-`IN`.
+at tt on the extracted complete channel (CSA, discriminator, trim DAC and
+injection) of commit 8cc8bd0, with the band to 100 GHz and the device summary,
+copied from the run folder of `signoff run signoff/channel.toml`.
+`test_noise_sources.py` expects its post script to print an ENC of 114.9 e-,
+0.41 e- from the filtered column fold line and 46.54 e- from the fixed sink at
+`IN`, with the Krummenacher pair as the largest group (51.53 e- against
+51.35 e- for the input transistor).
 The post script tests of `test_benches.py` copy its `noise_sources.txt` and
 `cells.spice` beside the older spectra above, because the post script needs
 them; the breakdown is held to its own total, not to those spectra.
