@@ -1,0 +1,51 @@
+* trip_sweep: the discriminator's static trip point at every trim code, for the spread before trim
+* Run it with --samples on the schematic while you size the trim unit; no row reads it.
+
+Vdda VDDA 0 {vdd}
+Vcol VCOL 0 {vdd}
+Vref VREF 0 0.30
+* Set the threshold 1000 e- above the baseline, from the gain at tt
+.param vstep=25.7m
+Vth VTH VREF {vstep}
+
+* Hold the injection off and the trim code at the middle of its range
+.param code=8
+Vcal VCAL 0 0
+Vinj INJ_EN 0 0
+Vtrim3 TRIM3 0 {vdd*floor(code/8)}
+Vtrim2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vtrim1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim0 TRIM0 0 {vdd*(code-2*floor(code/2))}
+
+* Reference currents from the periphery
+Ifold VCOL IREF_FOLD 650n
+Icas VCOL IREF_CAS 200n
+Iout IREF_OUT 0 200n
+Ikrum VCOL IREF_KRUM 10n
+Isink IREF_SINK 0 15n
+Idisc VCOL IREF_DISC 170n
+Itrim VCOL IREF_TRIM 13n
+
+Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK IREF_DISC IREF_TRIM VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM column_bias
+Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM VTH VCAL INJ_EN TRIM3 TRIM2 TRIM1 TRIM0 HIT channel
+Cdet IN 0 100f
+
+.control
+* Find the baseline without a charge
+op
+let offset = (v(out) - v(vref)) * 1000
+let half = v(vdda) / 2
+set half_v = "$&half"
+echo "baseline_offset_mv = $&offset"
+
+* Sweep the threshold step at each code; the trip is the step at which HIT crosses half the supply
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  dc Vth -0.15 0.15 0.0002
+  meas dc trip when v(hit)=$half_v cross=1
+  let trip_mv = trip * 1000
+  echo "trip_code_$code = $&trip_mv"
+end
+.endc
+.end

@@ -216,9 +216,13 @@ than sunk, because a sink into the mirror side starved it of current and left
 that high-impedance node too slow to follow a 1500 e- pulse.
 
 The unit was sized from 40 mismatch samples of the schematic at tt
-(`signoff sim build/dev/dev.toml op --schematic --corner tt --samples 40` on a
-scratch deck that sweeps `VTH` at every code; the deck is not part of the
-project). Their threshold at code 8 spreads by 298 e- rms, about 180 e- of it
+(`signoff sim signoff/channel.toml trip_sweep --schematic --corner tt --samples
+40`). The `trip_sweep` bench sweeps `VTH` at every code and prints the step at
+which `HIT` crosses half the supply. No row reads it, so `signoff run` leaves it
+out. The figures below were computed from the samples' run logs by a short
+script that is not part of the project, as the 25.7 mV step less the trip
+point, over the typical gain of 25.68 uV/e-. The threshold at code 8 spreads by
+298 e- rms, about 180 e- of it
 from the CSA's baseline (the Krummenacher pair, the loop mirror and the tail
 against the loop source) and the rest from the discriminator pair. The step is
 130 e- on average (111 to 183 e- over the samples), so the codes reach 908 e-
@@ -474,6 +478,7 @@ source, because these figures are mean responses. Note that
 | `leakage` | `baseline_shift_mv`, `baseline_shift_15na_mv` | DC sweep of the leakage drawn out of `DET`, from 0 to 15 nA |
 | `fire` | `fires_1500`, `fires_500`, `hit_at_opening_<charge>_v`, `fire_delay_1500_ns`, `tot_1500_ns` | two transients of 700 ns at trim code 8, 1500 e- and 500 e- arriving at 100 ns; the post script judges `HIT` by the firing rule below |
 | `injection_check` | `injection_error_pct`, `injected_peak_mv`, `ideal_peak_mv` | two transients of 3.2 us with `INJ_EN` closed: 3000 e- through the injection capacitor (`VCAL` rises over 1 us and falls at 3 us by 3000 e- over the typical capacitance), then the same charge as an ideal current pulse at 3 us; the peaks above the baseline compared |
+| `trip_sweep` | `trip_code_<code>`, `baseline_offset_mv` | an operating point, then a DC sweep of `VTH` at each of the 16 codes; run with `--samples` on the schematic, outside `signoff run` |
 | `supply_step` | `supply_step_e_per_mv`, `pixel_step_e_per_mv`, their signed values, `gain_uv_per_e` | three transients of 350 ns: a 200 e- pulse for the gain, then a 10 mV step with a 1 ns edge on `VDDA` and `VCOL` together, then on `VDDA` alone |
 
 The post scripts `benches/noise_post.py`, `benches/pulse_post.py`,
