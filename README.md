@@ -678,24 +678,23 @@ dispersion row once the threshold bench exists.
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone of commit 994248b, held to two cores with
-`taskset -c 0,1` and run with an empty `HOME`, took 437 s. The plan's budget is
+A whole `.ci/run` on a fresh clone of commit 788c0ed, held to two cores with
+`taskset -c 0,1` and run with an empty `HOME`, took 956 s. The plan's budget is
 60 minutes on two cores. The table gives the stages of that run and the
 simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
-| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 3 cells drawn, 2 layouts checked | 20 s |
-| pytest | 379 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients), the hand check runs `supply_step` at tt (3 transients) and three tests run `ometra size` whole | 218 s |
-| `channel` DRC, LVS and extraction | 2 cells | 13 s |
-| `channel` spec | 5 corners of `supply`, `filter`, `noise`, `leakage`, `pulse` (10 transients) and `supply_step` (3 transients), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V | 107 s |
-| `channel` faults | 3 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, the third runs the guard ring rule | 91 s |
+| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 6 cells drawn, 2 layouts checked | 19 s |
+| pytest | 495 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients), the hand check runs `supply_step` at tt (3 transients) and three tests run `ometra size` whole | 291 s |
+| `channel` DRC, LVS and extraction | 5 cells | 19 s |
+| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns) and `injection_check` (2 transients of 3.2 us), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V | 464 s |
+| `channel` faults | 4 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule | 180 s |
 
-signoff runs its checks side by side, so the `channel` run took 199 s in all. The
-pulse sweep is the largest bench, at about 4 s a transient on one thread, and one
-`ometra size` takes about 40 s. The threshold search over 40 mismatch samples is
-still to come and will take most of the remaining budget, and each bench adds
-its line here when it lands.
+signoff runs its checks side by side, so the `channel` run took 646 s in all. The
+pulse sweep and the two long injection transients are the largest benches. The
+threshold search over 40 mismatch samples is still to come and will take most of
+the remaining budget, and each bench adds its line here when it lands.
 
 ## Repository layout
 
