@@ -41,8 +41,11 @@ Inpar IN 0 dc 0 trnoise(0 0 0 0)
 
 .control
 * Run each charge, keeping HIT for the post script, which applies the firing rule; the window opens
-* at 50 ns and the charge arrives at tstart
+* at 50 ns, and the charge time is set here once so that the source and the rule agree
+set opening = 50e-9
+set start = 100e-9
 set stop = 700e-9
+alterparam tstart = $start
 echo "charge_e supply_v opening_s charge_s closing_s" > fire_setup.txt
 foreach charge 500 1500
   alterparam electrons = $charge
@@ -50,7 +53,7 @@ foreach charge 500 1500
   tran 0.1n $stop
   wrdata fire_$charge v(hit) v(out)
   let supply = v(vdda)[0]
-  echo "$charge $&supply 50e-9 100e-9 $stop" >> fire_setup.txt
+  echo "$charge $&supply $opening $start $stop" >> fire_setup.txt
 end
 .endc
 .end
