@@ -25,8 +25,8 @@ yet. Figures name the command that produced them.
      - In ``noise``, ``pulse`` and ``leakage`` the series trnoise source sits
        between the detector node and ``IN`` and the parallel one from ``IN``
        to ground, both with amplitude and time step zero, which ngspice treats
-       as no source. ``tot`` and
-       ``threshold`` are not built yet and must do the same.
+       as no source. ``threshold``, ``fire`` and ``injection_check`` do
+       the same; ``tot`` is not built yet and must do the same.
      - ``test_noise_free_benches_repeat`` in ``tests/test_benches.py`` runs
        ``noise``, ``pulse`` and ``leakage`` twice on the extracted channel at
        tt and requires equal figures.
@@ -110,11 +110,19 @@ yet. Figures name the command that produced them.
      - Own rows ``fire_1500`` and ``quiet_500``, and the firing tests in
        ``tests/test_measure.py`` and ``tests/test_benches.py`` (a ``HIT`` held
        high from the start, one that rises before the charge, one that never
-       rises). The threshold and injection benches are pending.
+       rises). The ``threshold`` bench applies the rule in its control
+       section, and ``tests/test_threshold.py`` runs that section on stub
+       cells whose ``HIT`` is high before the charge (no threshold printed),
+       never rises up to 3000 e-, or sits at a rail at every code (the run
+       fails). The matrix injection bench is pending.
    * - R9. About 2400 transients for the threshold search break the CI budget.
      - High
-     - Not built yet. The trim code is to come from one DC sweep and the
-       threshold from about 10 transients.
+     - The trim code comes from one DC sweep over the 16 codes (``VTH`` on a
+       servo that holds ``HIT`` at half the supply, so each code's operating
+       point is its trip point), and the threshold from ten transients of
+       420 ns at that code and ten at code 8. One sample takes 26.2 s on
+       one thread; a pass of 40 samples and the five corners is 45 runs, and
+       the fault ``trim_msb_open_dispersion`` adds 40 more.
      - The CI time that ``.ci/run`` prints, and the budget table in the README.
    * - R10. The quarter mirror leaves about 0.9 uA in the input device, and the
        review expected slewing through the separately biased output branch to
@@ -393,11 +401,57 @@ yet. Figures name the command that produced them.
        about 120 e-, so half a step (65 e-) is not well under the 70 e- of the
        dispersion row.
      - Medium
-     - Open. The step (130 e- on average) covers 908 e- above and 1038 e-
-       below the nominal threshold, and the samples trimmed by their static
-       trip point spread by 36 e- rms. A larger input pair would lower the
-       spread and load ``OUT`` (row above), and the CSA's baseline spread
-       comes from the Krummenacher pair, the loop mirror and the tail against
-       the loop source.
-     - The threshold bench and the rows ``threshold_dispersion`` and
-       ``threshold_mean``, pending.
+     - Measured on the extracted channel by the ``threshold`` bench
+       (``signoff run signoff/channel.toml`` on commit c64619e): 332.5 e- rms
+       before trim and 45.5 e- rms after it over the 40 samples, mean
+       1042.5 e-; the codes chosen run from 0 to 12. One code moves the
+       threshold by 130 to 160 e- on the sample without mismatch. A larger
+       input pair would lower the spread and load ``OUT`` (row above).
+     - Rows ``threshold_dispersion`` and ``threshold_mean``, met; the fault
+       ``trim_msb_open_dispersion``.
+   * - The discriminator needs more than its static trip point: with the step
+       at 25.7 mV (1000 e- at the typical gain) the sample without mismatch
+       fired from 1403 e- on, against a static threshold of 971 e-
+       (``signoff sim signoff/channel.toml threshold --corner tt --samples
+       0``). The CSA's pulse stays above a threshold near its peak for only
+       some tens of ns, and the pre-amplifier's output must swing from the
+       rail to the gain stage's trip point in that time.
+     - High
+     - The threshold step is set from the transient threshold: 17.2 mV puts
+       the sample without mismatch at 999.0 e- at tt (static threshold
+       639 e-), and the 40 samples at a mean of 1042.5 e-. A lower step
+       (16.3 mV, mean 998.6 e-) switched the discriminator earlier in the
+       rise of larger pulses and moved the slowest peak at ss to 49.8 ns
+       against the 50 ns row; 17.2 mV gives 48.9 ns. The discriminator's
+       speed is to be taken up with the time-walk bench, whose stretch row
+       asks for 25 ns from charge to ``HIT``.
+     - Stretch row ``threshold_nominal`` (the sample without mismatch at
+       every corner, 975.6 to 1098.6 e-) and the row ``peaking_time``.
+   * - At ss, 85 C and 1.08 V with the MIM capacitors at bcs the slowest
+       peak comes 53.4 ns after the charge (4000 e-), against the 50 ns of
+       the peaking-time row (``signoff sim signoff/crossings.toml pulse`` on
+       commit c64619e). The CSA alone peaked there after 37.6 ns. The sign-off
+       corner ss uses MIM wcs and reads 48.9 ns, so ``signoff run`` does not
+       see the case.
+     - High
+     - Open. The discriminator's switching during the rise of mid-sized
+       pulses delays the peak; a higher threshold step helps little (51.0 ns
+       at 25.7 mV, 49.2 ns at 30 mV). The discriminator's kick on ``OUT`` and
+       its speed are to be reworked together with the time-walk bench.
+     - ``doc/crossings.md``; own pending row
+       ``ometra:crossing:peaking_slow_hot_mim_bcs``.
+   * - At fast devices, 85 C and 1.08 V the trip point at code 8 moves 21 mV
+       above ``VREF`` (0.8 mV at tt), so the sample without mismatch trims to
+       code 15, the end of the range, and fires at zero charge at code 8
+       (``signoff sim signoff/crossings.toml threshold --samples 0``). The
+       gain NMOS (4 um by 0.5 um) is far stronger than the mirror (0.5 um by
+       4 um), so the gain stage trips with ``PRE_VTH`` 148 mV under the
+       mirror's diode at tt and 200 mV under it there, at 77 mV, where the
+       mirror's output device leaves saturation.
+     - High
+     - Open. A gain stage that trips near the mirror's balance keeps
+       ``PRE_VTH`` near the diode voltage at every corner; it changes the
+       discriminator's speed and its kick on ``OUT``, so it is to be drawn
+       with the time-walk work.
+     - ``doc/crossings.md``; own pending row
+       ``ometra:crossing:trim_range_fast_hot``.

@@ -202,9 +202,10 @@ design review table). The same constraint keeps the discriminator slow: 1500 e-
 fires it more than 100 ns after the charge (see the sign-off status), far from
 the 25 ns of the stretch row `fire_delay`.
 
-`VTH` is `VREF` plus one threshold step in every bench, 25.7 mV, which is
-1000 e- at the typical gain of 25.7 uV/e- that the `noise` bench measures on
-the extracted channel.
+`VTH` is `VREF` plus one threshold step in every bench, 17.2 mV, which puts
+the sample without mismatch at 1000 e- at tt. Because the discriminator is
+slow, this is less than 1000 e- times the typical gain of 25.68 uV/e-; the
+section on threshold and trim below tells you why and how the step was set.
 
 The trim DAC sources four binary branches (1, 2, 4 and 8 units of the column
 base's trim line, 0.5 um by 4 um PMOS, about 15 nA a unit) through NMOS switches
@@ -220,8 +221,8 @@ The unit was sized from 40 mismatch samples of the schematic at tt
 40`). The `trip_sweep` bench sweeps `VTH` at every code and prints the step at
 which `HIT` crosses half the supply. No row reads it, so `signoff run` leaves it
 out. The figures below were computed from the samples' run logs by a short
-script that is not part of the project, as the 25.7 mV step less the trip
-point, over the typical gain of 25.68 uV/e-. The threshold at code 8 spreads by
+script that is not part of the project, as the step of that time, 25.7 mV,
+less the trip point, over the typical gain of 25.68 uV/e-. The threshold at code 8 spreads by
 298 e- rms, about 180 e- of it
 from the CSA's baseline (the Krummenacher pair, the loop mirror and the tail
 against the loop source) and the rest from the discriminator pair. The step is
@@ -229,8 +230,9 @@ against the loop source) and the rest from the discriminator pair. The step is
 above and 1038 e- below the nominal threshold, three standard deviations of the
 spread on both sides. Half a step is 65 e-, which is under the 70 e- of the
 dispersion row but not well under it. Trimmed to the nearest code by the static
-trip point, the 40 samples spread by 36 e- rms. The threshold bench, which will
-measure the trimmed threshold with pulses, is not built yet.
+trip point, the 40 samples spread by 36 e- rms. The `threshold` bench measures
+the trimmed threshold with pulses on the extracted channel; its figures are in
+the section on threshold and trim.
 
 The injection circuit is a 2 um by 2 um MIM capacitor (6.32 fF at the typical
 corner, 47000 e- for 1.2 V) from `IN` to a plate that `INJ_EN` connects to
@@ -280,6 +282,144 @@ line. The plan's starting point gave 1.4 uA for the discriminator and 0.2 uA for
 the trim DAC's full scale. Together they add 0.6 to 0.8 uA to the CSA's 2.9 uA
 at tt, depending on the code, and `ometra size` still keeps the plan's 1.6 uA
 aside for both.
+
+## Threshold and trim
+
+This section tells you how the channel's threshold is set and trimmed, and how
+the `threshold` bench measures it. The figures come from `signoff run
+signoff/channel.toml` on commit c64619e unless a line names another command.
+
+### The threshold step
+
+`VTH` is `VREF` plus one threshold step, 17.2 mV in every bench. The step puts
+the sample without mismatch at 1000 e- at tt: with its chosen code 8 it needs
+999 e- of charge to fire. The step is not 1000 e- times the CSA's gain
+(25.7 mV at 25.68 uV/e-), because the discriminator is slow. At rest the
+pre-amplifier's high-impedance output, `PRE_VTH`, sits near `VSS` (79 mV at
+tt), and the gain stage trips only when it has risen to 184 mV. A pulse just
+above the threshold stays above the static trip point for about 110 ns, and the
+few mV by which it exceeds it unbalance the pair by only a few nA, which must
+lift `PRE_VTH` and the gain stage's gate in that time (operating points and
+transients of the nominal run folder at tt). For the sample without mismatch at code 8, the
+static trip point lies 16.4 mV above the baseline, which is 639 e- at the
+typical gain, and a pulse fires only from 999 e- on. At the earlier step of
+25.7 mV the same sample fired from 1403 e- on (a static threshold of 971 e-).
+The excess grows with the threshold: between codes 4 and 15 of the figure
+below, the transient threshold rises by 1.0 to 1.3 e- for each electron of
+static threshold (at the typical gain).
+
+You set the threshold of a real chip the same way: you choose the global step
+from a threshold scan, not from the static gain. A step of 16.3 mV put the
+mean of the 40 samples at 998.6 e- (the same `signoff run` with 16.3 mV in
+every bench, not committed), but it also lowers the
+threshold below the peak of larger pulses earlier in their rise, and the
+discriminator's switching then delays the CSA's peak at ss: the slowest peak at
+ss was 49.8 ns at a step of 16.3 mV, 48.9 ns at 17.2 mV and 46.5 ns at 25.7 mV
+(`signoff sim signoff/channel.toml pulse --corner ss --at
+vstep=0.0163,0.0172,0.018,0.019,0.0257`). The step of 17.2 mV keeps 2 % of
+margin on the peaking-time row and 5 % on the threshold-mean row.
+
+### How the bench chooses the code
+
+The `threshold` bench runs one mismatch sample a run, on the extracted channel,
+with the trnoise sources at zero because the threshold is a mean response.
+
+1. An operating point gives the baseline and the firing level, half of `VDDA`.
+2. One DC sweep over the 16 codes gives the static trip point of each code. In
+   this sweep `VTH` is not a fixed source but follows `HIT` (`VTH` = `VREF` +
+   `HIT` - `VDDA`/2, a behavioural source of the bench), so the operating point
+   of each code holds `HIT` at half the supply, which puts `VTH` at the
+   discriminator's trip point with `OUT` at its baseline. The bench prints
+   `trip_code_<code>` in mV above `VREF`. A code whose trip point lies more than
+   100 mV from `VREF` did not balance (its `HIT` sits at a rail) and is never
+   chosen, and a sweep in which no code balances ends the run with an error.
+3. The chosen code is the one whose trip point is nearest `VREF`, the lower one
+   on a tie. There the discriminator trips when `OUT` is one threshold step
+   above its baseline. The bench prints `code` and `static_threshold_mv`, the
+   step less the trip point.
+4. Ten transients of 420 ns find the threshold by bisection on the charge: the
+   first at 3000 e-, then each halves the bracket from 0 to 3000 e-, which ends
+   5.9 e- wide, and the bench prints its middle as `threshold_e`. The window
+   opens at 10 ns and the charge arrives at 20 ns. A run fires when `HIT` rises
+   above `VDDA`/2 at any time in the window. `HIT` above `VDDA`/2 before the
+   charge means that the sample fires at zero charge, and a first run at
+   3000 e- that does not fire means that it never fires. In both cases the
+   bench prints a note and no `threshold_e`, so the row fails for that sample.
+   The bench's measures (the greatest `HIT` before the charge and in the
+   window) cannot fail, so it lists none in `may_fail`.
+   A few electrons above the threshold `HIT` rises 181 ns after the charge at
+   tt and 213 ns after it at ss (runs on copies of the nominal run folders), so
+   the 400 ns after the charge hold that rise with room to spare.
+5. The same search at the middle code, 8, gives `threshold_untrimmed_e`, the
+   threshold before trim. A sample whose chosen code is 8 prints the same
+   figure twice without running the search again.
+
+The file `threshold_runs.txt` in the run folder lists every transient of both
+searches with its charge and whether it fired. The search's logic is the
+control section of `benches/threshold.sp`, and `tests/test_threshold.py` runs
+that section unchanged on stub cells (a comparator with known trip points) for
+the choice of the code in both orders, thresholds just inside and just past
+each end of the range, a sample that always fires, one that never fires and a
+sweep in which `HIT` never balances. The servo's trip points agree with the
+`trip_sweep` bench's DC sweeps of `VTH` (0.2 mV steps) within 0.06 mV on the
+sample without mismatch at tt (0.793 against 0.770 mV at code 8, 27.04
+against 27.10 mV at code 0; the servo on commit c64619e, the sweep by
+`signoff sim signoff/channel.toml trip_sweep --corner tt` on commit 4b1887b,
+whose step of 25.7 mV does not move a trip point).
+
+To see the threshold at every code, you fix the code:
+
+```
+signoff sim signoff/channel.toml threshold --corner tt --samples 0 --at fixed_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+```
+
+### Results
+
+| Row | Limit | Figure |
+|---|---|---|
+| `threshold_dispersion` | at most 70 e- rms over 40 samples at tt | 45.5 e- |
+| `threshold_mean` | 900 to 1100 e- over the same samples | 1042.5 e- |
+
+Before trim (code 8 for every sample) the same 40 samples spread by
+332.5 e- rms about a mean of 980.0 e-. The samples chose codes 0 (1 sample),
+4 (1), 5 (2), 6 (4), 7 (6), 8 (7), 9 (6), 10 (6), 11 (4) and 12 (3). The one
+at code 0 sits at the end of the range with a threshold of 1040 e-. The sample
+without mismatch at each corner, from the stretch row `threshold_nominal`
+(900 to 1100 e-):
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| chosen code | 8 | 9 | 8 | 8 | 8 |
+| threshold (e-) | 999.0 | 1098.6 | 1040.0 | 1028.3 | 975.6 |
+
+![Threshold against trim code](doc/figures/threshold_code.png)
+
+![Thresholds of 40 mismatch samples](doc/figures/threshold_hist.png)
+
+The two figures are drawn by `python3 doc/figures/plot_threshold.py plot` from
+the tables `doc/figures/threshold_codes.csv` and
+`doc/figures/threshold_samples.csv`, which `python3 doc/figures/plot_threshold.py
+collect build/signoff/channel/spec/threshold
+build/signoff/channel.sim.threshold/spec/threshold` wrote from the run logs of
+the sign-off run and of the fixed-code command above. Codes 0 to 2 fire at
+zero charge for the sample without mismatch, and from code 4 on one code
+moves its threshold by 129 to 158 e-. A sample trims to within half a step,
+up to 79 e-, but the row holds the spread over the samples: a rounding error
+spread evenly over one step has a standard deviation of the step over the
+square root of 12, 37 to 46 e-, close to the 45.5 e- measured.
+
+### The MSB fault
+
+The fault `trim_msb_open_dispersion` plants `tests/faults/trim_msb_open.patch`,
+which leaves the MSB branch of the trim DAC unconnected in the layout, and
+holds it to `threshold_dispersion`. Before adding it, the case was computed
+from the 40 samples: 26 of them chose codes 8 to 15, and with the MSB
+open those codes act as codes 0 to 7, so each such sample sits at least one
+step (about 150 e-) and up to five steps below the operating threshold,
+or fires at zero charge where its static threshold falls below its baseline.
+The faults check catches it in the same run: the 40 samples spread by
+270.0 e- rms about a mean of 780.2 e-, from 196 to 1110 e-, and 28 of them
+chose code 15, which acts as code 7. None fired at zero charge.
 
 ## Sizing a channel
 
@@ -479,6 +619,7 @@ source, because these figures are mean responses. Note that
 | `fire` | `fires_1500`, `fires_500`, `hit_at_opening_<charge>_v`, `fire_delay_1500_ns`, `tot_1500_ns` | two transients of 700 ns at trim code 8, 1500 e- and 500 e- arriving at 100 ns; the post script judges `HIT` by the firing rule below |
 | `injection_check` | `injection_error_pct`, `injected_peak_mv`, `ideal_peak_mv` | two transients of 3.2 us with `INJ_EN` closed: 3000 e- through the injection capacitor (`VCAL` rises over 1 us and falls at 3 us by 3000 e- over the typical capacitance), then the same charge as an ideal current pulse at 3 us; the peaks above the baseline compared |
 | `trip_sweep` | `trip_code_<code>`, `baseline_offset_mv` | an operating point, then a DC sweep of `VTH` at each of the 16 codes; run with `--samples` on the schematic, outside `signoff run` |
+| `threshold` | `threshold_e`, `threshold_untrimmed_e`, `code`, `static_threshold_mv`, `trip_code_<code>`, `baseline_offset_mv`, `threshold_step_mv` | one mismatch sample a run: one DC sweep over the 16 codes with `VTH` on a servo that holds `HIT` at half the supply, the code whose trip point is nearest `VREF`, then ten transients of 420 ns bisecting the charge from 0 to 3000 e- at that code and ten more at code 8 (see the section on threshold and trim) |
 | `supply_step` | `supply_step_e_per_mv`, `pixel_step_e_per_mv`, their signed values, `gain_uv_per_e` | three transients of 350 ns: a 200 e- pulse for the gain, then a 10 mV step with a 1 ns edge on `VDDA` and `VCOL` together, then on `VDDA` alone |
 
 The post scripts `benches/noise_post.py`, `benches/pulse_post.py`,
@@ -516,13 +657,13 @@ stand in one group, which a test checks. The kit's MIM capacitor holds a 55 mOhm
 series resistor, so the capacitors stand in groups too, at 0.1 e- or less. The
 user guide's CSA noise section gives the groups at every corner.
 
-Every bench holds `VTH` at `VREF` plus 25.7 mV, `INJ_EN` open, `VCAL` at `VSS`
+Every bench holds `VTH` at `VREF` plus 17.2 mV, `INJ_EN` open, `VCAL` at `VSS`
 and the trim code at 8 unless its method says otherwise, and feeds the
 discriminator line with 170 nA and the trim line with 13 nA.
 
 A pixel has fired when `HIT` is above `VDDA`/2 at any time in a window that
 opens 50 ns after the operating point, before the charge, and closes at the
-transient's end. The charged pixel of `fire` counts as fired only if `HIT` was
+transient's end (the `threshold` bench opens its window at 10 ns). The charged pixel of `fire` counts as fired only if `HIT` was
 below `VDDA`/2 from the opening until the charge and rose above it after the
 charge, so a `HIT` stuck high fails `fire_1500`. The 500 e- run keeps the plain
 rule, in which a `HIT` high at the opening counts as fired, so a stuck `HIT`
@@ -593,32 +734,36 @@ gate-source capacitance took about 3 %, and the other paths from `VDDA` about
 
 `signoff run signoff/channel.toml` ends in `SIGNOFF OPEN`. DRC, LVS and
 extraction pass for `channel`, `column_bias`, `discriminator`, `trim_dac` and
-`injection`, and every row whose bench exists is met at all five corners. The
-rows that stand in `signoff/pending` are those whose bench or cell is not built
-yet. The figures below come from that run on commit 8502e30
+`injection`, and every row whose bench exists is met at all five corners, the
+threshold rows over 40 mismatch samples at tt. The rows that stand in
+`signoff/pending` are those whose bench or cell is not built yet. The figures
+below come from that run on commit c64619e
 (`build/signoff/channel/spec/values.csv` and the post scripts' logs).
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ENC (e- rms) | at most 150 | 114.9 | 130.4 | 97.3 | 114.4 | 115.7 |
-| peaking time (ns) | at most 50 | 38.0 | 46.5 | 29.2 | 37.5 | 38.1 |
-| linearity error (%) | at most 5 | 0.94 | 0.71 | 0.70 | 0.97 | 0.88 |
+| ENC (e- rms) | at most 150 | 115.0 | 130.5 | 97.5 | 114.2 | 115.8 |
+| peaking time (ns) | at most 50 | 37.9 | 48.9 | 29.1 | 37.5 | 38.1 |
+| linearity error (%) | at most 5 | 0.95 | 0.81 | 0.71 | 0.99 | 0.88 |
 | baseline shift at 10 nA (mV) | at most 20 | 1.32 | 1.57 | 1.08 | 1.20 | 1.47 |
-| analog current at the code that draws most (uA) | at most 5 | 3.712 | 3.497 | 3.978 | 3.725 | 3.682 |
-| sizing model against .noise (%) | at most 25, at tt, ss and ff | 7.17 | 7.67 | 6.20 | | |
+| analog current at the code that draws most (uA) | at most 5 | 3.820 | 3.817 | 3.978 | 4.093 | 3.685 |
+| sizing model against .noise (%) | at most 25, at tt, ss and ff | 7.06 | 7.60 | 6.04 | | |
+| threshold dispersion after trim (e- rms), 40 samples | at most 70, at tt | 45.5 | | | | |
+| mean threshold (e-), 40 samples | 900 to 1100, at tt | 1042.5 | | | | |
 | fold filter corner (kHz), own row | at most 30 | 14.5 | 10.4 | 20.6 | 11.7 | 17.1 |
-| whole-supply step (e- per mV), own row | at most 100 | 57.6 | 64.3 | 51.5 | 56.6 | 58.3 |
+| whole-supply step (e- per mV), own row | at most 100 | 57.6 | 64.3 | 51.5 | 56.5 | 58.3 |
 | 1500 e- fires, own row `fire_1500` | 1 | 1 | 1 | 1 | 1 | 1 |
 | 500 e- stays quiet, own row `quiet_500` | 0 | 0 | 0 | 0 | 0 | 0 |
-| injection against an ideal pulse (%), own row, tt only | -5 to 5 | 4.36 | | | | |
+| injection against an ideal pulse (%), own row, tt only | -5 to 5 | 4.37 | | | | |
+| threshold of the sample without mismatch (e-), own stretch row | 900 to 1100 | 999.0 | 1098.6 | 1040.0 | 1028.3 | 975.6 |
 
 The stretch row `enc_stretch` (at most 100 e-) is missed at every corner but
 ff, and the stretch row `injection_check_corners`, which holds the injection
-comparison at every corner, is missed at ss (13.9 %) and ff (-5.18 %). The
+comparison at every corner, is missed at ss (13.9 %) and ff (-5.19 %). The
 bench computes its `VCAL` step from the typical MIM capacitance, and the kit's
 MIM corners move the capacitance by 10 % at ss and ff while the CSA's gain moves
 the other way, so only the tt figure is a check of the injection circuit. At tt
-the injected peak is 4.36 % above the ideal one, about the 0.28 fF that the
+the injected peak is 4.37 % above the ideal one, about the 0.28 fF that the
 extraction finds between the plate's wiring and `IN` beside the 6.32 fF
 capacitor.
 
@@ -626,50 +771,60 @@ The same run prints these figures beside the rows:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| charge gain, 200 e- pulse (uV/e-) | 25.68 | 23.48 | 28.34 | 25.66 | 25.65 |
+| charge gain, 200 e- pulse (uV/e-) | 25.65 | 23.46 | 28.30 | 25.71 | 25.62 |
 | output noise (mV rms) | 2.950 | 3.061 | 2.758 | 2.936 | 2.967 |
-| lowest and highest decade of the noise (%) | 0.45, 0.87 | 0.62, 0.92 | 0.30, 0.79 | 0.45, 0.89 | 0.45, 0.86 |
-| ENC of the discriminator, the injection and the trim DAC (e- rms) | 9.2, 1.1, 0.5 | 10.4, 1.5, 0.6 | 7.8, 0.9, 0.4 | 9.3, 1.1, 0.5 | 9.2, 1.1, 0.5 |
+| lowest and highest decade of the noise (%) | 0.45, 0.87 | 0.62, 0.91 | 0.30, 0.79 | 0.45, 0.88 | 0.45, 0.85 |
+| ENC of the discriminator, the injection and the trim DAC (e- rms) | 9.2, 1.1, 0.5 | 10.3, 1.5, 0.6 | 7.8, 0.9, 0.4 | 9.2, 1.1, 0.5 | 9.2, 1.1, 0.5 |
 | ENC predicted by the sizing model (e- rms) | 123.1 | 140.4 | 103.3 | 122.8 | 123.1 |
 | baseline shift at 15 nA (mV) | 1.63 | 1.92 | 1.35 | 1.47 | 1.84 |
-| analog current at the code that draws least (uA) | 3.506 | 3.352 | 3.701 | 3.506 | 3.494 |
-| trim code that draws most | 15 | 15 | 15 | 15 | 15 |
-| delay from the 1500 e- charge to `HIT` (ns) | 130.2 | 139.8 | 110.3 | 142.0 | 120.7 |
-| time over threshold of 1500 e- (ns) | 150.9 | 204.5 | 121.2 | 131.6 | 164.6 |
-| step of `VDDA` alone (e- per mV) | 209.3 | 218.0 | 192.3 | 204.9 | 212.0 |
+| analog current at the code that draws least (uA) | 3.557 | 3.397 | 3.759 | 3.555 | 3.544 |
+| trim code that draws most | 3 | 4 | 15 | 3 | 15 |
+| delay from the 1500 e- charge to `HIT` (ns) | 92.3 | 98.1 | 80.9 | 96.8 | 87.8 |
+| time over threshold of 1500 e- (ns) | 337.2 | 430.0 | 263.1 | 334.8 | 338.9 |
+| chosen code and threshold at code 8 of the sample without mismatch (e-) | 8, 999.0 | 9, 928.7 | 8, 1040.0 | 8, 1028.3 | 8, 975.6 |
+| step of `VDDA` alone (e- per mV) | 209.3 | 218.0 | 192.4 | 204.6 | 212.1 |
 | cascode and output filter corners (kHz) | 56, 141 | 37, 75 | 88, 262 | 47, 129 | 64, 152 |
 
-The worst linearity point and the slowest peak are at 1000 e- at every corner.
+The worst linearity point is at 1000 e- at every corner, and so is the slowest
+peak but at ss, where it is at 6000 e-. At the codes that draw most, the
+discriminator's static trip point lies close to the baseline, and the output
+inverter sits near mid-rail, at the limit that its pull-up allows.
 Against the CSA alone (the run of commit 1ba5f81), the complete channel moved
-the ENC by -0.7 to -1.3 e- (the slower rise integrates less series noise, and
+the ENC by -0.9 to -1.2 e- (the slower rise integrates less series noise, and
 the discriminator adds 8 to 10 e- in quadrature), the linearity error from 0.17
-to 0.24 % up to 0.70 to 0.97 %, and the peaking time from 28.3 to 38.0 ns at tt
-and from 35.0 to 46.5 ns at ss. The peaking time now leaves 7 % of margin at
-ss. The `fire` bench shows that the discriminator is slow: 1500 e-, half again
-the threshold, reaches `HIT` 110 to 142 ns after the charge, so the stretch row
-`fire_delay` (25 ns) will be missed when its bench is built.
+to 0.24 % up to 0.71 to 0.99 %, and the peaking time from 28.3 to 37.9 ns at tt
+and from 35.0 to 48.9 ns at ss. The peaking time leaves 2 % of margin at ss,
+where the threshold step of 17.2 mV lets the discriminator switch during the
+rise of mid-sized pulses (46.5 ns at the earlier step of 25.7 mV; see the
+section on threshold and trim). The `fire` bench shows that the discriminator
+is slow: 1500 e- reaches `HIT` 81 to 98 ns after the charge, so the stretch
+row `fire_delay` (25 ns) will be missed when its bench is built.
 
 The project adds rows of its own. `baseline_fast_hot` holds the CSA output
 within 20 mV of `VREF` without sensor leakage, with fast devices at 85 C and
 1.08 V (-5.8 mV in the same run), and `analog_current_fast_hot` applies the
 5 uA limit at that crossing, where gate current through the column base's
-filters is largest (4.11 uA at the code that draws most). `fold_filter_corner`,
-`supply_step_charge`, `fire_1500`, `quiet_500` and `injection_check` are in the
-table above. The corner crossings are described in `doc/crossings.md`; they
-were run on the CSA before the discriminator was added and have not been run
-again.
+filters is largest (4.17 uA at the code that draws most). `fold_filter_corner`,
+`supply_step_charge`, `fire_1500`, `quiet_500`, `injection_check` and the
+stretch row `threshold_nominal` are in the table above. The corner crossings
+are described in `doc/crossings.md`, run on the complete channel of commit
+c64619e. Two of them show misses that no sign-off corner reaches, and
+`signoff/pending` holds both: at ss, 85 C and 1.08 V with MIM bcs the slowest
+peak comes after 53.4 ns, over the peaking-time row's 50 ns, and at ff, 85 C
+and 1.08 V the sample without mismatch needs trim code 15, the end of the
+range.
 
 The mirror fault of the specification is planted by
 `tests/faults/mirror_quarter.patch`, which cuts the pixel's fold mirror from
 four units to one in `design/channel.toml`. The faults check catches it twice,
-as `mirror_quarter_enc` (`spec:enc`, 126.7 to 170.6 e-, three corners over
-150 e-) and `mirror_quarter_peaking` (`spec:peaking_time`, 76.8 to 107.4 ns,
-all five corners over 50 ns). The fault `guard_ring_deleted` is caught by the guard
-ring rule, which the faults check runs as a command. The fault
+as `mirror_quarter_enc` (`spec:enc`, 126.9 to 170.6 e-, three corners over 150 e-) and `mirror_quarter_peaking`
+(`spec:peaking_time`, 80.6 to 112.0 ns, all five corners over 50 ns). The fault `guard_ring_deleted` is caught by
+the guard ring rule, which the faults check runs as a command. The fault
 `trim_msb_open_lvs` (`tests/faults/trim_msb_open.patch`) draws the drain of the
 trim DAC's MSB switch on a net of its own in the layout generator only, and
-LVS fails on `trim_dac` and `channel`. The same patch will be held to the
-dispersion row once the threshold bench exists.
+LVS fails on `trim_dac` and `channel`. The same patch is held to the
+dispersion row as `trim_msb_open_dispersion`, which reads 270.0 e- rms (see the
+section on threshold and trim).
 
 | Cell | Size | Wiring capacitance |
 |---|---|---|
