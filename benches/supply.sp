@@ -6,7 +6,7 @@ Vdda VDDA 0 {vdd}
 Vcol VCOL 0 {vdd}
 Vref VREF 0 0.30
 * Set the threshold step, which puts the sample without mismatch at 1000 e- at tt (threshold bench)
-.param vstep=17.2m
+.param vstep=16.6m
 Vth VTH VREF {vstep}
 
 * Hold the injection off and the trim code at the middle of its range

@@ -9,8 +9,8 @@ Vref VREF 0 0.30
 * Set the threshold step, which puts the sample without mismatch at 1000 e- at tt. In the trip
 * sweep (servo = 1) VTH follows HIT instead, so the operating point holds HIT at half the supply:
 * VTH then sits at the discriminator's static trip point with OUT at its baseline.
-.param vstep=17.2m servo=0
-Bth VTH VREF v = servo > 0.5 ? v(hit) - vdd / 2 : vstep
+.param vstep=16.6m servo=0
+Bth VTH VREF v = {servo} > 0.5 ? v(hit) - {vdd} / 2 : {vstep}
 
 * Hold the injection off; the trim bits follow the code on CODE, so one DC sweep covers all 16.
 * A fixed_code of 0 to 15 (signoff sim ... --at fixed_code=N) searches at that code instead of the

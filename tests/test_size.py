@@ -53,7 +53,7 @@ def schematic_bench(title, cell="channel"):
         "TRIM3 TRIM2 TRIM1 TRIM0 HIT channel" if cell == "channel" else
         "Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK csa",
         # Hold the discriminator at its operating threshold, the injection off and the trim code at 8
-        "Vth VTH VREF 17.2m", "Vcal VCAL 0 0", "Vinj INJ_EN 0 0",
+        "Vth VTH VREF 16.6m", "Vcal VCAL 0 0", "Vinj INJ_EN 0 0",
         "Vtrim3 TRIM3 0 1.2", "Vtrim2 TRIM2 0 0", "Vtrim1 TRIM1 0 0", "Vtrim0 TRIM0 0 0",
         "Cdet IN 0 100f",
     ]

@@ -77,21 +77,21 @@ def expected_threshold(base_mv, step_mv, vstep_mv, code):
 @pytest.mark.parametrize("base_mv, nearest", [(24.4, 8), (26.0, 9)])
 def test_code_nearest_trip_in_both_orders(tmp_path, base_mv, nearest):
     print(f"trip points of codes 8 and 9 on either side of VREF, the nearer at code {nearest}")
-    found, _, _ = run_stub(tmp_path, base_mv, 3.0, 17.2)
+    found, _, _ = run_stub(tmp_path, base_mv, 3.0, 16.6)
 
     # The servo finds every code's trip point, and the nearer of the two codes is chosen
     for code in range(16):
         assert found[f"trip_code_{code}"] == pytest.approx(base_mv - 3.0 * code, abs=0.01)
     assert found["code"] == nearest
-    assert found["threshold_e"] == pytest.approx(expected_threshold(base_mv, 3.0, 17.2, nearest),
+    assert found["threshold_e"] == pytest.approx(expected_threshold(base_mv, 3.0, 16.6, nearest),
                                                  abs=RESOLUTION_E)
 
 
 def test_untrimmed_search_at_middle_code(tmp_path):
     print("a sample that trims to code 3 is searched again at code 8 for the untrimmed figure")
-    found, _, runs = run_stub(tmp_path, 9.1, 3.0, 17.2)
+    found, _, runs = run_stub(tmp_path, 9.1, 3.0, 16.6)
     assert found["code"] == 3
-    assert found["threshold_untrimmed_e"] == pytest.approx(expected_threshold(9.1, 3.0, 17.2, 8),
+    assert found["threshold_untrimmed_e"] == pytest.approx(expected_threshold(9.1, 3.0, 16.6, 8),
                                                            abs=RESOLUTION_E)
 
     # Each search runs the top of the range and nine halvings
@@ -132,8 +132,8 @@ def test_threshold_just_past_zero(tmp_path):
 
 def test_sample_that_always_fires(tmp_path):
     print("a trim range that cannot lift the trip point above the step: HIT high from the start")
-    # Every code trips above the 17.2 mV step, so the nearest code still fires at zero charge
-    found, output, _ = run_stub(tmp_path, 90.0, 1.0, 17.2)
+    # Every code trips above the 16.6 mV step, so the nearest code still fires at zero charge
+    found, output, _ = run_stub(tmp_path, 90.0, 1.0, 16.6)
     assert found["code"] == 15
     assert "threshold_e" not in found
     assert "fires at zero charge" in output
@@ -141,7 +141,7 @@ def test_sample_that_always_fires(tmp_path):
 
 def test_sample_that_never_fires(tmp_path):
     print("every code trips 60 mV or more below VREF, so the threshold lies above the range")
-    found, output, _ = run_stub(tmp_path, -60.0, 1.0, 17.2)
+    found, output, _ = run_stub(tmp_path, -60.0, 1.0, 16.6)
     assert found["code"] == 0
     assert "threshold_e" not in found
     assert "never fires" in output
@@ -150,13 +150,13 @@ def test_sample_that_never_fires(tmp_path):
 def test_garbled_sweep_fails(tmp_path):
     print("a HIT stuck low: the servo finds no trip point at any code, so the run fails")
     with pytest.raises(spice.SpiceError):
-        run_stub(tmp_path, 24.4, 3.0, 17.2, hit="0")
+        run_stub(tmp_path, 24.4, 3.0, 16.6, hit="0")
 
 
 def test_stuck_codes_are_not_chosen(tmp_path):
     print("a HIT stuck low at codes 8 and above: the nearest code that balances is chosen")
     stuck = f"v(TRIM3) > 0.6 ? 0 : {COMPARATOR}"
-    found, _, _ = run_stub(tmp_path, 24.4, 3.0, 17.2, hit=stuck)
+    found, _, _ = run_stub(tmp_path, 24.4, 3.0, 16.6, hit=stuck)
     assert abs(found["trip_code_9"]) > 100
     assert found["code"] == 7
 

@@ -181,8 +181,8 @@ common to the pixels of a column.
 
 The CSA output is DC-coupled to a continuous-time discriminator. A PMOS pair
 (2 um by 0.3 um in two fingers on each side) compares `OUT` with `VTH` over an
-NMOS mirror (0.5 um by 4 um), a common-source NMOS (4 um by 0.5 um) with a PMOS
-load amplifies the mirror side, and an inverter drives `HIT`. `HIT` is high
+NMOS mirror (0.5 um by 4 um), a common-source NMOS (2 um by 1 um in two
+fingers) with a PMOS load amplifies the mirror side, and an inverter drives `HIT`. `HIT` is high
 while `OUT` is above threshold. The tail (two units of the column base's
 discriminator line, about 400 nA), the gain stage's load (one unit) and the
 inverter's pull-up (limited to two units) are mirrored from `VBP_DISC`. The
