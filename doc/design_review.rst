@@ -120,7 +120,7 @@ yet. Figures name the command that produced them.
      - The trim code comes from one DC sweep over the 16 codes (``VTH`` on a
        servo that holds ``HIT`` at half the supply, so each code's operating
        point is its trip point), and the threshold from ten transients of
-       420 ns at that code and ten at code 8. One sample takes 26.2 s on
+       420 ns at that code and ten at code 8. One sample takes 27.3 s on
        one thread; a pass of 40 samples and the five corners is 45 runs, and
        the fault ``trim_msb_open_dispersion`` adds 40 more.
      - The CI time that ``.ci/run`` prints, and the budget table in the README.
@@ -402,10 +402,10 @@ yet. Figures name the command that produced them.
        dispersion row.
      - Medium
      - Measured on the extracted channel by the ``threshold`` bench
-       (``signoff run signoff/channel.toml`` on commit c64619e): 332.5 e- rms
-       before trim and 45.5 e- rms after it over the 40 samples, mean
-       1042.5 e-; the codes chosen run from 0 to 12. One code moves the
-       threshold by 130 to 160 e- on the sample without mismatch. A larger
+       (``signoff run signoff/channel.toml`` on commit e14c96b): 284.7 e- rms
+       before trim and 47.4 e- rms after it over the 40 samples, mean
+       1003.6 e-; the codes chosen run from 3 to 12. One code moves the
+       threshold by 129 to 164 e- on the sample without mismatch. A larger
        input pair would lower the spread and load ``OUT`` (row above).
      - Rows ``threshold_dispersion`` and ``threshold_mean``, met; the fault
        ``trim_msb_open_dispersion``.
@@ -413,45 +413,51 @@ yet. Figures name the command that produced them.
        at 25.7 mV (1000 e- at the typical gain) the sample without mismatch
        fired from 1403 e- on, against a static threshold of 971 e-
        (``signoff sim signoff/channel.toml threshold --corner tt --samples
-       0``). The CSA's pulse stays above a threshold near its peak for only
-       some tens of ns, and the pre-amplifier's output must swing from the
-       rail to the gain stage's trip point in that time.
+       0``, first gain stage). At rest the pre-amplifier's output sits near
+       ``VSS`` and must rise to the gain stage's trip point on the few nA that
+       a pulse just above the threshold unbalances.
      - High
-     - The threshold step is set from the transient threshold: 17.2 mV puts
+     - The threshold step is set from the transient threshold: 16.6 mV puts
        the sample without mismatch at 999.0 e- at tt (static threshold
-       639 e-), and the 40 samples at a mean of 1042.5 e-. A lower step
-       (16.3 mV, mean 998.6 e-) switched the discriminator earlier in the
-       rise of larger pulses and moved the slowest peak at ss to 49.8 ns
-       against the 50 ns row; 17.2 mV gives 48.9 ns. The discriminator's
-       speed is to be taken up with the time-walk bench, whose stretch row
-       asks for 25 ns from charge to ``HIT``.
+       642 e-), and the 40 samples at a mean of 1003.6 e- (commit e14c96b).
+       On the first gain stage a step of 16.3 mV switched the discriminator
+       earlier in the rise of larger pulses and moved the slowest peak at ss
+       to 49.8 ns. The discriminator's speed is to be taken up with the
+       time-walk bench, whose stretch row asks for 25 ns from charge to
+       ``HIT``; 1500 e- now takes 81 to 107 ns.
      - Stretch row ``threshold_nominal`` (the sample without mismatch at
-       every corner, 975.6 to 1098.6 e-) and the row ``peaking_time``.
+       every corner, 975.6 to 1016.6 e-) and the row ``peaking_time``.
    * - At ss, 85 C and 1.08 V with the MIM capacitors at bcs the slowest
-       peak comes 53.4 ns after the charge (4000 e-), against the 50 ns of
-       the peaking-time row (``signoff sim signoff/crossings.toml pulse`` on
-       commit c64619e). The CSA alone peaked there after 37.6 ns. The sign-off
-       corner ss uses MIM wcs and reads 48.9 ns, so ``signoff run`` does not
-       see the case.
+       peak comes 51.4 ns after the charge (6000 e-), and at ff, 85 C and
+       1.08 V 50.7 ns (3000 e-), against the 50 ns of the peaking-time row
+       (``signoff sim signoff/crossings.toml pulse`` on commit e14c96b). The
+       CSA alone peaked there after 37.6 and 36.1 ns. No sign-off corner
+       reaches these cases (ss uses MIM wcs and reads 46.5 ns).
      - High
      - Open. The discriminator's switching during the rise of mid-sized
-       pulses delays the peak; a higher threshold step helps little (51.0 ns
-       at 25.7 mV, 49.2 ns at 30 mV). The discriminator's kick on ``OUT`` and
-       its speed are to be reworked together with the time-walk bench.
-     - ``doc/crossings.md``; own pending row
-       ``ometra:crossing:peaking_slow_hot_mim_bcs``.
-   * - At fast devices, 85 C and 1.08 V the trip point at code 8 moves 21 mV
-       above ``VREF`` (0.8 mV at tt), so the sample without mismatch trims to
-       code 15, the end of the range, and fires at zero charge at code 8
-       (``signoff sim signoff/crossings.toml threshold --samples 0``). The
-       gain NMOS (4 um by 0.5 um) is far stronger than the mirror (0.5 um by
-       4 um), so the gain stage trips with ``PRE_VTH`` 148 mV under the
-       mirror's diode at tt and 200 mV under it there, at 77 mV, where the
-       mirror's output device leaves saturation.
+       pulses delays the peak. On the first gain stage a higher step helped
+       little (53.4, 51.0 and 49.2 ns at 17.2, 25.7 and 30 mV at the ss
+       crossing). Taking the 3.4 fF between ``HIT`` and the pair's tail node
+       out of copies of the extracted run folders gave 50.1 and 49.1 ns, so
+       the pair's own switching is most of it. The discriminator's kick on
+       ``OUT`` and its speed are to be reworked together with the time-walk
+       bench.
+     - ``doc/crossings.md``; own pending row ``ometra:crossing:peaking_hot``.
+   * - At fast devices, 85 C and 1.08 V the trip point at code 8 moved 21 mV
+       above ``VREF`` (0.8 mV at tt), so the sample without mismatch trimmed
+       to code 15, the end of the range, and fired at zero charge at code 8
+       (``signoff sim signoff/crossings.toml threshold --samples 0`` on
+       commit c64619e). The gain NMOS (4 um by 0.5 um, 64 times the mirror's
+       W/L) tripped with ``PRE_VTH`` 148 mV under the mirror's diode at tt and
+       200 mV under it there, at 77 mV, where the mirror's output device
+       leaves saturation.
      - High
-     - Open. A gain stage that trips near the mirror's balance keeps
-       ``PRE_VTH`` near the diode voltage at every corner; it changes the
-       discriminator's speed and its kick on ``OUT``, so it is to be drawn
-       with the time-walk work.
-     - ``doc/crossings.md``; own pending row
-       ``ometra:crossing:trim_range_fast_hot``.
+     - The gain NMOS is now two fingers of 1 um by 1 um, sixteen times the
+       mirror's W/L, which trips with ``PRE_VTH`` at 204 mV at tt. The trip
+       point at code 8 is 6.65 mV at that crossing and the sample without
+       mismatch chooses code 10, five codes (about 750 e-) below the end of
+       the range, 2.6 times the untrimmed spread at tt. Trials on copies of
+       the extracted netlists at a step of 17.2 mV: 0.5 um by 4 um (the
+       mirror's W/L) centred the trip but raised the threshold at tt to
+       1192 e-, 1 um by 2 um to 1128 e-, and the chosen size gave 1022 e-.
+     - ``doc/crossings.md``; the stretch row ``threshold_nominal``.

@@ -202,9 +202,9 @@ design review table). The same constraint keeps the discriminator slow: 1500 e-
 fires it more than 100 ns after the charge (see the sign-off status), far from
 the 25 ns of the stretch row `fire_delay`.
 
-`VTH` is `VREF` plus one threshold step in every bench, 17.2 mV, which puts
+`VTH` is `VREF` plus one threshold step in every bench, 16.6 mV, which puts
 the sample without mismatch at 1000 e- at tt. Because the discriminator is
-slow, this is less than 1000 e- times the typical gain of 25.68 uV/e-; the
+slow, this is less than 1000 e- times the typical gain of 25.65 uV/e-; the
 section on threshold and trim below tells you why and how the step was set.
 
 The trim DAC sources four binary branches (1, 2, 4 and 8 units of the column
@@ -218,7 +218,7 @@ that high-impedance node too slow to follow a 1500 e- pulse.
 
 The unit was sized from 40 mismatch samples of the schematic at tt
 (`signoff sim signoff/channel.toml trip_sweep --schematic --corner tt --samples
-40`). The `trip_sweep` bench sweeps `VTH` at every code and prints the step at
+40`, with the first gain stage of the section on threshold and trim). The `trip_sweep` bench sweeps `VTH` at every code and prints the step at
 which `HIT` crosses half the supply. No row reads it, so `signoff run` leaves it
 out. The figures below were computed from the samples' run logs by a short
 script that is not part of the project, as the step of that time, 25.7 mV,
@@ -287,37 +287,48 @@ aside for both.
 
 This section tells you how the channel's threshold is set and trimmed, and how
 the `threshold` bench measures it. The figures come from `signoff run
-signoff/channel.toml` on commit c64619e unless a line names another command.
+signoff/channel.toml` on commit e14c96b unless a line names another command.
 
 ### The threshold step
 
-`VTH` is `VREF` plus one threshold step, 17.2 mV in every bench. The step puts
+`VTH` is `VREF` plus one threshold step, 16.6 mV in every bench. The step puts
 the sample without mismatch at 1000 e- at tt: with its chosen code 8 it needs
-999 e- of charge to fire. The step is not 1000 e- times the CSA's gain
-(25.7 mV at 25.68 uV/e-), because the discriminator is slow. At rest the
-pre-amplifier's high-impedance output, `PRE_VTH`, sits near `VSS` (79 mV at
-tt), and the gain stage trips only when it has risen to 184 mV. A pulse just
+999.0 e- of charge to fire. The step is not 1000 e- times the CSA's gain
+(25.6 mV at 25.65 uV/e-), because the discriminator is slow. At rest the
+pre-amplifier's high-impedance output, `PRE_VTH`, sits near `VSS` (80 mV at
+tt), and the gain stage trips only when it has risen to 204 mV. A pulse just
 above the threshold stays above the static trip point for about 110 ns, and the
 few mV by which it exceeds it unbalance the pair by only a few nA, which must
 lift `PRE_VTH` and the gain stage's gate in that time (operating points and
-transients of the nominal run folder at tt). For the sample without mismatch at code 8, the
-static trip point lies 16.4 mV above the baseline, which is 639 e- at the
-typical gain, and a pulse fires only from 999 e- on. At the earlier step of
-25.7 mV the same sample fired from 1403 e- on (a static threshold of 971 e-).
-The excess grows with the threshold: between codes 4 and 15 of the figure
-below, the transient threshold rises by 1.0 to 1.3 e- for each electron of
-static threshold (at the typical gain).
+transients on copies of the nominal run folder at tt). For the sample without
+mismatch at code 8 the static trip point lies 16.5 mV above the baseline, which
+is 642 e- at the typical gain, and a pulse fires only from 999.0 e- on. The
+excess grows with the threshold: between codes 4 and 15 of the figure below,
+the transient threshold rises by 1.0 to 1.3 e- for each electron of static
+threshold (at the typical gain).
 
 You set the threshold of a real chip the same way: you choose the global step
-from a threshold scan, not from the static gain. A step of 16.3 mV put the
-mean of the 40 samples at 998.6 e- (the same `signoff run` with 16.3 mV in
-every bench, not committed), but it also lowers the
-threshold below the peak of larger pulses earlier in their rise, and the
-discriminator's switching then delays the CSA's peak at ss: the slowest peak at
-ss was 49.8 ns at a step of 16.3 mV, 48.9 ns at 17.2 mV and 46.5 ns at 25.7 mV
-(`signoff sim signoff/channel.toml pulse --corner ss --at
-vstep=0.0163,0.0172,0.018,0.019,0.0257`). The step of 17.2 mV keeps 2 % of
-margin on the peaking-time row and 5 % on the threshold-mean row.
+from a threshold scan, not from the static gain. The step was found with
+
+```
+signoff sim signoff/channel.toml threshold --corner tt --samples 0 --at vstep=0.0164,0.0166,0.0168
+```
+
+which gave 987.3, 999.0 and 1010.7 e- at code 8. The 40 mismatch samples then
+average 1003.6 e-.
+
+The gain stage is two NMOS fingers of 1 um by 1 um, sixteen times the mirror's
+W/L. It was first 4 um by 0.5 um in two fingers, 64 times the mirror's W/L,
+which tripped with `PRE_VTH` 148 mV under the mirror's diode at tt and 200 mV
+under it at fast devices, 85 C and 1.08 V, where the mirror's output device left
+saturation: the trip point at code 8 moved 21 mV, and the sample without
+mismatch needed code 15 there (`signoff sim signoff/crossings.toml threshold
+--samples 0` on commit c64619e). With the present gain stage it needs code 10.
+The first gain stage also needed a step of 17.2 mV, and at 16.3 mV it delayed
+the CSA's slowest peak at ss to 49.8 ns (48.9 ns at 17.2 mV; `signoff sim
+signoff/channel.toml pulse --corner ss --at vstep=0.0163,0.0172,0.0257` on the
+design of commit c64619e); with the present one and a step of 16.6 mV the
+slowest peak at ss comes after 46.5 ns.
 
 ### How the bench chooses the code
 
@@ -347,8 +358,8 @@ with the trnoise sources at zero because the threshold is a mean response.
    bench prints a note and no `threshold_e`, so the row fails for that sample.
    The bench's measures (the greatest `HIT` before the charge and in the
    window) cannot fail, so it lists none in `may_fail`.
-   A few electrons above the threshold `HIT` rises 181 ns after the charge at
-   tt and 213 ns after it at ss (runs on copies of the nominal run folders), so
+   A few electrons above the threshold `HIT` rises 184 ns after the charge at
+   tt and 219 ns after it at ss (runs on copies of the nominal run folders), so
    the 400 ns after the charge hold that rise with room to spare.
 5. The same search at the middle code, 8, gives `threshold_untrimmed_e`, the
    threshold before trim. A sample whose chosen code is 8 prints the same
@@ -365,7 +376,7 @@ sweep in which `HIT` never balances. The servo's trip points agree with the
 sample without mismatch at tt (0.793 against 0.770 mV at code 8, 27.04
 against 27.10 mV at code 0; the servo on commit c64619e, the sweep by
 `signoff sim signoff/channel.toml trip_sweep --corner tt` on commit 4b1887b,
-whose step of 25.7 mV does not move a trip point).
+both with the first gain stage, whose trip points the step does not move).
 
 To see the threshold at every code, you fix the code:
 
@@ -377,20 +388,19 @@ signoff sim signoff/channel.toml threshold --corner tt --samples 0 --at fixed_co
 
 | Row | Limit | Figure |
 |---|---|---|
-| `threshold_dispersion` | at most 70 e- rms over 40 samples at tt | 45.5 e- |
-| `threshold_mean` | 900 to 1100 e- over the same samples | 1042.5 e- |
+| `threshold_dispersion` | at most 70 e- rms over 40 samples at tt | 47.4 e- |
+| `threshold_mean` | 900 to 1100 e- over the same samples | 1003.6 e- |
 
 Before trim (code 8 for every sample) the same 40 samples spread by
-332.5 e- rms about a mean of 980.0 e-. The samples chose codes 0 (1 sample),
-4 (1), 5 (2), 6 (4), 7 (6), 8 (7), 9 (6), 10 (6), 11 (4) and 12 (3). The one
-at code 0 sits at the end of the range with a threshold of 1040 e-. The sample
-without mismatch at each corner, from the stretch row `threshold_nominal`
-(900 to 1100 e-):
+284.7 e- rms about a mean of 992.7 e-. The samples chose codes 3 (1 sample),
+5 (2), 6 (5), 7 (7), 8 (12), 9 (5), 10 (4), 11 (3) and 12 (1). The sample
+without mismatch chose code 8 at every corner, and its threshold is in the
+stretch row `threshold_nominal` (900 to 1100 e-):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| chosen code | 8 | 9 | 8 | 8 | 8 |
-| threshold (e-) | 999.0 | 1098.6 | 1040.0 | 1028.3 | 975.6 |
+| threshold (e-) | 999.0 | 975.6 | 1004.9 | 1016.6 | 981.4 |
+| static threshold (mV) | 16.47 | 15.58 | 16.98 | 16.25 | 16.69 |
 
 ![Threshold against trim code](doc/figures/threshold_code.png)
 
@@ -401,25 +411,26 @@ the tables `doc/figures/threshold_codes.csv` and
 `doc/figures/threshold_samples.csv`, which `python3 doc/figures/plot_threshold.py
 collect build/signoff/channel/spec/threshold
 build/signoff/channel.sim.threshold/spec/threshold` wrote from the run logs of
-the sign-off run and of the fixed-code command above. Codes 0 to 2 fire at
-zero charge for the sample without mismatch, and from code 4 on one code
-moves its threshold by 129 to 158 e-. A sample trims to within half a step,
-up to 79 e-, but the row holds the spread over the samples: a rounding error
-spread evenly over one step has a standard deviation of the step over the
-square root of 12, 37 to 46 e-, close to the 45.5 e- measured.
+the sign-off run and of the fixed-code command above, both on commit e14c96b.
+Codes 0 to 2 fire at zero charge for the sample without mismatch, and from
+code 4 on one code moves its threshold by 129 to 164 e-. A sample trims to
+within half a step, up to 82 e-, but the row holds the spread over the
+samples: a rounding error spread evenly over one step has a standard deviation
+of the step over the square root of 12, 37 to 47 e-, close to the 47.4 e-
+measured.
 
 ### The MSB fault
 
 The fault `trim_msb_open_dispersion` plants `tests/faults/trim_msb_open.patch`,
 which leaves the MSB branch of the trim DAC unconnected in the layout, and
 holds it to `threshold_dispersion`. Before adding it, the case was computed
-from the 40 samples: 26 of them chose codes 8 to 15, and with the MSB
-open those codes act as codes 0 to 7, so each such sample sits at least one
-step (about 150 e-) and up to five steps below the operating threshold,
-or fires at zero charge where its static threshold falls below its baseline.
-The faults check catches it in the same run: the 40 samples spread by
-270.0 e- rms about a mean of 780.2 e-, from 196 to 1110 e-, and 28 of them
-chose code 15, which acts as code 7. None fired at zero charge.
+from the 40 samples: 25 of them chose codes 8 to 15, and with the MSB open
+those codes act as codes 0 to 7, so each such sample sits at least one step
+(about 140 e-) and up to five steps below the operating threshold, or fires at
+zero charge where its static threshold falls below its baseline. The faults
+check catches it in the same run: the 40 samples spread by 248.9 e- rms about
+a mean of 808.6 e-, from 120 to 1110 e-, and 30 of them chose code 15, which
+acts as code 7. None fired at zero charge.
 
 ## Sizing a channel
 
@@ -657,7 +668,7 @@ stand in one group, which a test checks. The kit's MIM capacitor holds a 55 mOhm
 series resistor, so the capacitors stand in groups too, at 0.1 e- or less. The
 user guide's CSA noise section gives the groups at every corner.
 
-Every bench holds `VTH` at `VREF` plus 17.2 mV, `INJ_EN` open, `VCAL` at `VSS`
+Every bench holds `VTH` at `VREF` plus 16.6 mV, `INJ_EN` open, `VCAL` at `VSS`
 and the trim code at 8 unless its method says otherwise, and feeds the
 discriminator line with 170 nA and the trim line with 13 nA.
 
@@ -737,25 +748,25 @@ extraction pass for `channel`, `column_bias`, `discriminator`, `trim_dac` and
 `injection`, and every row whose bench exists is met at all five corners, the
 threshold rows over 40 mismatch samples at tt. The rows that stand in
 `signoff/pending` are those whose bench or cell is not built yet. The figures
-below come from that run on commit c64619e
+below come from that run on commit e14c96b
 (`build/signoff/channel/spec/values.csv` and the post scripts' logs).
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | ENC (e- rms) | at most 150 | 115.0 | 130.5 | 97.5 | 114.2 | 115.8 |
-| peaking time (ns) | at most 50 | 37.9 | 48.9 | 29.1 | 37.5 | 38.1 |
-| linearity error (%) | at most 5 | 0.95 | 0.81 | 0.71 | 0.99 | 0.88 |
+| peaking time (ns) | at most 50 | 37.9 | 46.5 | 29.1 | 37.4 | 38.0 |
+| linearity error (%) | at most 5 | 0.96 | 0.74 | 0.71 | 0.99 | 0.90 |
 | baseline shift at 10 nA (mV) | at most 20 | 1.32 | 1.57 | 1.08 | 1.20 | 1.47 |
-| analog current at the code that draws most (uA) | at most 5 | 3.820 | 3.817 | 3.978 | 4.093 | 3.685 |
-| sizing model against .noise (%) | at most 25, at tt, ss and ff | 7.06 | 7.60 | 6.04 | | |
-| threshold dispersion after trim (e- rms), 40 samples | at most 70, at tt | 45.5 | | | | |
-| mean threshold (e-), 40 samples | 900 to 1100, at tt | 1042.5 | | | | |
+| analog current at the code that draws most (uA) | at most 5 | 3.711 | 3.492 | 3.978 | 4.094 | 3.678 |
+| sizing model against .noise (%) | at most 25, at tt, ss and ff | 7.04 | 7.56 | 6.03 | | |
+| threshold dispersion after trim (e- rms), 40 samples | at most 70, at tt | 47.4 | | | | |
+| mean threshold (e-), 40 samples | 900 to 1100, at tt | 1003.6 | | | | |
 | fold filter corner (kHz), own row | at most 30 | 14.5 | 10.4 | 20.6 | 11.7 | 17.1 |
 | whole-supply step (e- per mV), own row | at most 100 | 57.6 | 64.3 | 51.5 | 56.5 | 58.3 |
 | 1500 e- fires, own row `fire_1500` | 1 | 1 | 1 | 1 | 1 | 1 |
 | 500 e- stays quiet, own row `quiet_500` | 0 | 0 | 0 | 0 | 0 | 0 |
 | injection against an ideal pulse (%), own row, tt only | -5 to 5 | 4.37 | | | | |
-| threshold of the sample without mismatch (e-), own stretch row | 900 to 1100 | 999.0 | 1098.6 | 1040.0 | 1028.3 | 975.6 |
+| threshold of the sample without mismatch (e-), own stretch row | 900 to 1100 | 999.0 | 975.6 | 1004.9 | 1016.6 | 981.4 |
 
 The stretch row `enc_stretch` (at most 100 e-) is missed at every corner but
 ff, and the stretch row `injection_check_corners`, which holds the injection
@@ -771,59 +782,54 @@ The same run prints these figures beside the rows:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| charge gain, 200 e- pulse (uV/e-) | 25.65 | 23.46 | 28.30 | 25.71 | 25.62 |
-| output noise (mV rms) | 2.950 | 3.061 | 2.758 | 2.936 | 2.967 |
+| charge gain, 200 e- pulse (uV/e-) | 25.65 | 23.45 | 28.30 | 25.70 | 25.61 |
+| output noise (mV rms) | 2.950 | 3.061 | 2.758 | 2.935 | 2.967 |
 | lowest and highest decade of the noise (%) | 0.45, 0.87 | 0.62, 0.91 | 0.30, 0.79 | 0.45, 0.88 | 0.45, 0.85 |
-| ENC of the discriminator, the injection and the trim DAC (e- rms) | 9.2, 1.1, 0.5 | 10.3, 1.5, 0.6 | 7.8, 0.9, 0.4 | 9.2, 1.1, 0.5 | 9.2, 1.1, 0.5 |
+| ENC of the discriminator, the injection and the trim DAC (e- rms) | 9.2, 1.1, 0.5 | 10.3, 1.5, 0.6 | 7.7, 0.9, 0.4 | 9.1, 1.1, 0.5 | 9.2, 1.1, 0.5 |
 | ENC predicted by the sizing model (e- rms) | 123.1 | 140.4 | 103.3 | 122.8 | 123.1 |
 | baseline shift at 15 nA (mV) | 1.63 | 1.92 | 1.35 | 1.47 | 1.84 |
-| analog current at the code that draws least (uA) | 3.557 | 3.397 | 3.759 | 3.555 | 3.544 |
-| trim code that draws most | 3 | 4 | 15 | 3 | 15 |
-| delay from the 1500 e- charge to `HIT` (ns) | 92.3 | 98.1 | 80.9 | 96.8 | 87.8 |
-| time over threshold of 1500 e- (ns) | 337.2 | 430.0 | 263.1 | 334.8 | 338.9 |
-| chosen code and threshold at code 8 of the sample without mismatch (e-) | 8, 999.0 | 9, 928.7 | 8, 1040.0 | 8, 1028.3 | 8, 975.6 |
+| analog current at the code that draws least (uA) | 3.540 | 3.365 | 3.757 | 3.545 | 3.520 |
+| trim code that draws most | 15 | 15 | 15 | 3 | 15 |
+| delay from the 1500 e- charge to `HIT` (ns) | 96.0 | 106.8 | 80.9 | 100.3 | 91.6 |
+| time over threshold of 1500 e- (ns) | 339.6 | 415.7 | 273.9 | 338.7 | 339.6 |
 | step of `VDDA` alone (e- per mV) | 209.3 | 218.0 | 192.4 | 204.6 | 212.1 |
 | cascode and output filter corners (kHz) | 56, 141 | 37, 75 | 88, 262 | 47, 129 | 64, 152 |
 
-The worst linearity point is at 1000 e- at every corner, and so is the slowest
-peak but at ss, where it is at 6000 e-. At the codes that draw most, the
-discriminator's static trip point lies close to the baseline, and the output
-inverter sits near mid-rail, at the limit that its pull-up allows.
-Against the CSA alone (the run of commit 1ba5f81), the complete channel moved
-the ENC by -0.9 to -1.2 e- (the slower rise integrates less series noise, and
-the discriminator adds 8 to 10 e- in quadrature), the linearity error from 0.17
-to 0.24 % up to 0.71 to 0.99 %, and the peaking time from 28.3 to 37.9 ns at tt
-and from 35.0 to 48.9 ns at ss. The peaking time leaves 2 % of margin at ss,
-where the threshold step of 17.2 mV lets the discriminator switch during the
-rise of mid-sized pulses (46.5 ns at the earlier step of 25.7 mV; see the
-section on threshold and trim). The `fire` bench shows that the discriminator
-is slow: 1500 e- reaches `HIT` 81 to 98 ns after the charge, so the stretch
-row `fire_delay` (25 ns) will be missed when its bench is built.
+The worst linearity point and the slowest peak are at 1000 e- at every corner.
+At sf the code that draws most, 3, puts the discriminator's static trip point
+close to the baseline, and the output inverter sits near mid-rail, at the
+limit that its pull-up allows. Against the CSA alone (the run of commit
+1ba5f81), the complete channel moved the ENC by -0.9 to -1.2 e- (the slower
+rise integrates less series noise, and the discriminator adds 8 to 10 e- in
+quadrature), the linearity error from 0.17 to 0.24 % up to 0.71 to 0.99 %, and
+the peaking time from 28.3 to 37.9 ns at tt and from 35.0 to 46.5 ns at ss. The
+peaking time leaves 7 % of margin at ss. The `fire` bench shows that the
+discriminator is slow: 1500 e- reaches `HIT` 81 to 107 ns after the charge, so
+the stretch row `fire_delay` (25 ns) will be missed when its bench is built.
 
 The project adds rows of its own. `baseline_fast_hot` holds the CSA output
 within 20 mV of `VREF` without sensor leakage, with fast devices at 85 C and
 1.08 V (-5.8 mV in the same run), and `analog_current_fast_hot` applies the
 5 uA limit at that crossing, where gate current through the column base's
-filters is largest (4.17 uA at the code that draws most). `fold_filter_corner`,
+filters is largest (4.03 uA at the code that draws most). `fold_filter_corner`,
 `supply_step_charge`, `fire_1500`, `quiet_500`, `injection_check` and the
 stretch row `threshold_nominal` are in the table above. The corner crossings
 are described in `doc/crossings.md`, run on the complete channel of commit
-c64619e. Two of them show misses that no sign-off corner reaches, and
-`signoff/pending` holds both: at ss, 85 C and 1.08 V with MIM bcs the slowest
-peak comes after 53.4 ns, over the peaking-time row's 50 ns, and at ff, 85 C
-and 1.08 V the sample without mismatch needs trim code 15, the end of the
-range.
+e14c96b. Two of them miss the peaking-time row, which no sign-off corner
+reaches: at ss, 85 C and 1.08 V with MIM bcs the slowest peak comes after
+51.4 ns, and at ff, 85 C and 1.08 V after 50.7 ns. `signoff/pending` holds
+them as `ometra:crossing:peaking_hot`.
 
 The mirror fault of the specification is planted by
 `tests/faults/mirror_quarter.patch`, which cuts the pixel's fold mirror from
 four units to one in `design/channel.toml`. The faults check catches it twice,
-as `mirror_quarter_enc` (`spec:enc`, 126.9 to 170.6 e-, three corners over 150 e-) and `mirror_quarter_peaking`
-(`spec:peaking_time`, 80.6 to 112.0 ns, all five corners over 50 ns). The fault `guard_ring_deleted` is caught by
+as `mirror_quarter_enc` (`spec:enc`, 126.9 to 170.7 e-, three corners over 150 e-) and `mirror_quarter_peaking`
+(`spec:peaking_time`, 84.1 to 118.9 ns, all five corners over 50 ns). The fault `guard_ring_deleted` is caught by
 the guard ring rule, which the faults check runs as a command. The fault
 `trim_msb_open_lvs` (`tests/faults/trim_msb_open.patch`) draws the drain of the
 trim DAC's MSB switch on a net of its own in the layout generator only, and
 LVS fails on `trim_dac` and `channel`. The same patch is held to the
-dispersion row as `trim_msb_open_dispersion`, which reads 270.0 e- rms (see the
+dispersion row as `trim_msb_open_dispersion`, which reads 248.9 e- rms (see the
 section on threshold and trim).
 
 | Cell | Size | Wiring capacitance |
@@ -833,23 +839,31 @@ section on threshold and trim).
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone of commit 788c0ed, held to two cores with
-`taskset -c 0,1` and run with an empty `HOME`, took 956 s. The plan's budget is
-60 minutes on two cores. The table gives the stages of that run and the
+A whole `.ci/run` on a fresh clone of commit c64619e, held to two cores with
+`taskset -c 0,1` and run with an empty `HOME`, took 2271 s, 37.9 minutes. The
+plan's budget is 60 minutes on two cores, and the issue that added the
+threshold bench asked for less than 45. The commit after it changed only the
+discriminator's gain stage and the threshold step, which leave the number of
+simulations as it was. The table gives the stages of that run and the
 simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
-| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 6 cells drawn, 2 layouts checked | 19 s |
-| pytest | 495 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients), the hand check runs `supply_step` at tt (3 transients) and three tests run `ometra size` whole | 291 s |
-| `channel` DRC, LVS and extraction | 5 cells | 19 s |
-| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns) and `injection_check` (2 transients of 3.2 us), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V | 464 s |
-| `channel` faults | 4 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule | 180 s |
+| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 6 cells drawn, 2 layouts checked | about 20 s (the total less the stages below) |
+| pytest | 512 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients), the hand check runs `supply_step` at tt (3 transients), three tests run `ometra size` whole, and `tests/test_threshold.py` runs the threshold bench 11 times on stub cells | 299 s |
+| `channel` DRC, LVS and extraction | 5 cells | 18 s, beside the spec |
+| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns) and `injection_check` (2 transients of 3.2 us), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V; `threshold` for 40 mismatch samples at tt and the sample without mismatch at the 5 corners, 45 runs | 1121 s |
+| `channel` faults | 5 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule, and `trim_msb_open_dispersion` runs `threshold` for the 40 samples again | 831 s |
 
-signoff runs its checks side by side, so the `channel` run took 646 s in all. The
-pulse sweep and the two long injection transients are the largest benches. The
-threshold search over 40 mismatch samples is still to come and will take most of
-the remaining budget, and each bench adds its line here when it lands.
+The threshold bench's cost follows from its runs. One sample took 26.2 s on
+one thread on commit c64619e and 27.3 s on commit e14c96b when its code was not
+8 (one code sweep and 20 transients of 420 ns), and 15.9 s when it was 8 (10
+transients), so a transient takes about 1.3 s. A pass of 40 samples and the
+five corners is about 1040 s of one thread, 520 s on two cores, and took the
+spec stage from 464 s to 1121 s. The fault's 40 samples run again; signoff runs
+each fault with one job, so they run one after another, beside the other
+faults, and set the faults stage's 831 s. Together the bench and its fault
+added 1308 s to the run on two cores.
 
 ## Repository layout
 
@@ -859,7 +873,7 @@ the remaining budget, and each bench adds its line here when it lands.
 | `design/` | the committed sizing, `channel.toml`, written by `make size` |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `doc/` | the design review table, the user guide's CSA noise section (`csa_noise.md`), the corner crossings, and the user guide's figures with the scripts that draw them (`doc/figures/`) |
+| `doc/` | the design review table, the user guide's CSA noise section (`csa_noise.md`), the corner crossings, and the user guide's figures with the scripts that draw them and the tables that they read (`doc/figures/`) |
 | `tests/` | pytest files, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for fault patches |
 
 Build products go to `build/`, which is never committed.
