@@ -53,6 +53,7 @@ set steps = 10
 set opening = 10e-9
 set start = 20e-9
 set stop = 420e-9
+set guard = 100e-9
 set tmax = 2n
 alterparam tstart = $start
 
@@ -73,7 +74,9 @@ let step_mv = $step_v
 let trips = vector(16) * 0
 let trial = 0
 let chosen = -1
-let best = 0.1
+let best = half - 0.1
+let rise = 0
+let last_rise = 0
 let middle = $middle
 let lo = 0
 let hi = 0
@@ -95,12 +98,12 @@ while trial lt 16
 end
 alterparam servo = 0
 
-* Choose the code whose trip point is nearest VREF, the lower code on a tie: there the
-* discriminator trips when OUT is one threshold step above its baseline. The servo holds VTH
-* within 100 mV of VREF only where the discriminator balances, so a code beyond that is no trip.
+* Choose the code whose trip point is nearest VREF, the lower code on a tie (within 1 uV): there
+* the discriminator trips when OUT is one threshold step above its baseline. A code whose HIT
+* ends within 100 mV of a rail, so whose trip point lies that far from VREF, did not balance.
 let trial = 0
 while trial lt 16
-  if abs(trips[trial]) lt best
+  if abs(trips[trial]) lt (best - 1e-6)
     let best = abs(trips[trial])
     let chosen = trial
   end
@@ -121,7 +124,9 @@ echo "static_threshold_mv = $&static_mv"
 * Search the threshold at the chosen code, then at the middle code for the untrimmed figure.
 * The first transient runs the top of the range, then each halves the bracket. A run fires when
 * HIT is above half the supply at any time in the window; HIT already high before the charge
-* means the sample fires at zero charge.
+* means the sample fires at zero charge. A bracket that never left zero is run once more without
+* charge, to tell a small threshold from a HIT that rises on its own, and a HIT that rose within
+* the guard time of the window's close leaves no threshold, because the window would set it.
 echo "search code charge_e fired before_charge" > threshold_runs.txt
 foreach search 0 1
   if $search eq 0
@@ -130,7 +135,7 @@ foreach search 0 1
     let trial = middle
   end
   if ($search eq 1) and (chosen eq middle)
-    echo "threshold: the chosen code is the middle code, so the untrimmed search would repeat the trimmed one"
+    echo "threshold: the searched code is the middle code, so the untrimmed search would repeat the trimmed one"
     if status eq 0
       echo "threshold_untrimmed_e = $&threshold"
     end
@@ -149,6 +154,7 @@ foreach search 0 1
     meas tran before max v(hit) from=$opening to=$start
     meas tran peak max v(hit) from=$opening to=$stop
     let fired = peak gt half
+    let rise = vecmin((v(hit) gt half) * time + (v(hit) le half) * 1)
     echo "$search $&trial $&charge $&fired $&before" >> threshold_runs.txt
     if before gt half
       let status = 2
@@ -166,21 +172,48 @@ foreach search 0 1
         let lo = charge
       end
     end
+    if fired eq 1
+      let last_rise = rise
+    end
     let charge = (lo + hi) / 2
     let run = run + 1
   end
+
+  * Run without charge where every run fired
+  if (status eq 0) and (lo eq 0)
+    alterparam electrons = 0
+    reset
+    tran $tmax $stop 0 $tmax
+    meas tran peak max v(hit) from=$opening to=$stop
+    let fired = peak gt half
+    echo "$search $&trial 0 $&fired $&peak" >> threshold_runs.txt
+    if fired eq 1
+      let status = 2
+    end
+  end
+
+  * Refuse a threshold that the window's close would set
+  if (status eq 0) and (last_rise gt ($stop - $guard))
+    let status = 3
+  end
   if status eq 0
     let threshold = (lo + hi) / 2
+    let delay = (last_rise - $start) * 1e9
     if $search eq 0
       echo "threshold_e = $&threshold"
+      echo "threshold_delay_ns = $&delay"
     else
       echo "threshold_untrimmed_e = $&threshold"
     end
   else
     if status eq 1
       echo "threshold: search $search never fires up to $top e-"
-    else
+    end
+    if status eq 2
       echo "threshold: search $search fires at zero charge"
+    end
+    if status eq 3
+      echo "threshold: search $search saw HIT rise within the guard time of the window's close"
     end
   end
 end

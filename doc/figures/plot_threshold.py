@@ -28,7 +28,7 @@ SAMPLES = HERE / "threshold_samples.csv"
 CODES = HERE / "threshold_codes.csv"
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 # The notes that the bench prints when a search ends without a threshold
-NO_THRESHOLD = ("fires at zero charge", "never fires")
+NO_THRESHOLD = ("fires at zero charge", "never fires", "window's close")
 
 
 class ThresholdLogError(RuntimeError):

@@ -297,10 +297,11 @@ the sample without mismatch at 1000 e- at tt: with its chosen code 8 it needs
 (25.6 mV at 25.65 uV/e-), because the discriminator is slow. At rest the
 pre-amplifier's high-impedance output, `PRE_VTH`, sits near `VSS` (80 mV at
 tt), and the gain stage trips only when it has risen to 204 mV. A pulse just
-above the threshold stays above the static trip point for about 110 ns, and the
-few mV by which it exceeds it unbalance the pair by only a few nA, which must
-lift `PRE_VTH` and the gain stage's gate in that time (operating points and
-transients on copies of the nominal run folder at tt). For the sample without
+above the threshold peaks 9 mV above the static trip point and falls back
+below it about 150 ns after the charge, and those few mV unbalance the pair's
+400 nA tail by some tens of nA at most, which must lift `PRE_VTH` and the gain
+stage's gate in that time (operating points and transients on copies of the
+nominal run folder at tt). For the sample without
 mismatch at code 8 the static trip point lies 16.5 mV above the baseline, which
 is 642 e- at the typical gain, and a pulse fires only from 999.0 e- on. The
 excess grows with the threshold: between codes 4 and 15 of the figure below,
@@ -341,26 +342,31 @@ with the trnoise sources at zero because the threshold is a mean response.
    `HIT` - `VDDA`/2, a behavioural source of the bench), so the operating point
    of each code holds `HIT` at half the supply, which puts `VTH` at the
    discriminator's trip point with `OUT` at its baseline. The bench prints
-   `trip_code_<code>` in mV above `VREF`. A code whose trip point lies more than
-   100 mV from `VREF` did not balance (its `HIT` sits at a rail) and is never
-   chosen, and a sweep in which no code balances ends the run with an error.
+   `trip_code_<code>` in mV above `VREF`. A code whose `HIT` ends within
+   100 mV of a rail (a trip point 500 mV or more from `VREF` at 1.2 V) did not
+   balance and is never chosen, and a sweep in which no code balances ends the
+   run with an error.
 3. The chosen code is the one whose trip point is nearest `VREF`, the lower one
-   on a tie. There the discriminator trips when `OUT` is one threshold step
-   above its baseline. The bench prints `code` and `static_threshold_mv`, the
-   step less the trip point.
+   when two lie within 1 uV of each other. There the discriminator trips when
+   `OUT` is one threshold step above its baseline. The bench prints `code` and
+   `static_threshold_mv`, the step less the trip point.
 4. Ten transients of 420 ns find the threshold by bisection on the charge: the
    first at 3000 e-, then each halves the bracket from 0 to 3000 e-, which ends
    5.9 e- wide, and the bench prints its middle as `threshold_e`. The window
    opens at 10 ns and the charge arrives at 20 ns. A run fires when `HIT` rises
    above `VDDA`/2 at any time in the window. `HIT` above `VDDA`/2 before the
    charge means that the sample fires at zero charge, and a first run at
-   3000 e- that does not fire means that it never fires. In both cases the
-   bench prints a note and no `threshold_e`, so the row fails for that sample.
-   The bench's measures (the greatest `HIT` before the charge and in the
-   window) cannot fail, so it lists none in `may_fail`.
+   3000 e- that does not fire means that it never fires. A search in which
+   every run fired is run once more without charge, which tells a threshold
+   under 6 e- from a `HIT` that rises on its own after the charge time. In
+   these cases the bench prints a note and no `threshold_e`, so the row fails
+   for that sample. The bench's measures (the greatest `HIT` before the charge
+   and in the window) cannot fail, so it lists none in `may_fail`.
    A few electrons above the threshold `HIT` rises 184 ns after the charge at
-   tt and 219 ns after it at ss (runs on copies of the nominal run folders), so
-   the 400 ns after the charge hold that rise with room to spare.
+   tt and 219 ns after it at ss (runs on copies of the nominal run folders). The
+   bench prints that delay for every sample as `threshold_delay_ns`, the rise of
+   the last run that fired, and refuses a threshold whose last firing run rose
+   within 100 ns of the window's close, because the window would then set it.
 5. The same search at the middle code, 8, gives `threshold_untrimmed_e`, the
    threshold before trim. A sample whose chosen code is 8 prints the same
    figure twice without running the search again.
@@ -371,7 +377,11 @@ control section of `benches/threshold.sp`, and `tests/test_threshold.py` runs
 that section unchanged on stub cells (a comparator with known trip points) for
 the choice of the code in both orders, thresholds just inside and just past
 each end of the range, a sample that always fires, one that never fires and a
-sweep in which `HIT` never balances. The servo's trip points agree with the
+sweep in which `HIT` never balances. `tests/test_threshold_probe.py` adds a
+tie between two codes, trip points either side of 100 mV, a fixed code given
+after the deck as `signoff sim --at` gives it, searches that end differently at
+the chosen and the middle code, a comparator that lags by 200 ns and one that
+fires on its own after the charge time. The servo's trip points agree with the
 `trip_sweep` bench's DC sweeps of `VTH` (0.2 mV steps) within 0.06 mV on the
 sample without mismatch at tt (0.793 against 0.770 mV at code 8, 27.04
 against 27.10 mV at code 0; the servo on commit c64619e, the sweep by
@@ -630,7 +640,7 @@ source, because these figures are mean responses. Note that
 | `fire` | `fires_1500`, `fires_500`, `hit_at_opening_<charge>_v`, `fire_delay_1500_ns`, `tot_1500_ns` | two transients of 700 ns at trim code 8, 1500 e- and 500 e- arriving at 100 ns; the post script judges `HIT` by the firing rule below |
 | `injection_check` | `injection_error_pct`, `injected_peak_mv`, `ideal_peak_mv` | two transients of 3.2 us with `INJ_EN` closed: 3000 e- through the injection capacitor (`VCAL` rises over 1 us and falls at 3 us by 3000 e- over the typical capacitance), then the same charge as an ideal current pulse at 3 us; the peaks above the baseline compared |
 | `trip_sweep` | `trip_code_<code>`, `baseline_offset_mv` | an operating point, then a DC sweep of `VTH` at each of the 16 codes; run with `--samples` on the schematic, outside `signoff run` |
-| `threshold` | `threshold_e`, `threshold_untrimmed_e`, `code`, `static_threshold_mv`, `trip_code_<code>`, `baseline_offset_mv`, `threshold_step_mv` | one mismatch sample a run: one DC sweep over the 16 codes with `VTH` on a servo that holds `HIT` at half the supply, the code whose trip point is nearest `VREF`, then ten transients of 420 ns bisecting the charge from 0 to 3000 e- at that code and ten more at code 8 (see the section on threshold and trim) |
+| `threshold` | `threshold_e`, `threshold_untrimmed_e`, `threshold_delay_ns`, `code`, `static_threshold_mv`, `trip_code_<code>`, `baseline_offset_mv`, `threshold_step_mv` | one mismatch sample a run: one DC sweep over the 16 codes with `VTH` on a servo that holds `HIT` at half the supply, the code whose trip point is nearest `VREF`, then ten transients of 420 ns bisecting the charge from 0 to 3000 e- at that code and ten more at code 8 (see the section on threshold and trim) |
 | `supply_step` | `supply_step_e_per_mv`, `pixel_step_e_per_mv`, their signed values, `gain_uv_per_e` | three transients of 350 ns: a 200 e- pulse for the gain, then a 10 mV step with a 1 ns edge on `VDDA` and `VCOL` together, then on `VDDA` alone |
 
 The post scripts `benches/noise_post.py`, `benches/pulse_post.py`,
