@@ -111,10 +111,14 @@ yet. Figures name the command that produced them.
        ``tests/test_measure.py`` and ``tests/test_benches.py`` (a ``HIT`` held
        high from the start, one that rises before the charge, one that never
        rises). The ``threshold`` bench applies the rule in its control
-       section, and ``tests/test_threshold.py`` runs that section on stub
-       cells whose ``HIT`` is high before the charge (no threshold printed),
-       never rises up to 3000 e-, or sits at a rail at every code (the run
-       fails). The matrix injection bench is pending.
+       section, runs a search in which every run fired once more without
+       charge, and refuses a threshold whose last firing run rose within
+       100 ns of the window's close. ``tests/test_threshold.py`` and
+       ``tests/test_threshold_probe.py`` run that section on stub cells whose
+       ``HIT`` is high before the charge (no threshold printed), never rises
+       up to 3000 e-, sits at a rail at every code (the run fails), rises on
+       its own after the charge time, or lags by 200 ns. The matrix
+       injection bench is pending.
    * - R9. About 2400 transients for the threshold search break the CI budget.
      - High
      - The trim code comes from one DC sweep over the 16 codes (``VTH`` on a

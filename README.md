@@ -287,7 +287,8 @@ aside for both.
 
 This section tells you how the channel's threshold is set and trimmed, and how
 the `threshold` bench measures it. The figures come from `signoff run
-signoff/channel.toml` on commit e14c96b unless a line names another command.
+signoff/channel.toml` on commit e14c96b, which the run on commit 31b4b3f
+repeated, unless a line names another command.
 
 ### The threshold step
 
@@ -362,11 +363,13 @@ with the trnoise sources at zero because the threshold is a mean response.
    these cases the bench prints a note and no `threshold_e`, so the row fails
    for that sample. The bench's measures (the greatest `HIT` before the charge
    and in the window) cannot fail, so it lists none in `may_fail`.
-   A few electrons above the threshold `HIT` rises 184 ns after the charge at
-   tt and 219 ns after it at ss (runs on copies of the nominal run folders). The
-   bench prints that delay for every sample as `threshold_delay_ns`, the rise of
-   the last run that fired, and refuses a threshold whose last firing run rose
+   The bench prints the delay from the charge to the rise of `HIT` in the last
+   run that fired, a few electrons above the threshold, as
+   `threshold_delay_ns`, and refuses a threshold whose last firing run rose
    within 100 ns of the window's close, because the window would then set it.
+   The delay is 165 to 229 ns over the 40 samples at tt and 151 to 221 ns for
+   the sample without mismatch at the five corners (`signoff run` on commit
+   31b4b3f), under the 300 ns at which the bench would refuse it.
 5. The same search at the middle code, 8, gives `threshold_untrimmed_e`, the
    threshold before trim. A sample whose chosen code is 8 prints the same
    figure twice without running the search again.
@@ -759,7 +762,9 @@ extraction pass for `channel`, `column_bias`, `discriminator`, `trim_dac` and
 threshold rows over 40 mismatch samples at tt. The rows that stand in
 `signoff/pending` are those whose bench or cell is not built yet. The figures
 below come from that run on commit e14c96b
-(`build/signoff/channel/spec/values.csv` and the post scripts' logs).
+(`build/signoff/channel/spec/values.csv` and the post scripts' logs). The run on
+commit 31b4b3f, which changed only the threshold bench's search, gave the same
+figures.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
