@@ -93,11 +93,11 @@ yet. Figures name the command that produced them.
        in ``signoff run signoff/channel.toml``, ``baseline_offset_mv`` within
        0.6 mV at the five corners and -4.3 mV at fast devices, 85 C and
        1.08 V). Every bench drives ``VTH`` from one source stacked on
-       ``VREF``, 25.7 mV, which is 1000 e- at the typical gain of the complete
-       channel.
+       ``VREF``, 16.6 mV, which puts the sample without mismatch at 1000 e-
+       at tt (see the row on the slow discriminator below).
      - Own rows ``baseline_fast_hot``, ``fire_1500`` and ``quiet_500`` at five
-       corners. The per-corner threshold figures and the matrix rows are
-       pending.
+       corners, and the stretch row ``threshold_nominal`` (975.6 to
+       1016.6 e-). The matrix rows are pending.
    * - R8. A ``HIT`` already high after the configuration write has no rising
        edge, so a pixel stuck high counts as quiet, and a threshold search climbs
        to its bound.
@@ -373,10 +373,13 @@ yet. Figures name the command that produced them.
        350 nA tail 1500 e- did not fire at sf.
      - High
      - The trim currents are sourced into the pre-amplifier instead, the gain
-       stage is a wide 4 um by 0.5 um NMOS that trips early, and the tail runs
-       at 400 nA. 1500 e- now fires 110 to 142 ns after the charge. The
-       stretch row ``fire_delay`` (25 ns) will be missed, and the threshold
-       bench must allow for a transient threshold above the static one.
+       stage trips before the pair balances, and the tail runs at 400 nA.
+       The gain stage was first a wide 4 um by 0.5 um NMOS and is now 2 um by
+       1 um (row below on the fast-and-hot crossing). With the threshold step
+       of 16.6 mV, 1500 e- fires 81 to 107 ns after the charge (110 to 142 ns
+       at 25.7 mV with the first gain stage). The stretch row ``fire_delay``
+       (25 ns) will be missed, and the threshold step is set from the
+       transient threshold.
      - Own rows ``fire_1500`` and ``quiet_500``. The ``fire`` bench prints
        the delay and the time over threshold.
    * - At fast devices, 85 C and 1.08 V the supply search found a code whose

@@ -199,7 +199,7 @@ by many ns. On the extracted channel at ss, with the pair's gate taken off
 55 ns, with the tail capacitor added 51 ns, and with the tail at 400 nA 47 ns
 (runs on copies of the extracted netlist and `signoff run`, listed in the
 design review table). The same constraint keeps the discriminator slow: 1500 e-
-fires it more than 100 ns after the charge (see the sign-off status), far from
+fires it 81 to 107 ns after the charge (see the sign-off status), far from
 the 25 ns of the stretch row `fire_delay`.
 
 `VTH` is `VREF` plus one threshold step in every bench, 16.6 mV, which puts
