@@ -436,9 +436,10 @@ measured.
 
 The fault `trim_msb_open_dispersion` plants `tests/faults/trim_msb_open.patch`,
 which leaves the MSB branch of the trim DAC unconnected in the layout, and
-holds it to `threshold_dispersion`. Before adding it, the case was computed
-from the 40 samples: 25 of them chose codes 8 to 15, and with the MSB open
-those codes act as codes 0 to 7, so each such sample sits at least one step
+holds it to `threshold_dispersion`. Before the fault was added, the case was
+computed from the samples' codes: 26 of the 40 chose codes 8 to 15 with the
+first gain stage (25 of 40 with the present one), and with the MSB open those
+codes act as codes 0 to 7, so each such sample sits at least one step
 (about 140 e-) and up to five steps below the operating threshold, or fires at
 zero charge where its static threshold falls below its baseline. The faults
 check catches it in the same run: the 40 samples spread by 248.9 e- rms about
