@@ -62,10 +62,15 @@ def stub_deck(base_mv, step_mv, vstep_mv, hit=COMPARATOR):
     return text.replace("\n.control", "\n" + params + stub + "\n.control", 1)
 
 
-def run_stub(tmp_path, *args, **kwargs):
-    output = spice.run(stub_deck(*args, **kwargs), tmp_path)
+def run_deck(tmp_path, text):
+    """Figures, printed text and the transient list of one run of a threshold deck."""
+    output = spice.run(text, tmp_path)
     runs = (tmp_path / "threshold_runs.txt").read_text().splitlines()[1:]
     return spice.figures(output), output, [line.split() for line in runs]
+
+
+def run_stub(tmp_path, *args, **kwargs):
+    return run_deck(tmp_path, stub_deck(*args, **kwargs))
 
 
 def expected_threshold(base_mv, step_mv, vstep_mv, code):

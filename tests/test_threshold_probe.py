@@ -2,14 +2,8 @@
 
 import pytest
 
-from ometra import spice
-from tests.test_threshold import COMPARATOR, MV_PER_E, RESOLUTION_E, expected_threshold, run_stub, stub_deck
-
-
-def run_deck(tmp_path, text):
-    output = spice.run(text, tmp_path)
-    runs = (tmp_path / "threshold_runs.txt").read_text().splitlines()[1:]
-    return spice.figures(output), output, [line.split() for line in runs]
+from tests.test_threshold import (COMPARATOR, MV_PER_E, RESOLUTION_E, expected_threshold, run_deck, run_stub,
+                                  stub_deck)
 
 
 def inside_channel(text, cards):
