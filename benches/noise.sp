@@ -56,6 +56,9 @@ noise v(out) Isig dec 40 1k 100G 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 
+* Write the spectrum referred to the charge source, for the fit of the transient noise sources
+wrdata noise_input.txt inoise_spectrum
+
 * Write every device's output noise over the band for the post script's breakdown
 setplot noise2
 print all > noise_sources.txt

@@ -85,6 +85,55 @@ def integrate_noise(freq, density):
     return math.sqrt(float(np.sum(_segment_power(freq, density))))
 
 
+def band_rms(freq, density, low, high):
+    """Rms value of a noise density from low to high, with the density taken as a power law between points
+    and up to the band's edges, which may lie between points."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
+        raise MeasureError("the spectrum's frequencies and densities differ in length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise MeasureError("the spectrum holds a value that is not finite")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the spectrum's frequencies must be positive and rising")
+    if np.any(density <= 0):
+        raise MeasureError("the spectrum holds a noise density that is not positive")
+    if not freq[0] * (1 - 1e-9) <= low < high <= freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"the band {low:g} to {high:g} Hz is not inside the spectrum, "
+                           f"{freq[0]:g} to {freq[-1]:g} Hz")
+
+    # Add the edges, interpolated on the log-log plot
+    def at(edge):
+        return float(np.exp(np.interp(math.log(edge), np.log(freq), np.log(density))))
+
+    inside = (freq > low) & (freq < high)
+    edges = np.concatenate([[low], freq[inside], [high]])
+    values = np.concatenate([[at(low)], density[inside], [at(high)]])
+    return math.sqrt(float(np.sum(_segment_power(edges, values))))
+
+
+def waveform_rms(time, volts, start):
+    """Rms value of a waveform about its mean from start to its end, integrated over time, so that the
+    time points need not be evenly spaced: (rms, mean)."""
+    time, volts = _waveform(time, volts)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the rms window must start inside the waveform, {time[0]:g} to {time[-1]:g} s, "
+                           f"not at {start:g} s")
+    if np.count_nonzero(time > start) < 100:
+        raise MeasureError(f"the waveform holds {np.count_nonzero(time > start)} points after {start:g} s, "
+                           "too few for an rms value")
+
+    # Integrate the mean and the square about it with the trapezoid rule, from the window's start
+    inside = time > start
+    level = float(np.interp(start, time, volts))
+    time = np.concatenate([[start], time[inside]])
+    volts = np.concatenate([[level], volts[inside]])
+    span = time[-1] - time[0]
+    mean = float(np.trapezoid(volts, time)) / span
+    square = float(np.trapezoid((volts - mean) ** 2, time)) / span
+    return math.sqrt(square), mean
+
+
 def end_decades(freq, density):
     """Shares of the total noise power in the lowest and the highest decade of the spectrum."""
     freq, density = _check_spectrum(freq, density)
@@ -272,6 +321,83 @@ def first_rise(time, hit, start, supply):
             fall = float(np.interp(half, hit[index - 1:index + 1][::-1], time[index - 1:index + 1][::-1]))
             break
     return rise, fall
+
+
+def rising_edges(time, hit, start, supply):
+    """Every time after start at which HIT rises through half the supply, in order."""
+    time, hit = _waveform(time, hit)
+    if supply <= 0:
+        raise MeasureError(f"the supply must be positive, not {supply:g} V")
+    half = supply / 2
+    edges = []
+    for index in range(1, len(time)):
+        if time[index] >= start and hit[index] > half >= hit[index - 1]:
+            edges.append(float(np.interp(half, hit[index - 1:index + 1], time[index - 1:index + 1])))
+    return edges
+
+
+def second_hit(time, hit, first, second, window, supply, low_time):
+    """Whether HIT rises again, after the rising edge of the first charge, within window of the second
+    charge: (1 or 0, time of the first charge's edge). An edge counts only after HIT has been below half
+    the supply for at least low_time, so that chatter on one edge is not taken for a second hit. A first
+    charge that never raises HIT fails."""
+    if not first < second:
+        raise MeasureError(f"the second charge must follow the first, not arrive at {second:g} s after {first:g} s")
+    if not (window > 0 and low_time > 0):
+        raise MeasureError(f"the detection window and the low time must be positive, not {window:g} and {low_time:g} s")
+    time, hit = _waveform(time, hit)
+    if time[-1] < second + window:
+        raise MeasureError(f"the transient ends at {time[-1]:g} s, before the detection window closes at "
+                           f"{second + window:g} s")
+    half = supply / 2
+    if float(np.interp(first, time, hit)) > half:
+        raise MeasureError("HIT is already high when the first charge arrives")
+
+    # Walk the crossings of half the supply after the first charge
+    edges, again, fall = [], 0, None
+    for index in range(1, len(time)):
+        if time[index] < first:
+            continue
+        pair = slice(index - 1, index + 1)
+        if hit[index] > half >= hit[index - 1]:
+            edge = float(np.interp(half, hit[pair], time[pair]))
+            if edges and fall is not None and edge - fall >= low_time and second <= edge <= second + window:
+                again = 1
+            edges.append(edge)
+        elif hit[index] <= half < hit[index - 1]:
+            fall = float(np.interp(half, hit[pair][::-1], time[pair][::-1]))
+    if not edges:
+        raise MeasureError("HIT never rises after the first charge, so the pile-up case was not made")
+    return again, edges[0]
+
+
+def recovery_time(time, volts, charge, band):
+    """Time from the charge until the output is back within band of its level at the charge for good,
+    that is after its last excursion out of the band: (seconds, level at the charge, greatest level
+    after the charge). An output that never leaves the band, or is still outside it at the waveform's end,
+    fails."""
+    time, volts = _waveform(time, volts)
+    if not time[0] < charge < time[-1]:
+        raise MeasureError(f"the charge at {charge:g} s is not inside the waveform, {time[0]:g} to {time[-1]:g} s")
+    if not band > 0:
+        raise MeasureError(f"the recovery band must be positive, not {band:g} V")
+    level = float(np.interp(charge, time, volts))
+
+    # Find the last point outside the band on either side, then where the output crosses back into it
+    after = time >= charge
+    outside = np.flatnonzero(after & (np.abs(volts - level) >= band))
+    if len(outside) == 0:
+        raise MeasureError(f"the output never leaves the band of {band * 1e3:.3g} mV about its level after the "
+                           "charge, so there is nothing to recover from")
+    last = int(outside[-1])
+    if last == len(time) - 1:
+        raise MeasureError(f"the output is not back within {band * 1e3:.3g} mV of its level before the charge "
+                           f"by the end of the waveform, {time[-1]:g} s")
+    edge = level + band if volts[last] > level else level - band
+    pair = slice(last, last + 2)
+    order = np.argsort(volts[pair])
+    crossing = float(np.interp(edge, volts[pair][order], time[pair][order]))
+    return crossing - charge, level, float(volts[after].max())
 
 
 def largest_current_code(rows):

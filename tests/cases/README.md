@@ -29,6 +29,15 @@ The post script tests of `test_benches.py` copy its `noise_sources.txt` and
 `cells.spice` beside the older spectra above, because the post script needs
 them; the breakdown is held to its own total, not to those spectra.
 
+The folder `noise_fit_tt/` holds the output spectrum (`noise_spectrum.txt`),
+the spectrum referred to the charge source (`noise_input.txt`) and the deck
+(`run.sp`) of the `noise` bench at tt on the extracted channel of commit
+f841a60, copied from the run folder of `signoff sim signoff/channel.toml
+noise --corner tt`. `benches/noise_sources.inc` was fitted to it, and
+`test_noise_benches.py` expects a series density of 22.97 nV/rtHz and a
+parallel density of 54.24 fA/rtHz from it, the first within 25 % of a hand
+calculation from the input transistor's and the fold source's gm.
+
 These files were written by hand for `test_noise_sources.py`:
 
 | File | What it holds |
