@@ -5,7 +5,9 @@ The table holds the findings R1 to R10 of the Ometra design review of the plan,
 the cases of the second review that held, the findings F1 to F4 of the review
 of the filtered fold line, the findings of the review of the changed bias
 distribution (filters on three lines, small sources at ``IN``, the noise band
-to 100 GHz), and the cases found while building the channel. Each row gives the fix made
+to 100 GHz), the findings of the review of the transient noise sources and
+their benches (marked "Noise review"), and the cases found while building the
+channel. Each row gives the fix made
 or planned and the test or run that covers it, or says that the part is not built
 yet. Figures name the command that produced them.
 
@@ -25,11 +27,17 @@ yet. Figures name the command that produced them.
      - In ``noise``, ``pulse`` and ``leakage`` the series trnoise source sits
        between the detector node and ``IN`` and the parallel one from ``IN``
        to ground, both with amplitude and time step zero, which ngspice treats
-       as no source. ``threshold``, ``fire`` and ``injection_check`` do
-       the same; ``tot`` is not built yet and must do the same.
+       as no source. ``threshold``, ``fire``, ``supply_step`` and
+       ``injection_check`` do the same; ``tot`` is not built yet and must do
+       the same. ``noise_check``, ``timewalk`` and ``pileup`` run the sources
+       at the levels fitted to .noise at tt, drawn by ``trrandom`` with the
+       run's seed, so their figures repeat as well (row on ``trnoise``
+       below).
      - ``test_noise_free_benches_repeat`` in ``tests/test_benches.py`` runs
        ``noise``, ``pulse`` and ``leakage`` twice on the extracted channel at
-       tt and requires equal figures.
+       tt and requires equal figures, and ``test_noisy_bench_repeats`` in
+       ``tests/test_noise_benches.py`` does the same for ``timewalk`` with
+       its noise on.
    * - R2. If the 10 nA leakage flows through the Krummenacher pair, the output
        moves by 2nUT·atanh(IL/IK), 20 to 44 mV at ss and 85 C for a 20 to 40 nA
        tail.
@@ -377,9 +385,11 @@ yet. Figures name the command that produced them.
        The gain stage was first a wide 4 um by 0.5 um NMOS and is now 2 um by
        1 um (row below on the fast-and-hot crossing). With the threshold step
        of 16.6 mV, 1500 e- fires 81 to 107 ns after the charge (110 to 142 ns
-       at 25.7 mV with the first gain stage). The stretch row ``fire_delay``
-       (25 ns) will be missed, and the threshold step is set from the
-       transient threshold.
+       at 25.7 mV with the first gain stage). The threshold step is set from
+       the transient threshold. The ``timewalk`` bench, with the noise
+       sources on, gives 82.5 to 111.4 ns at the five corners against the
+       25 ns of the stretch row ``fire_delay``, which stays missed (row on
+       the discriminator's speed below).
      - Own rows ``fire_1500`` and ``quiet_500``. The ``fire`` bench prints
        the delay and the time over threshold.
    * - At fast devices, 85 C and 1.08 V the supply search found a code whose
@@ -431,7 +441,8 @@ yet. Figures name the command that produced them.
        earlier in the rise of larger pulses and moved the slowest peak at ss
        to 49.8 ns. The discriminator's speed is to be taken up with the
        time-walk bench, whose stretch row asks for 25 ns from charge to
-       ``HIT``; 1500 e- now takes 81 to 107 ns.
+       ``HIT``; 1500 e- takes 82.5 to 111.4 ns there (row on the
+       discriminator's speed below).
      - Stretch row ``threshold_nominal`` (the sample without mismatch at
        every corner, 975.6 to 1016.6 e-) and the row ``peaking_time``.
    * - At ss, 85 C and 1.08 V with the MIM capacitors at bcs the slowest
@@ -447,7 +458,7 @@ yet. Figures name the command that produced them.
        crossing). Taking the 3.4 fF between ``HIT`` and the pair's tail node
        out of copies of the extracted run folders gave 50.1 and 49.1 ns, so
        the pair's own switching is most of it. The discriminator's kick on
-       ``OUT`` and its speed are to be reworked together with the time-walk
+       ``OUT`` and its speed were not reworked with the time-walk
        bench.
      - ``doc/crossings.md``; own pending row ``ometra:crossing:peaking_hot``.
    * - At fast devices, 85 C and 1.08 V the trip point at code 8 moved 21 mV
@@ -468,3 +479,137 @@ yet. Figures name the command that produced them.
        mirror's W/L) centred the trip but raised the threshold at tt to
        1192 e-, 1 um by 2 um to 1128 e-, and the chosen size gave 1022 e-.
      - ``doc/crossings.md``; the stretch row ``threshold_nominal``.
+   * - A bench with ngspice's ``trnoise`` gives another waveform on every
+       run. ngspice 45 seeds the generator of ``trnoise`` from the process
+       id, and neither ``.option seed`` nor ``set rndseed`` in
+       ``.spiceinit`` makes it repeat (two runs of one deck differed from
+       the first time point on), so a row on a noisy figure would pass or
+       fail at random.
+     - High
+     - The noisy benches draw their sources with ``trrandom``, which follows
+       the run's ``.option seed`` (two runs of one deck equal). Each source
+       holds a Gaussian value for 2 ns, and ``benches/fit_noise_sources.py``
+       fits their white levels to the ``noise`` bench at tt: 22.97 nV/rtHz
+       in series and 54.24 fA/rtHz in parallel.
+     - ``test_noisy_bench_repeats`` and ``test_sources_against_ngspice`` in
+       ``tests/test_noise_benches.py``.
+   * - A ``trrandom`` current source gives about 1.5 % of its amplitude in
+       ngspice 45 (1 A asked, 14.8 mA rms on 1 Ohm; 1 nA asked, 4.2 pA rms on
+       1 MOhm), while a ``trrandom`` voltage source gives its own. The first
+       ``noise_check`` run read 29 % low, because the parallel noise was
+       missing below 3 MHz.
+     - High
+     - The parallel source is a ``trrandom`` voltage on a node of its own,
+       ``NPAR``, that drives a 1 nS transconductance into ``IN``. The check
+       then read 0.29 %.
+     - Row ``trnoise_check`` at tt, and ``test_sources_against_ngspice``,
+       which runs the benches' source lines alone and holds each density to
+       the fit within 10 %.
+   * - A noise step of the sources and the charge's edge at 100 ns fall on one
+       time point, which ngspice records twice, and the firing measures
+       refuse a waveform whose times do not rise (the first ``timewalk``
+       run).
+     - Low
+     - The noisy benches write their waveforms after ``linearize``, on the
+       transient's grid (0.1 ns, and 1 ns for the 12 us run of ``pileup``).
+     - The ``timewalk`` and ``pileup`` benches at five corners.
+       ``ometra.measure`` still refuses times that do not rise.
+   * - The discriminator is too slow for the stretch row ``fire_delay``:
+       1500 e- fires ``HIT`` 82.5 to 111.4 ns after the charge with the noise
+       sources on, against 25 ns. At tt ``OUT`` crosses the static trip point
+       7.4 ns after the charge, and the rest is the discriminator. Its
+       high-impedance node ``PRE_VTH`` must climb from 81 mV to about 200 mV,
+       at about 3 mV/ns for 1500 e- and at most 7 mV/ns for 10000 e-.
+     - Low
+     - None in this release. On copies of the run folder at tt (charge at
+       100 ns), twice the
+       discriminator line gave 59.4 ns and four times 39.1 ns. Four times
+       would add about 1.5 uA, past the 0.97 uA that the current row leaves
+       at the fast-and-hot crossing, and it moved the CSA's peak for 1500 e-
+       from 20 to 46 ns. A faster discriminator needs a first node that swings
+       less, or positive feedback, traded against the peaking time and the
+       threshold spread.
+     - Stretch row ``fire_delay`` at five corners (missed; it gates nothing),
+       and the README's section on time walk.
+   * - The stretch row's 800 e- lies below the 1000 e- operating threshold, so
+       at the operating setting ``second_hit`` would read 0 whether or not
+       the front end could see a second hit.
+     - Medium
+     - The ``pileup`` bench sets the step to 8.8 mV, which puts the sample
+       without mismatch at 600.6 e- at tt, and first shows that an isolated
+       800 e- charge fires there. ``second_hit`` then reads 0 at every corner,
+       as a time-over-threshold front end must: ``HIT`` stays high for 2.89 to
+       3.32 us after 40000 e-.
+     - Own row ``pileup_isolated`` at five corners, the stretch row
+       ``pileup``, and the datasheet's pile-up section. The discharge
+       current that the time over threshold implies (2.24 nA at tt) is held
+       to half the model's Krummenacher tail (2.59 nA) by
+       ``test_discharge_from_time_over_threshold``.
+   * - A static transient of 10 us estimates the rms with a scatter of 5.6 %
+       (one standard deviation, computed from the spectrum), so the 0.29 %
+       that ``noise_check`` reads is partly the luck of the seed.
+     - Low
+     - The post script prints ``window_scatter_pct`` beside the figure. The
+       20 % row lies 3.5 standard deviations away. A scatter of 2 % would take
+       80 us of transient, about 4 minutes on one thread.
+     - Row ``trnoise_check`` at tt.
+   * - Noise review, finding 1. ``second_hit`` judged within 25 ns of the
+       second charge can only read 1 by a glitch: ``HIT`` is high for about
+       3 us after 40000 e-, and even a front end that recovered at once would
+       not fire on 800 e- within 25 ns, because the discriminator takes over
+       100 ns. Chatter on the first hit's edge would also count as a second
+       hit.
+     - High
+     - The second charge counts as detected if ``HIT`` rises again within the
+       time that an isolated 800 e- charge of the same run takes to fire, plus
+       50 ns (154 to 187 ns over the corners), and only after ``HIT`` has
+       been low for 5 ns. The row reads 0 at every corner.
+     - The ``pileup`` bench at five corners, and the cases of
+       ``tests/test_transient_noise.py`` just inside and outside the window
+       and the low time.
+   * - Noise review, finding 2. The sources start at 0 s, and at 100 ns the
+       CSA's output noise is about 86 % of its steady value (76 % for the
+       parallel part, whose integration is slow), so a charge at 100 ns sees
+       about 99 e- instead of 115 e-.
+     - Medium
+     - ``timewalk`` and ``pileup`` charge at 1 us and print the rms of ``OUT``
+       over the 500 ns before the charge: 2.96 mV at tt, against 2.95 mV of
+       .noise over its whole band.
+     - The figures ``lead_rms_<charge>_mv`` and ``lead_rms_mv`` at five
+       corners.
+   * - Noise review, finding 3. The check holds the total rms only, and in a
+       two-pole model of the CSA a doubled series power raises it by 19 %, a
+       halved series power lowers it by 11 % and a halved parallel power by
+       16 %, all within the 20 % row.
+     - Medium
+     - The row stays on the total, as the specification words it. Each source
+       is held on its own elsewhere: the fit refuses a spectrum when a decade
+       with 5 % or more of the output power is off by more than 15 %
+       (0.1 to 1 MHz carries the parallel source, 10 to 100 MHz the series
+       one); ``test_sources_against_ngspice`` holds each source's density in
+       ngspice to the fit within 10 % and requires the same source lines in
+       the three noisy decks; ``test_series_level_against_hand_calculation``
+       holds the series density to 4kT (1/gm_in + gm_fold/gm_in^2) within
+       25 %.
+     - The tests named, in ``tests/test_noise_benches.py`` and
+       ``tests/test_transient_noise.py``.
+   * - Noise review, finding 4. ``fire_delay_ns`` is one draw of the noise,
+       and the same draw at every corner; for an ideal comparator the
+       crossing jitters by about 2.1 ns rms, and the noise also changes the
+       overdrive.
+     - Medium
+     - The figure stays one draw, as the specification asks for the delay
+       with noise, and the ``fire`` bench prints the delay without noise
+       beside it. Twenty draws at tt on copies of the run folder, with the
+       noise sequence delayed in steps of 37 ns, gave 96.7 ns on average with
+       a standard deviation of 6.8 ns (88.9 to 112.1 ns), against 96.0 ns
+       without noise. The row is missed by a factor of 3.3 to 4.5 either way.
+     - Stretch row ``fire_delay`` and the README's section on time walk.
+   * - Noise review, finding 5. The sources are fitted and checked at tt only,
+       and the series noise of a device in weak inversion scales with absolute
+       temperature, 1.19 times at 85 C.
+     - Low
+     - The own stretch row ``trnoise_check_corners`` runs the check at every
+       corner with the sources of tt: -7.1 % at ss and +13.8 % at ff, within
+       1 % at sf and fs. The benches keep the tt sources at every corner.
+     - Stretch row ``trnoise_check_corners`` at five corners.

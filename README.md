@@ -13,10 +13,11 @@ own gm/ID tables, draws the complete channel (CSA, discriminator, trim DAC and
 injection) and the column base with its bias-line filters, and measures them
 after extraction against the specification's rows for noise, pulse shape,
 leakage, supply current and the sizing model's accuracy, and against the
-project's own rows for firing, injection and supply steps. Every one of those
-rows is met at the five corners. The threshold-dispersion bench, the transient
-noise sources, the pixel, the matrices and the hand-over views are not built
-yet, and every part that is missing stands in `signoff/pending`.
+project's own rows for firing, injection and supply steps. It trims the
+threshold over 40 mismatch samples, and its transient benches carry noise
+sources fitted to .noise. Every one of those binding rows is met at the five
+corners. The pixel, the matrices and the hand-over views are not built yet,
+and every part that is missing stands in `signoff/pending`.
 
 ## Setting up a machine
 
@@ -66,6 +67,7 @@ CI prints at the end of every run.
 | `signoff run signoff/channel.toml` | signs off the channel and its column base |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | runs one bench on the extracted netlists while you design (add `--schematic` for the schematic) |
 | `signoff sim signoff/crossings.toml BENCH` | runs one bench at the corner crossings, outside CI |
+| `python3 benches/fit_noise_sources.py` | fits the transient noise sources to the `noise` bench's run at tt and rewrites `benches/noise_sources.inc` |
 
 ## The CSA
 
@@ -629,10 +631,13 @@ therefore a pulse of N x 1.602e-19 C over 1 ns, and the CSA output rises. The
 pulse starts 20 ns into the transient.
 
 The transient noise sources sit at the CSA input, a series voltage source from
-`DET` to `IN` and a parallel current source from `IN` to ground. In every bench
-so far their amplitude and time step are zero, which ngspice treats as no
-source, because these figures are mean responses. Note that
-`signoff` still lists these decks as "decks with trnoise".
+`DET` to `IN` and a parallel current from `IN` to ground. The benches
+`noise_check`, `timewalk` and `pileup` run them at the levels fitted to .noise
+(see the section on transient noise below). In `noise` (its gain pulse),
+`pulse`, `threshold`, `fire`, `leakage`, `supply_step` and `injection_check`
+they stay at zero amplitude and time step, which ngspice treats as no source,
+because those figures are mean responses. Note that `signoff` still lists
+these zero sources as "decks with trnoise".
 
 | Bench | Figures | Method |
 |---|---|---|
@@ -646,6 +651,9 @@ source, because these figures are mean responses. Note that
 | `trip_sweep` | `trip_code_<code>`, `baseline_offset_mv` | an operating point, then a DC sweep of `VTH` at each of the 16 codes; run with `--samples` on the schematic, outside `signoff run` |
 | `threshold` | `threshold_e`, `threshold_untrimmed_e`, `threshold_delay_ns`, `code`, `static_threshold_mv`, `trip_code_<code>`, `baseline_offset_mv`, `threshold_step_mv` | one mismatch sample a run: one DC sweep over the 16 codes with `VTH` on a servo that holds `HIT` at half the supply, the code whose trip point is nearest `VREF`, then ten transients of 420 ns bisecting the charge from 0 to 3000 e- at that code and ten more at code 8 (see the section on threshold and trim) |
 | `supply_step` | `supply_step_e_per_mv`, `pixel_step_e_per_mv`, their signed values, `gain_uv_per_e` | three transients of 350 ns: a 200 e- pulse for the gain, then a 10 mV step with a 1 ns edge on `VDDA` and `VCOL` together, then on `VDDA` alone |
+| `noise_check` | `trnoise_error_pct`, its signed value, `transient_rms_mv`, `noise_rms_mv`, `band_low_khz`, `band_high_mhz`, `window_scatter_pct` | .noise at `OUT`, then a transient of 11 us with the noise sources on and no charge; the rms of `OUT` about its mean from 1 to 11 us against .noise integrated from 100 kHz to 250 MHz |
+| `timewalk` | `fire_delay_ns`, `fire_delay_10000_ns`, `time_walk_ns`, `fired_<charge>`, `lead_rms_<charge>_mv` | two transients of 1.35 us with the noise sources on, at trim code 8 and the operating threshold: 1500 e- and 10000 e- arriving at 1 us, judged by the rule of a charged pixel in a window that opens at 0.95 us |
+| `pileup` | `second_hit`, `detect_window_ns`, `isolated_fired`, `isolated_delay_ns`, `first_delay_ns`, `hit_at_second_v`, `lead_rms_mv`, `tot_40000_ns`, `recovery_ns`, `out_peak_v`, `out_baseline_v` | threshold set for 600 e-; with the noise sources on, 800 e- alone at 1 us, then 40000 e- at 1 us and 800 e- 25 ns later (transients of 1.5 us); without noise, 40000 e- alone (13 us) |
 
 The post scripts `benches/noise_post.py`, `benches/pulse_post.py`,
 `benches/supply_step_post.py`, `benches/supply_post.py` and `benches/fire_post.py`
@@ -755,6 +763,176 @@ own output conductance added 3.2 %, the lift of `VBP_FOLD` through its
 gate-source capacitance took about 3 %, and the other paths from `VDDA` about
 2 %. The larger gap on the committed channel was not taken apart.
 
+## Transient noise, time walk and pile-up
+
+ngspice does not simulate the noise of the devices in a transient, so the
+transient benches add it at the CSA input as two sources that stand for all of
+the channel's noise: a series voltage between the detector node `DET` and `IN`,
+and a parallel current from `IN` to ground. This section tells you how their
+levels are set, how they are checked, and what the two stretch benches that
+need them measure. The figures come from `signoff run signoff/channel.toml` on
+commit 3837d31.
+
+### The noise sources
+
+`python3 benches/fit_noise_sources.py` reads the run folder of the `noise`
+bench at tt (`signoff sim signoff/channel.toml noise --corner tt` writes it)
+and writes `benches/noise_sources.inc`, which the noisy benches include. The
+bench writes the output spectrum and the spectrum referred to its charge
+source (`inoise_spectrum`, in A/rtHz). The series source drives only the
+detector capacitance, so together the two sources give an input-referred
+density of S_par + (2 pi f C_det)^2 S_ser. The script fits the two white levels
+to the referred spectrum from 10 kHz to 250 MHz by least squares on the
+relative error, each point weighted by its share of the output power per unit
+of log frequency, and then holds every decade that carries 5 % or more of the
+band's output power to within 15 %. A spectrum that two white levels cannot
+describe is refused with a message that asks for a 1/f corner, and no file is
+written.
+
+| Fitted to the `noise` bench at tt | Value |
+|---|---|
+| series source, between `DET` and `IN` | 22.97 nV/rtHz |
+| parallel source, from `IN` to ground | 54.24 fA/rtHz |
+| value held for | 2 ns, so the sources reach to 250 MHz |
+| output rms from 10 kHz to 250 MHz, fitted against .noise | 2.867 against 2.882 mV |
+
+| Decade | 10 to 100 kHz | 0.1 to 1 MHz | 1 to 10 MHz | 10 to 100 MHz | 100 to 250 MHz |
+|---|---|---|---|---|---|
+| share of the output power | 3.6 % | 25.1 % | 44.4 % | 25.3 % | 1.6 % |
+| fitted against measured power | 0.670 | 0.972 | 1.040 | 0.990 | 0.574 |
+
+No 1/f corner is needed. A parallel 1/f term, fitted the same way, raised the
+lowest decade to 1.33 times its power and moved the band's rms by 0.2 %
+(a scratch fit from 50 kHz to 500 MHz, not part of the project). The
+input-referred spectrum rises below 10 kHz, but that region holds 0.45 % of
+the output power.
+
+Each source holds a Gaussian value for 2 ns, drawn by ngspice's `trrandom`, so
+its one-sided density is 2 sigma^2 times 2 ns up to about 100 MHz and falls as
+sinc^2 above. The benches use `trrandom` and not `trnoise`, for two reasons
+found while building them. ngspice 45 seeds the generator of `trnoise` from the
+process id, and neither `.option seed` nor `rndseed` in `.spiceinit` makes a
+`trnoise` waveform repeat, so a bench with `trnoise` gives another figure on
+every run. `trrandom` follows the run's `.option seed`, which `signoff` sets,
+so every noisy figure repeats exactly. A `trrandom` current source, however,
+does not give its amplitude in ngspice 45: about 1.5 % of it in a scratch deck
+of a 1 nA source on 1 MOhm, and a constant value in a deck of the reviewer of
+this part. The parallel source is therefore a `trrandom` voltage on a node of
+its own, `NPAR`, that drives a 1 nS transconductance into `IN`.
+`test_sources_against_ngspice` in `tests/test_noise_benches.py` runs the
+benches' source lines alone in ngspice and holds their densities to the fit
+within 10 % (0.1 % and 0.2 % of the density today).
+
+The source levels are fitted at tt and used at every corner. When you change
+the channel, run the `noise` bench at tt and the fit script again, and commit
+the include file with the spectra in `tests/cases/noise_fit_tt/`, which
+`test_committed_sources_follow_the_recorded_run` compares with it.
+
+### The check on a static case
+
+The `noise_check` bench runs .noise and then a transient of 11 us with the
+noise sources on and no charge. Its post script takes the rms of `OUT` about
+its mean from 1 us, after the sources have settled the CSA, to 11 us, and
+integrates .noise of the same run over the band that this transient resolves,
+from 1/(10 us) = 100 kHz to 1/(2 x 2 ns) = 250 MHz. The row `trnoise_check`
+holds the two within 20 % at tt.
+
+| Figure at tt | Value |
+|---|---|
+| transient rms of `OUT`, 1 to 11 us | 2.8212 mV |
+| .noise rms, 100 kHz to 250 MHz | 2.8294 mV |
+| `trnoise_error_pct` | 0.29 % |
+| scatter of the rms of a 10 us window (one standard deviation) | 5.6 % |
+
+The same check at every corner, with the sources fitted at tt, is the stretch
+row `trnoise_check_corners`. It shows how far the tt sources stand for the
+channel's noise elsewhere: 13.8 % too much noise at ff and 7.1 % too little at
+ss.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| transient rms (mV) | 2.8212 | 2.7042 | 3.0356 | 2.8285 | 2.8199 |
+| .noise rms, 100 kHz to 250 MHz (mV) | 2.8294 | 2.9104 | 2.6678 | 2.8142 | 2.8461 |
+| error (%) | -0.29 | -7.09 | +13.79 | +0.51 | -0.92 |
+| scatter of the window (%) | 5.6 | 6.5 | 4.7 | 5.7 | 5.6 |
+
+The scatter is the standard deviation that a window of this length gives the
+rms of Gaussian noise with this spectrum, computed from the spectrum by the
+post script. The 0.29 % is therefore partly luck of the fixed seed: on
+another seed the check would read within about 11 % in 95 cases of 100
+without any change of the sources. A window long enough to bring the scatter
+to 2 % would take about 80 us of transient, about 4 minutes on one thread,
+against 34 s today.
+
+### Time walk
+
+The `timewalk` bench injects 1500 e- and 10000 e- at trim code 8 with the
+threshold step of the operating threshold, 16.6 mV, and the noise sources on.
+The charge arrives 1 us into the transient, once the sources have brought the
+CSA's noise to its steady level (at 100 ns it is about 86 % of it, a finding
+of the review of this part), and the bench prints the rms of `OUT` over the
+500 ns before the charge, 2.96 mV at tt. The stretch row `fire_delay` asks for
+`HIT` within 25 ns of the charge.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 1500 e- to `HIT`, stretch row `fire_delay` (ns) | 99.2 | 111.4 | 82.5 | 103.3 | 95.2 |
+| 10000 e- to `HIT` (ns) | 57.7 | 60.0 | 54.1 | 59.3 | 56.0 |
+| time walk from 10000 to 1500 e- (ns) | 41.5 | 51.4 | 28.4 | 44.0 | 39.1 |
+| 1500 e- to `HIT` without noise, `fire` bench (ns) | 96.0 | 106.8 | 80.9 | 100.3 | 91.6 |
+| rms of `OUT` before the charge (mV) | 2.96 | 2.66 | 3.35 | 2.97 | 2.96 |
+
+The stretch row is missed at every corner, by a factor of 3.3 to 4.5. The CSA is
+not what is slow: at tt a 1500 e- charge takes `OUT` past the static trip
+point, 16.5 mV above the baseline, 7.4 ns after the charge, and 10000 e- takes
+it there in 2.4 ns. The delay is the discriminator's. At rest the
+pre-amplifier's high-impedance output `PRE_VTH` sits at 81 mV, and the gain
+stage trips only when it has risen to about 200 mV. The pair's 400 nA tail,
+less what a small overdrive unbalances, charges that node by about 3 mV/ns for
+1500 e- and at most 7 mV/ns for 10000 e-, so `HIT` rises 54 to 87 ns after
+`OUT` has crossed the threshold (copies of the run folder at tt of the bench's
+first version, which charged at 100 ns, with the inner nodes written out).
+With the discriminator line doubled (`IREF_DISC` 340 nA) 1500 e- fired after
+59.4 ns, and with it quadrupled after 39.1 ns. The discriminator draws about
+0.5 uA today (3.540 uA of analog current at tt at the code that draws least,
+in the sign-off status below, less 2.919 uA for the CSA alone in the sizing
+table and about 0.1 uA for the trim DAC's fixed branch), so the fourfold line
+would add about 1.5 uA, past the 0.97 uA that the current row leaves at the
+fast-and-hot crossing (4.03 uA). The fourfold case also moved the CSA's peak
+for 1500 e- from 20 to 46 ns through the pair's kick on `OUT` (copies of the
+run folder, the threshold step unchanged). Reaching 25 ns needs a discriminator
+whose first node swings far less, or positive feedback, and it must be traded
+against the peaking time and the threshold spread, which the present pair
+holds with little margin. The stretch row gates nothing, and it stays missed
+in this release.
+
+The figure of the row is one draw of the noise, and the seed, with it the
+noise waveform at the input, is the same at every corner. To see how much the
+draw moves it, the bench was run 20 times at tt on copies of the run folder
+with the noise sequence delayed by 0, 37, ..., 703 ns (so that it still ran
+300 ns or more before the charge): 1500 e- fired after 96.7 ns on average,
+with a standard deviation of 6.8 ns, from 88.9 to 112.1 ns, against 96.0 ns
+without noise. Neighbouring draws overlap in time, so they are not fully
+independent.
+
+### Pile-up
+
+The `pileup` bench injects 40000 e- and, 25 ns later, 800 e-, with the
+threshold set for 600 e- and the noise sources on, and prints `second_hit`.
+The second charge counts as detected if `HIT` rises a second time, after
+having been low for 5 ns, no later than an isolated 800 e- charge takes to
+fire plus 50 ns (154 to 187 ns over the corners). The window is not 25 ns,
+because the discriminator needs 104 to 137 ns for an isolated 800 e- charge,
+so a 25 ns window would miss a second hit even in a front end that recovered
+at once. `second_hit` reads 0 at every corner, which is the expected result
+of a time-over-threshold front end: `HIT` stays high for about 3 us after
+40000 e-, and the second charge only adds to that time. The stretch row
+`pileup` gates nothing. The project's row `pileup_isolated` requires that an
+isolated 800 e- charge fires at the bench's setting, so that the 0 means what
+it says. The analysis and the
+figures per corner are in the datasheet's pile-up section,
+`doc/datasheet/pileup.md`.
+
 ## Sign-off status
 
 `signoff run signoff/channel.toml` ends in `SIGNOFF OPEN`. DRC, LVS and
@@ -765,7 +943,8 @@ threshold rows over 40 mismatch samples at tt. The rows that stand in
 below come from that run on commit e14c96b
 (`build/signoff/channel/spec/values.csv` and the post scripts' logs). The run on
 commit 31b4b3f, which changed only the threshold bench's search, gave the same
-figures.
+figures, and so did the run on commit 3837d31, which added the transient noise
+benches and their rows (`.ci/run` on a clean clone, two cores).
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -783,9 +962,16 @@ figures.
 | 500 e- stays quiet, own row `quiet_500` | 0 | 0 | 0 | 0 | 0 | 0 |
 | injection against an ideal pulse (%), own row, tt only | -5 to 5 | 4.37 | | | | |
 | threshold of the sample without mismatch (e-), own stretch row | 900 to 1100 | 999.0 | 975.6 | 1004.9 | 1016.6 | 981.4 |
+| transient noise against .noise (%), tt only | at most 20 | 0.29 | | | | |
+| isolated 800 e- fires at the pile-up setting, own row `pileup_isolated` | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1500 e- to `HIT` with noise (ns), stretch row `fire_delay` | at most 25 | 99.2 | 111.4 | 82.5 | 103.3 | 95.2 |
+| transient noise against .noise (%), stretch row `trnoise_check_corners` | at most 20 | 0.29 | 7.09 | 13.79 | 0.51 | 0.92 |
+| 800 e- seen 25 ns after 40000 e-, stretch row `pileup` | 1 | 0 | 0 | 0 | 0 | 0 |
 
-The stretch row `enc_stretch` (at most 100 e-) is missed at every corner but
-ff, and the stretch row `injection_check_corners`, which holds the injection
+The stretch rows `fire_delay` and `pileup` are missed at every corner (see
+the section on transient noise, time walk and pile-up). The stretch row
+`enc_stretch` (at most 100 e-) is missed at every corner but ff, and the
+stretch row `injection_check_corners`, which holds the injection
 comparison at every corner, is missed at ss (13.9 %) and ff (-5.19 %). The
 bench computes its `VCAL` step from the typical MIM capacitance, and the kit's
 MIM corners move the capacitance by 10 % at ss and ff while the CSA's gain moves
@@ -855,21 +1041,27 @@ section on threshold and trim).
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone of commit c64619e, held to two cores with
-`taskset -c 0,1` and run with an empty `HOME`, took 2271 s, 37.9 minutes. The
-plan's budget is 60 minutes on two cores, and the issue that added the
-threshold bench asked for less than 45. The commit after it changed only the
-discriminator's gain stage and the threshold step, which leave the number of
-simulations as it was. The table gives the stages of that run and the
-simulations in each.
+A whole `.ci/run` on a fresh clone of commit 3837d31, held to two cores with
+`taskset -c 0,1` and run with an empty `HOME`, took 2415 s, 40.3 minutes. The
+plan's budget is 60 minutes on two cores, and the 2x2 and 4x4 matrices are
+still to come, which the plan estimates at 4 and 10 minutes. The table gives
+the stages of that run and the simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
 | install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 6 cells drawn, 2 layouts checked | about 20 s (the total less the stages below) |
-| pytest | 512 tests, of which the repeat test runs `noise`, `pulse` and `leakage` twice at tt (26 transients), the hand check runs `supply_step` at tt (3 transients), three tests run `ometra size` whole, and `tests/test_threshold.py` runs the threshold bench 11 times on stub cells | 299 s |
-| `channel` DRC, LVS and extraction | 5 cells | 18 s, beside the spec |
-| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns) and `injection_check` (2 transients of 3.2 us), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V; `threshold` for 40 mismatch samples at tt and the sample without mismatch at the 5 corners, 45 runs | 1121 s |
-| `channel` faults | 5 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule, and `trim_msb_open_dispersion` runs `threshold` for the 40 samples again | 831 s |
+| pytest | 590 tests, of which the repeat tests run `noise`, `pulse` and `leakage` twice at tt (26 transients) and `timewalk` twice (4 noisy transients of 1.35 us), the hand checks run `supply_step` (3 transients), `fire` (2 transients) and `pileup` (3 transients) at tt, one test runs the noise sources alone in ngspice (200 us of two sources), three tests run `ometra size` whole, and `tests/test_threshold.py` runs the threshold bench 11 times on stub cells | 332 s |
+| `channel` DRC, LVS and extraction | 5 cells | 19 s, beside the spec |
+| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `noise_check` (.noise and a noisy transient of 11 us), `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns), `injection_check` (2 transients of 3.2 us), `timewalk` (2 noisy transients of 1.35 us) and `pileup` (2 noisy transients of 1.5 and 1.6 us, one of 13 us without noise), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V; `threshold` for 40 mismatch samples at tt and the sample without mismatch at the 5 corners, 45 runs | 1247 s |
+| `channel` faults | 5 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule, and `trim_msb_open_dispersion` runs `threshold` for the 40 samples again | 816 s |
+
+The three noisy benches are cheap beside the threshold bench. On one thread at
+tt, `noise_check` took 33.6 s, `timewalk` 12.4 s and `pileup` 28.0 s
+(`signoff sim signoff/channel.toml BENCH --corner tt`, commit 3837d31), about
+370 s of one thread over the five corners of all three, and the spec stage
+went from 1121 s on commit c64619e to 1247 s on commit 3837d31. A noise
+step of 2 ns makes ngspice take about four time points a step on the
+extracted channel, so a noisy transient costs about 3 s a microsecond.
 
 The threshold bench's cost follows from its runs. One sample took 26.2 s on
 one thread on commit c64619e and 27.3 s on commit e14c96b when its code was not
@@ -878,8 +1070,8 @@ transients), so a transient takes about 1.3 s. A pass of 40 samples and the
 five corners is about 1040 s of one thread, 520 s on two cores, and took the
 spec stage from 464 s to 1121 s. The fault's 40 samples run again; signoff runs
 each fault with one job, so they run one after another, beside the other
-faults, and set the faults stage's 831 s. Together the bench and its fault
-added 1308 s to the run on two cores.
+faults, and set the faults stage's 816 s. Together the bench and its fault
+added 1308 s to the run on two cores (commit c64619e).
 
 ## Repository layout
 
@@ -889,7 +1081,7 @@ added 1308 s to the run on two cores.
 | `design/` | the committed sizing, `channel.toml`, written by `make size` |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `doc/` | the design review table, the user guide's CSA noise section (`csa_noise.md`), the corner crossings, and the user guide's figures with the scripts that draw them and the tables that they read (`doc/figures/`) |
+| `doc/` | the design review table, the user guide's CSA noise section (`csa_noise.md`), the corner crossings, the datasheet's sections written by hand (`doc/datasheet/`), and the user guide's figures with the scripts that draw them and the tables that they read (`doc/figures/`) |
 | `tests/` | pytest files, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for fault patches |
 
 Build products go to `build/`, which is never committed.

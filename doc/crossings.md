@@ -12,6 +12,8 @@ signoff sim signoff/crossings.toml noise
 signoff sim signoff/crossings.toml pulse
 signoff sim signoff/crossings.toml supply_step
 signoff sim signoff/crossings.toml threshold --samples 0
+signoff sim signoff/crossings.toml timewalk
+signoff sim signoff/crossings.toml pileup
 ```
 
 which simulate the extracted netlists of `channel` and `column_bias`. The tables
@@ -125,3 +127,20 @@ mirror's W/L) trips nearer the mirror's balance. Code 10 leaves five codes,
 about 750 e-, above the sample without mismatch at this crossing, 2.6 times
 the untrimmed spread of 284.7 e- rms at tt, so about one sample in 200 would
 run out of range there if the spread were the same.
+
+## Time walk and pile-up
+
+The two benches with the transient noise sources were run at the crossings on
+the design of commit e14c96b with the benches of commit 3837d31. The sources keep
+their levels fitted at tt. An isolated 800 e- charge fires at the pile-up
+bench's setting of 600 e- at every crossing, so the project's row
+`pileup_isolated` holds there too, and `second_hit` reads 0 at every crossing.
+
+| Figure | typical | slow and cold | fast and hot at low supply | ff, MIM wcs | ss, MIM bcs |
+|---|---|---|---|---|---|
+| 1500 e- to `HIT` (ns) | 99.2 | 117.9 | 81.3 | 93.5 | 101.4 |
+| 10000 e- to `HIT` (ns) | 57.7 | 65.5 | 51.4 | 54.4 | 59.8 |
+| isolated 800 e- fires, delay (ns) | 1, 125.3 | 1, 190.5 | 1, 78.6 | 1, 123.3 | 1, 122.4 |
+| `second_hit` | 0 | 0 | 0 | 0 | 0 |
+| time over threshold of 40000 e- (us) | 3.10 | 3.26 | 2.55 | 2.92 | 3.27 |
+| back within 10 mV of the baseline (us) | 2.84 | 3.00 | 2.19 | 2.70 | 2.95 |
