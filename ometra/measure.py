@@ -323,17 +323,22 @@ def first_rise(time, hit, start, supply):
     return rise, fall
 
 
-def rising_edges(time, hit, start, supply):
-    """Every time after start at which HIT rises through half the supply, in order."""
+def crossings(time, hit, start, supply):
+    """Every time after start at which HIT crosses half the supply, in order, as (time, rising) pairs."""
     time, hit = _waveform(time, hit)
     if supply <= 0:
         raise MeasureError(f"the supply must be positive, not {supply:g} V")
     half = supply / 2
-    edges = []
+    found = []
     for index in range(1, len(time)):
-        if time[index] >= start and hit[index] > half >= hit[index - 1]:
-            edges.append(float(np.interp(half, hit[index - 1:index + 1], time[index - 1:index + 1])))
-    return edges
+        if time[index] < start:
+            continue
+        pair = slice(index - 1, index + 1)
+        if hit[index] > half >= hit[index - 1]:
+            found.append((float(np.interp(half, hit[pair], time[pair])), True))
+        elif hit[index] <= half < hit[index - 1]:
+            found.append((float(np.interp(half, hit[pair][::-1], time[pair][::-1])), False))
+    return found
 
 
 def second_hit(time, hit, first, second, window, supply, low_time):
@@ -349,23 +354,18 @@ def second_hit(time, hit, first, second, window, supply, low_time):
     if time[-1] < second + window:
         raise MeasureError(f"the transient ends at {time[-1]:g} s, before the detection window closes at "
                            f"{second + window:g} s")
-    half = supply / 2
-    if float(np.interp(first, time, hit)) > half:
+    if float(np.interp(first, time, hit)) > supply / 2:
         raise MeasureError("HIT is already high when the first charge arrives")
 
-    # Walk the crossings of half the supply after the first charge
+    # Count a later rising edge only after a long enough low
     edges, again, fall = [], 0, None
-    for index in range(1, len(time)):
-        if time[index] < first:
+    for when, rising in crossings(time, hit, first, supply):
+        if not rising:
+            fall = when
             continue
-        pair = slice(index - 1, index + 1)
-        if hit[index] > half >= hit[index - 1]:
-            edge = float(np.interp(half, hit[pair], time[pair]))
-            if edges and fall is not None and edge - fall >= low_time and second <= edge <= second + window:
-                again = 1
-            edges.append(edge)
-        elif hit[index] <= half < hit[index - 1]:
-            fall = float(np.interp(half, hit[pair][::-1], time[pair][::-1]))
+        if edges and fall is not None and when - fall >= low_time and second <= when <= second + window:
+            again = 1
+        edges.append(when)
     if not edges:
         raise MeasureError("HIT never rises after the first charge, so the pile-up case was not made")
     return again, edges[0]

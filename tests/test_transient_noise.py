@@ -353,18 +353,21 @@ def test_waveform_rms_of_white_noise():
     assert mean == pytest.approx(0.3, abs=40e-6)
 
 
-# Rising edges and the second hit
+# Crossings and the second hit
 
 @pytest.mark.parametrize("spans", [
     [(105e-9, 110e-9), (140e-9, 200e-9)],
     [(105e-9, 135e-9), (140e-9, 142e-9)],
 ], ids=["narrow-then-wide", "wide-then-narrow"])
-def test_rising_edges_in_time_order(spans):
+def test_crossings_in_time_order(spans):
     print(f"find the edges of HIT pulses {spans} in time order, the first as the first charge's")
     time = np.linspace(0, 300e-9, 3001)
     hit = pulses(time, spans)
-    assert measure.rising_edges(time, hit, 100e-9, SUPPLY) == pytest.approx([105e-9, 140e-9], abs=1e-15)
-    assert measure.rising_edges(time, hit, 120e-9, SUPPLY) == pytest.approx([140e-9], abs=1e-15)
+    found = measure.crossings(time, hit, 100e-9, SUPPLY)
+    assert [when for when, rising in found if rising] == pytest.approx([105e-9, 140e-9], abs=1e-15)
+    assert [when for when, rising in found if not rising] == pytest.approx([span[1] for span in spans], abs=1e-15)
+    later = measure.crossings(time, hit, 120e-9, SUPPLY)
+    assert [when for when, rising in later if rising] == pytest.approx([140e-9], abs=1e-15)
 
     # Hold the low time under the 5 ns gap of the wide-then-narrow pulses, which would sit on the limit
     again, edge = measure.second_hit(time, hit, 100e-9, 125e-9, 25e-9, SUPPLY, 4e-9)
