@@ -17,14 +17,24 @@ DEFAULT_RUN = "build/signoff/channel.sim.noise/spec/noise/tt"
 
 
 def detector_cap(run):
-    """The detector capacitance of the deck that made the run."""
+    """The detector capacitance of the deck that made the run, read through its parameter when the Cdet line
+    names one; the last .param line wins, as in ngspice, so a value that signoff sets with --at counts."""
     deck = Path(run) / "run.sp"
     if not deck.is_file():
         raise noise_fit.FitError(f"no deck at {deck}, so the detector capacitance is unknown")
-    found = re.findall(r"(?im)^cdet\s+det\s+0\s+(\S+)\s*$", deck.read_text())
+    text = deck.read_text()
+    found = re.findall(r"(?im)^cdet\s+det\s+0\s+(\S+)\s*$", text)
     if len(found) != 1:
         raise noise_fit.FitError(f"{deck} must hold one line 'Cdet DET 0 value', found {len(found)}")
     value = found[0].lower()
+
+    # Resolve a parameter such as {cdet}
+    named = re.fullmatch(r"\{(\w+)\}", value)
+    if named:
+        given = re.findall(rf"(?im)^\.param\b.*?\b{named.group(1)}\s*=\s*(\S+)", text)
+        if not given:
+            raise noise_fit.FitError(f"{deck}: the detector capacitance names {value}, which no .param line sets")
+        value = given[-1].lower()
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
     try:
         return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)

@@ -23,19 +23,22 @@ Vtrim1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vtrim0 TRIM0 0 {vdd*(code-2*floor(code/2))}
 
 * Feed the reference currents from the periphery
-Ifold VCOL IREF_FOLD 650n
-Icas VCOL IREF_CAS 200n
-Iout IREF_OUT 0 200n
-Ikrum VCOL IREF_KRUM 10n
-Isink IREF_SINK 0 15n
-Idisc VCOL IREF_DISC 170n
-Itrim VCOL IREF_TRIM 13n
+.param iref_fold=650n iref_cas=200n iref_out=200n iref_krum=10n iref_sink=15n iref_disc=170n iref_trim=13n
+Ifold VCOL IREF_FOLD {iref_fold}
+Icas VCOL IREF_CAS {iref_cas}
+Iout IREF_OUT 0 {iref_out}
+Ikrum VCOL IREF_KRUM {iref_krum}
+Isink IREF_SINK 0 {iref_sink}
+Idisc VCOL IREF_DISC {iref_disc}
+Itrim VCOL IREF_TRIM {iref_trim}
 
 Xbias VCOL 0 IREF_FOLD IREF_CAS IREF_OUT IREF_KRUM IREF_SINK IREF_DISC IREF_TRIM VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM column_bias
 Xdut VDDA 0 IN OUT VREF VBP_FOLD VBP_CAS VBN_OUT VBP_KRUM VBN_SINK VBP_DISC VBP_TRIM VTH VCAL INJ_EN TRIM3 TRIM2 TRIM1 TRIM0 HIT channel
 
 * Draw the two charges out of the detector
-Cdet DET 0 100f
+* Set the detector capacitance, a parameter so that a bench can run another sensor's design
+.param cdet=100f
+Cdet DET 0 {cdet}
 Ifirst DET 0 dc 0 pulse(0 {first*qe/tcharge} {tfirst} 0.1n 0.1n {tcharge-0.1n})
 Isecond DET 0 dc 0 pulse(0 {second*qe/tcharge} {tsecond} 0.1n 0.1n {tcharge-0.1n})
 

@@ -1,6 +1,7 @@
 """Sizing model and sizing tool"""
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -87,19 +88,41 @@ def test_fresh_sizing_equals_committed():
         assert any(name in line for line in hand), f"ometra size does not name {name} as set by hand"
 
 
+def bench_parameters(text):
+    """The .param assignments of a deck, the last one of each name winning."""
+    found = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param "):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[7:]):
+                found[name.lower()] = value
+    return found
+
+
 def test_benches_feed_the_committed_references():
-    print("compare the reference currents of every bench with the sizing file")
-    references = committed()["reference"]
-    sources = {"fold": "Ifold", "cascode": "Icas", "output": "Iout", "krummenacher": "Ikrum", "sink": "Isink"}
+    print("compare the reference currents and the detector of every bench with the sizing file")
+    data = committed()
+    references = data["reference"]
+    sources = {"fold": "Ifold", "cascode": "Icas", "output": "Iout", "krummenacher": "Ikrum", "sink": "Isink",
+               "discriminator": "Idisc", "trim": "Itrim"}
     for deck in sorted((ROOT / "benches").glob("*.sp")):
-        lines = {line.split()[0]: line.split() for line in deck.read_text().splitlines() if line.strip()}
+        text = deck.read_text()
+        parameters = bench_parameters(text)
+        lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
         for name, source in sources.items():
             if source not in lines:
                 continue
             value = lines[source][3]
+            named = re.fullmatch(r"\{(\w+)\}", value)
+            assert named, f"{deck.name}: {source} is {value}, not a parameter that --at can set"
+            value = parameters.get(named.group(1), "")
             assert value.endswith("n"), f"{deck.name}: {source} is not given in nA"
             print(f"{deck.name}: {source} {value} against {references[name]} nA")
             assert float(value[:-1]) == pytest.approx(references[name]), f"{deck.name}: {source}"
+        if "Cdet" in lines:
+            assert lines["Cdet"][3] == "{cdet}", f"{deck.name}: Cdet is not the parameter cdet"
+            value = parameters["cdet"]
+            assert value.endswith("f") and float(value[:-1]) == pytest.approx(
+                data["operating"]["detector_capacitance"]), f"{deck.name}: cdet {value}"
 
 
 # Bias against an operating-point simulation

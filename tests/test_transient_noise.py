@@ -817,3 +817,27 @@ def test_fit_script_refuses_bad_runs(tmp_path):
         assert done.returncode == 1, spoil.__name__
         assert words in done.stderr, spoil.__name__
         assert not (run / "noise_sources.inc").exists(), spoil.__name__
+
+
+def test_fit_script_reads_the_detector_parameter(tmp_path):
+    print("the fit script must read Cdet through its parameter, the last .param winning, and fail without one")
+    sys.path.insert(0, str(BENCHES))
+    try:
+        import fit_noise_sources
+    finally:
+        sys.path.remove(str(BENCHES))
+    deck = tmp_path / "run.sp"
+    base = "* noise\nCdet DET 0 {cdet}\n.param qe=1.602e-19 cdet=100f\n"
+
+    # Take the value that signoff appends with --at over the deck's own
+    deck.write_text(base + ".param cdet=200f\n")
+    assert fit_noise_sources.detector_cap(tmp_path) == pytest.approx(200e-15)
+    deck.write_text(base)
+    assert fit_noise_sources.detector_cap(tmp_path) == pytest.approx(100e-15)
+
+    # Refuse a parameter that no line sets, and a garbled value
+    for text, words in (("* noise\nCdet DET 0 {cdet}\n", "no .param line"),
+                        (base + ".param cdet=1x0f\n", "not a number")):
+        deck.write_text(text)
+        with pytest.raises(noise_fit.FitError, match=words):
+            fit_noise_sources.detector_cap(tmp_path)
