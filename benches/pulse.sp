@@ -48,6 +48,9 @@ set start = 20e-9
 set stop = 200e-9
 alterparam tstart = $start
 echo "charge_e start_s stop_s baseline_v peak_v peak_time_s" > pulse_points.txt
+* Keep the output 150 ns after each charge too, which the sizing model's calibration reads for the discharge
+set late = 170e-9
+echo "charge_e late_s late_v" > pulse_late.txt
 foreach charge 1000 2000 3000 4000 5000 6000 7000 8000 9000 10000
   alterparam electrons = $charge
   reset
@@ -56,6 +59,8 @@ foreach charge 1000 2000 3000 4000 5000 6000 7000 8000 9000 10000
   meas tran peak MAX v(out) from=$start to=$stop
   meas tran tpeak MAX_AT v(out) from=$start to=$stop
   echo "$charge $start $stop $&baseline $&peak $&tpeak" >> pulse_points.txt
+  meas tran later FIND v(out) AT=$late
+  echo "$charge $late $&later" >> pulse_late.txt
 end
 .endc
 .end

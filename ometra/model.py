@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, enc, gmid, measure
+from . import design, enc, gmid, measure, response
 
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
@@ -31,6 +31,17 @@ NOISE_PULSE = 200
 
 # The noise bench integrates from 1 kHz
 NOISE_F_LOW = 1e3
+
+# Calibration of the pulse model, fitted by ometra.calibrate to the extracted pulse bench at tt (README, Sizing a
+# channel: the pulse model): the Krummenacher tail node's capacitance is TAIL_NODE_FACTOR times its devices' own,
+# the wiring on IN, OUT and the fold node is WIRING_FACTOR times the [wiring] table, and OUT reaches the tail node
+# through OUT_TAIL_FACTOR times the gate capacitance of the pair device on OUT
+TAIL_NODE_FACTOR = 11.19
+WIRING_FACTOR = 0.4116
+OUT_TAIL_FACTOR = 0.2656
+
+# The discriminator pair's drain voltage, where its gate capacitance on OUT is read
+DISC_PAIR_VDS = 0.4
 
 # Iterations of every fixed-point bias solve, and of every diode's bisection
 BIAS_ITERATIONS = 6
@@ -91,12 +102,19 @@ class Operating:
 
 @dataclasses.dataclass
 class Source:
-    """One noise contributor, as a current at the fold node (series) or at IN (parallel)."""
+    """One noise contributor: a current noise density, white and 1/f at 1 Hz, low-passed by a pole's time
+    constant, injected into the CSA network as a node vector of ometra.response (+1 where it enters, -1 where
+    it leaves). Series sources add at the fold node or OUT, parallel sources at IN or the pair's tail."""
     name: str
     group: str
     white: float
     flicker: float
     pole: float = 0.0
+    nodes: dict = dataclasses.field(default_factory=dict)
+
+    def vector(self):
+        nodes = self.nodes or ({"fold": 1} if self.group == "series" else {"in": 1})
+        return response.node_vector(**nodes)
 
 
 class Lookups:
@@ -157,7 +175,7 @@ class Bias:
             raise ModelError(f"no corner named {corner!r}; the corners are {', '.join(CORNERS)}")
         self.data = data
         self.corner = corner
-        self.vdd, self.temp, self.mim = CORNERS[corner]
+        self.vdd, self.temp, self.mim_factor = CORNERS[corner]
         self.kt = K_B * (self.temp + 273.15)
         self.leakage = leakage
         self.lookups = Lookups(corner, tables)
@@ -265,19 +283,43 @@ class Bias:
     # Capacitances
     def feedback_capacitance(self):
         cap = self.csa["feedback_cap"]
-        return MIM_AREA * self.mim * cap.w * cap.l + MIM_EDGE * 2 * (cap.w + cap.l) + self.wiring["feedback"]
+        return MIM_AREA * self.mim_factor * cap.w * cap.l + MIM_EDGE * 2 * (cap.w + cap.l) + self.wiring["feedback"]
+
+    def mim(self, cell, name):
+        """A MIM capacitor of the sizing file with its edge, or zero where the file has no such cell."""
+        entry = self.data.get(cell, {}).get(name)
+        if entry is None:
+            return 0.0
+        cap = design.device(self.data, cell, name)
+        return MIM_AREA * self.mim_factor * cap.w * cap.l + MIM_EDGE * 2 * (cap.w + cap.l)
+
+    def injection_capacitance(self):
+        """The injection capacitor, whose plate is held at VSS or VCAL, so it loads IN."""
+        return self.mim("injection", "inj_cap")
+
+    def discriminator_capacitance(self):
+        """Gate capacitance of the discriminator's pair device on OUT, at half its tail's current."""
+        if "disc_pair_out" not in self.data.get("discriminator", {}):
+            return 0.0
+        pair = design.device(self.data, "discriminator", "disc_pair_out")
+        tail = design.device(self.data, "discriminator", "disc_tail")
+        unit = self.column["disc_diode"]
+        current = self.references.get("discriminator", 0.0) * tail.w / unit.w
+        if current <= 0:
+            return 0.0
+        return self.lookups.at(pair, current / 2, DISC_PAIR_VDS).cgg
 
     def input_capacitance(self):
         """Everything from IN to AC ground except the feedback capacitor."""
         op = self.op
         devices = op["input"].cgg + op["krummenacher_ref"].drain_cap + op["input_sink"].drain_cap \
             + op["comp_source"].drain_cap
-        return self.cd + devices + self.wiring["input"]
+        return self.cd + devices + self.injection_capacitance() + self.wiring["input"]
 
     def output_capacitance(self):
         op = self.op
         return op["cascode"].drain_cap + op["output_sink"].drain_cap + op["krummenacher_out"].cgg \
-            + self.wiring["output"]
+            + self.discriminator_capacitance() + self.wiring["output"]
 
     def fold_capacitance(self):
         op = self.op
@@ -339,13 +381,116 @@ class CompensationLoop:
             return swing * math.atanh(min(excess / half, 1 - 1e-9))
 
         # Loop node swing times its output conductance is the pair imbalance
-        rise = self.compensation_gate(base + leakage) - self.compensation_gate(base)
-        gate = self.compensation_gate(base)
-        source = look.point(bias.csa["loop_source"], bias.op["krummenacher_diode"].vgs, bias.vdd - gate)
-        diode = look.diode(bias.csa["loop_diode_lower"], half)
-        mirror = look.point(bias.csa["loop_mirror_lower"], diode.vgs, look.across("loop_mirror_lower", gate / 2))
-        imbalance = rise * (source.gds + mirror.gds / 2)
+        low, high = self.compensation_gate(base), self.compensation_gate(base + leakage)
+        imbalance = (high - low) * self.node_conductance((low + high) / 2)
         return swing * math.atanh(min(imbalance / half, 1 - 1e-9))
+
+    def stack_voltage(self):
+        """Gate and middle-node voltages of the loop diode: two equal long devices in series, the lower one in
+        its linear region, both carrying half the tail. The middle node is bisected from the tables' lowest
+        drain voltage; where the lower device carries the current even there, that voltage stands."""
+        bias, look = self.bias, self.bias.lookups
+        half = bias.tail / 2
+        upper, lower = bias.csa["loop_diode_upper"], bias.csa["loop_diode_lower"]
+        gate = look.diode(upper, half).vgs
+        low = float(look.tables["nmos"].vds[0])
+        high = 0.5 * bias.vdd
+        if look.point(lower, gate + low, low).current >= half:
+            return gate + low, low
+        for _ in range(DIODE_BISECTIONS):
+            middle = (low + high) / 2
+            low, high = (middle, high) if look.point(lower, gate + middle, middle).current < half else (low, middle)
+        return gate + low, low
+
+    def node_conductance(self, gate):
+        """Conductance at the loop node with the node at this voltage: the loop source and the stacked mirror,
+        whose lower device degenerates the upper one as in a cascode."""
+        bias, look = self.bias, self.bias.lookups
+        source = look.point(bias.csa["loop_source"], bias.op["krummenacher_diode"].vgs,
+                            look.across("loop_source", bias.vdd - gate))
+        diode_gate, middle = self.stack_voltage()
+        lower = look.point(bias.csa["loop_mirror_lower"], diode_gate, middle)
+        upper = look.point(bias.csa["loop_mirror_upper"], diode_gate - middle,
+                           look.across("loop_mirror_upper", gate - middle))
+        stack = upper.gds * lower.gds / (upper.gm + upper.gds + lower.gds)
+        return source.gds + stack
+
+    def transconductance(self):
+        """Change of the compensation current at IN per volt on the loop node, through the degenerated driver and
+        the PMOS mirror."""
+        op = self.bias.op
+        drive = op["comp_drive"].gm / (1 + op["comp_drive"].gm / op["comp_degen"].gm)
+        return drive * op["comp_source"].gm / op["comp_diode"].gm
+
+
+class CsaNetwork:
+    """The biased CSA as the five-node network of ometra.response: the capacitances that the model counts at each
+    node, the small-signal conductances and the Krummenacher pair's law."""
+
+    def __init__(self, bias, loop):
+        self.bias = bias
+        self.loop = loop
+
+    def tail_capacitance(self):
+        """Capacitance of the Krummenacher tail node before the fitted factor: the tail device's drain and the
+        pair's sources, taken as their drain junctions. In weak inversion the pair's gate capacitance lies
+        mostly to the bulk, so it is counted at the gates, not at the tail node."""
+        op = self.bias.op
+        ref, out, tail = op["krummenacher_ref"], op["krummenacher_out"], op["krummenacher_tail"]
+        return tail.drain_cap + ref.per_width("cjd_w") + out.per_width("cjd_w")
+
+    def build(self, tail_factor=None, wiring_factor=None, coupling_factor=None):
+        bias, op = self.bias, self.bias.op
+        factor = TAIL_NODE_FACTOR if tail_factor is None else tail_factor
+        wiring = {node: value * (WIRING_FACTOR if wiring_factor is None else wiring_factor)
+                  for node, value in bias.wiring.items() if node != "feedback"}
+        n = len(response.NODES)
+        cap, g = np.zeros((n, n)), np.zeros((n, n))
+        IN, FOLD, OUT, TAIL, LOOP = (response.NODES.index(name) for name in response.NODES)
+
+        def couple(a, b, value):
+            cap[a, a] += value
+            cap[b, b] += value
+            cap[a, b] -= value
+            cap[b, a] -= value
+
+        # Input: detector, input gate to source and bulk, drains at IN, injection capacitor and wiring
+        gate_drain = op["input"].per_width("cgd_w")
+        cap[IN, IN] += (bias.cd + op["input"].cgg - gate_drain + op["krummenacher_ref"].drain_cap
+                        + op["input_sink"].drain_cap + op["comp_source"].drain_cap + bias.injection_capacitance()
+                        + wiring["input"])
+        couple(IN, FOLD, gate_drain)
+        couple(IN, OUT, bias.feedback_capacitance())
+
+        # Fold node: input drain junction, fold source drain, cascode source side and wiring
+        cascode = op["cascode"]
+        cap[FOLD, FOLD] += (op["input"].per_width("cjd_w") + op["fold"].drain_cap + cascode.cgg
+                            - cascode.per_width("cgd_w") + cascode.per_width("cjd_w") + wiring["fold"])
+
+        # Output: cascode and sink drains, the pair device's gate to its drain, the discriminator and wiring
+        cap[OUT, OUT] += (cascode.drain_cap + op["output_sink"].drain_cap + op["krummenacher_out"].cgg
+                          + bias.discriminator_capacitance() + wiring["output"])
+        cap[TAIL, TAIL] += factor * self.tail_capacitance()
+        couple(OUT, TAIL, (OUT_TAIL_FACTOR if coupling_factor is None else coupling_factor)
+               * op["krummenacher_out"].cgg)
+        cap[LOOP, LOOP] += bias.mim("csa", "loop_cap")
+
+        # Conductances: the output conductances at the fold node and OUT; the input transistor's and the
+        # cascode's gm are their exponential laws
+        g[FOLD, FOLD] += op["input"].gds + op["fold"].gds + cascode.gds
+        g[FOLD, OUT] -= cascode.gds
+        g[OUT, FOLD] -= cascode.gds
+        g[OUT, OUT] += cascode.gds + op["output_sink"].gds
+        g[IN, IN] += op["krummenacher_ref"].gds + op["input_sink"].gds + op["comp_source"].gds
+        g[TAIL, TAIL] += op["krummenacher_tail"].gds
+
+        # Loop node: its own conductance, and the compensation source it drives into IN
+        g[LOOP, LOOP] += self.loop.node_conductance(self.loop.compensation_gate(op["comp_source"].current))
+        g[IN, LOOP] -= self.loop.transconductance()
+        ref = op["krummenacher_ref"]
+        law = {name: response.Exponential(op[name].current, op[name].current / op[name].gm)
+               for name in ("input", "cascode")}
+        return response.Network(cap, g, bias.tail / 2, ref.current / ref.gm, law["input"], law["cascode"])
 
 
 class LineFilter:
@@ -368,7 +513,7 @@ class LineFilter:
 
     def capacitance(self):
         cap = self.capacitor
-        return MIM_AREA * self.bias.mim * cap.w * cap.l + MIM_EDGE * 2 * (cap.w + cap.l)
+        return MIM_AREA * self.bias.mim_factor * cap.w * cap.l + MIM_EDGE * 2 * (cap.w + cap.l)
 
     def pole(self):
         return self.resistance() * self.capacitance()
@@ -408,9 +553,13 @@ class NoiseReferral:
         op = self.bias.op
         found = []
 
-        # Currents that add at the fold or output node, like the input transistor's own
-        for name in ("input", "fold", "output_sink"):
+        # Drain currents at the fold node, the cascode between it and OUT, the output sink at OUT
+        for name in ("input", "fold"):
             found.append(Source(name, "series", op[name].thermal, op[name].flicker))
+        found.append(Source("cascode", "series", op["cascode"].thermal, op["cascode"].flicker,
+                            nodes={"out": 1, "fold": -1}))
+        found.append(Source("output_sink", "series", op["output_sink"].thermal, op["output_sink"].flicker,
+                            nodes={"out": 1}))
         bias = self.bias
         fold_filter = LineFilter(bias, "fold_filter", bias.vdd - op["fold_diode"].vgs)
         output_filter = LineFilter(bias, "output_filter", op["output_diode"].vgs)
@@ -420,8 +569,10 @@ class NoiseReferral:
         found.append(self._filter_source(fold_filter, "fold"))
         white, flicker, pole = self._line("output_diode", "output_mirror", "output_ref",
                                           ["output_sink"], op["output_sink"].gm / op["output_diode"].gm, output_filter)
-        found.append(Source("output bias line", "series", white, flicker, pole))
-        found.append(self._filter_source(output_filter, "output_sink"))
+        found.append(Source("output bias line", "series", white, flicker, pole, nodes={"out": 1}))
+        string = self._filter_source(output_filter, "output_sink")
+        string.nodes = {"out": 1}
+        found.append(string)
 
         # Currents into IN
         found.append(Source("input_sink", "parallel", op["input_sink"].thermal, op["input_sink"].flicker))
@@ -437,100 +588,72 @@ class NoiseReferral:
         found.append(Source("compensation gate", "parallel", op["comp_diode"].thermal + drive,
                             op["comp_diode"].flicker + drive_flicker, pole))
 
-        # Half of each pair device's and the tail's noise reaches IN
-        pair = ("krummenacher_ref", "krummenacher_out", "krummenacher_tail")
-        found.append(Source("Krummenacher pair", "parallel", sum(op[name].thermal for name in pair) / 4,
-                            sum(op[name].flicker for name in pair) / 4))
+        # The pair's devices between the tail node and IN or the loop diode, and the tail into the tail node;
+        # the network splits each between IN and the tail node's capacitance
+        ref, out, tail = op["krummenacher_ref"], op["krummenacher_out"], op["krummenacher_tail"]
+        found.append(Source("Krummenacher reference", "parallel", ref.thermal, ref.flicker,
+                            nodes={"in": 1, "tail": -1}))
+        found.append(Source("Krummenacher output", "parallel", out.thermal, out.flicker,
+                            nodes={"tail": -1, "loop": -1}))
+        found.append(Source("Krummenacher tail", "parallel", tail.thermal, tail.flicker, nodes={"tail": 1}))
         white, flicker, pole = self._line("krummenacher_diode", "krummenacher_mirror",
                                           "krummenacher_ref_col", ["krummenacher_tail"],
-                                          op["krummenacher_tail"].gm / op["krummenacher_diode"].gm / 2)
-        found.append(Source("Krummenacher bias line", "parallel", white, flicker, pole))
+                                          op["krummenacher_tail"].gm / op["krummenacher_diode"].gm)
+        found.append(Source("Krummenacher bias line", "parallel", white, flicker, pole, nodes={"tail": 1}))
 
         # Sensor leakage
         if self.bias.leakage > 0:
             found.append(Source("leakage", "parallel", 2 * Q_E * self.bias.leakage, 0.0))
         return found
 
-    def enc_terms(self):
-        """ENC of every source in electrons rms, and the total."""
-        bias = self.bias
-        rise, fall = bias.time_constants()
-        cf = bias.feedback_capacitance()
-        ctotal = bias.input_capacitance() + cf
-        gm = bias.op["input"].gm
+    def enc_terms(self, network, gain):
+        """ENC of every source in electrons rms, and the total: the output noise over the noise bench's band
+        through the network, over the gain of a small pulse in volts per electron."""
+        if not gain > 0:
+            raise ModelError(f"the small-pulse gain is {gain:g} V per electron, so no ENC can be referred")
         result = {}
         for source in self.sources():
-            if source.group == "series":
-                terms = enc.enc_terms(tau1=rise, tau2=fall, c_feedback=cf, c_total=ctotal,
-                                      series_white=source.white / gm ** 2, series_flicker=source.flicker / gm ** 2,
-                                      feedback_resistance=math.inf, temperature=bias.temp + 273.15,
-                                      f_low=NOISE_F_LOW, pole=source.pole)
-            else:
-                terms = enc.enc_terms(tau1=rise, tau2=fall, c_feedback=cf, c_total=ctotal,
-                                      parallel_white=source.white, parallel_flicker=source.flicker,
-                                      feedback_resistance=math.inf, temperature=bias.temp + 273.15,
-                                      f_low=NOISE_F_LOW, pole=source.pole)
-            result[source.name] = float(terms["total"])
+            power = network.output_noise(source.vector(), source.white, source.flicker, source.pole)
+            result[source.name] = math.sqrt(power) / gain
         result["total"] = math.sqrt(sum(value ** 2 for value in result.values()))
         return result
 
 
 class PulseResponse:
-    """The pulse response of a biased channel, integrated in time."""
+    """The pulse response of a biased channel, integrated in time through the CSA network."""
 
-    def __init__(self, bias):
-        self.bias = bias
+    def __init__(self, network):
+        self.network = network
 
-    def pulses(self, charges=PULSE_CHARGES, steps=6000, window=200e-9):
-        """Peak amplitude and peaking time of each charge, with the pair's tanh discharge."""
-        rise, fall = self.bias.time_constants()
-        cf = self.bias.feedback_capacitance()
-        half_tail = self.bias.tail / 2
-        swing = self.bias.feedback_resistance() * half_tail
-        charges = np.asarray(charges, dtype=float)
-        pulse = charges * Q_E / PULSE_LENGTH
-
-        # Integrate the rise filter and the feedback node with a fixed step
-        step = window / steps
-        current = np.zeros_like(charges)
-        volts = np.zeros_like(charges)
-        peak = np.zeros_like(charges)
-        peak_time = np.zeros_like(charges)
-
-        # Hold the input for whole steps, so the pulse ends on a step edge
-        pulse_steps = round(PULSE_LENGTH / step)
-
-        def slope(drive, state_current, state_volts):
-            return ((drive - state_current) / rise,
-                    (state_current - half_tail * np.tanh(state_volts / swing)) / cf)
-
-        for index in range(steps):
-            drive = pulse if index < pulse_steps else 0.0
-            k1 = slope(drive, current, volts)
-            k2 = slope(drive, current + step / 2 * k1[0], volts + step / 2 * k1[1])
-            k3 = slope(drive, current + step / 2 * k2[0], volts + step / 2 * k2[1])
-            k4 = slope(drive, current + step * k3[0], volts + step * k3[1])
-            current = current + step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-            volts = volts + step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
-            higher = volts > peak
-            peak = np.where(higher, volts, peak)
-            peak_time = np.where(higher, (index + 1) * step, peak_time)
-        return peak, peak_time
+    def pulses(self, charges=PULSE_CHARGES, window=200e-9):
+        """Peak amplitude and peaking time of each charge of the bench's 1 ns pulse, with the pair's exponential
+        law and its tail node."""
+        try:
+            return self.network.pulses(charges, PULSE_LENGTH, window)
+        except response.NetworkError as error:
+            raise ModelError(str(error)) from None
 
 
 class Channel:
     """The CSA and its column base at one corner, biased from the sizing file and the gm/ID tables."""
 
-    def __init__(self, data, corner, tables=gmid.DEFAULT_DIR, leakage=0.0):
+    def __init__(self, data, corner, tables=gmid.DEFAULT_DIR, leakage=0.0, tail_factor=None, wiring_factor=None,
+                 coupling_factor=None):
         bias = Bias(data, corner, tables, leakage)
         self._bias = bias
         self._loop = CompensationLoop(bias)
         self._noise = NoiseReferral(bias)
-        self._response = PulseResponse(bias)
+        try:
+            self.network = CsaNetwork(bias, self._loop).build(tail_factor, wiring_factor, coupling_factor)
+        except response.NetworkError as error:
+            raise ModelError(f"{error} at {corner}") from None
+        self._response = PulseResponse(self.network)
+        self._gain = None
+        self.network_out = response.OUT
 
         # Expose the bias's settings and operating point
         self.data, self.corner, self.leakage = bias.data, bias.corner, bias.leakage
-        self.vdd, self.temp, self.mim, self.kt = bias.vdd, bias.temp, bias.mim, bias.kt
+        self.vdd, self.temp, self.mim, self.kt = bias.vdd, bias.temp, bias.mim_factor, bias.kt
         self.source, self.tables, self.csa, self.column = bias.source, bias.tables, bias.csa, bias.column
         self.vref, self.cd, self.wiring, self.references = bias.vref, bias.cd, bias.wiring, bias.references
         self.op, self.vin, self.vx, self.vout, self.vbp_cas = bias.op, bias.vin, bias.vx, bias.vout, bias.vbp_cas
@@ -575,12 +698,23 @@ class Channel:
     def sources(self):
         return self._noise.sources()
 
+    def small_gain(self):
+        """Output peak per electron of the noise bench's 200 e- pulse through the linearised network, in volts;
+        the pair is linear at that charge, so this is the gain that the noise bench divides by."""
+        if self._gain is None:
+            try:
+                peak, _ = self.network.linear_pulse(NOISE_PULSE, PULSE_LENGTH, 400e-9)
+            except response.NetworkError as error:
+                raise ModelError(f"{error} at {self.corner}") from None
+            self._gain = peak / NOISE_PULSE
+        return self._gain
+
     def enc_terms(self):
-        return self._noise.enc_terms()
+        return self._noise.enc_terms(self.network, self.small_gain())
 
     # Pulse response
-    def pulses(self, charges=PULSE_CHARGES, steps=6000, window=200e-9):
-        return self._response.pulses(charges, steps, window)
+    def pulses(self, charges=PULSE_CHARGES, window=200e-9):
+        return self._response.pulses(charges, window)
 
     def figures(self, threshold=PULSE_CHARGES[0]):
         """Every predicted figure of this corner; the peak loss is taken at the threshold and at 10000 e-."""

@@ -17,6 +17,15 @@ MIRROR_MARGIN = 0.05
 BASELINE_LIMIT = 20.0
 FOLD_POLE_LEAST = 1.0
 
+# The specification's linearity row, and the fold line's filter corner row, both held at every corner
+LINEARITY_LIMIT = 5.0
+FILTER_CORNER_LIMIT = 30.0
+
+# The compensation source's standing current over half the Krummenacher tail, at least, at every corner. The
+# committed design stands at 0.20 in the model and holds its baseline at fast devices, 85 C and 1.08 V; the CSA
+# noise study's doubled tail and halved sink, below zero, lost the baseline
+LOOP_MARGIN_LEAST = 0.2
+
 # Candidates of the search
 INPUT_LENGTHS = (0.13, 0.2, 0.3, 0.5)
 INPUT_WIDTHS = (2.0, 4.0, 6.0, 8.0, 12.0, 16.0)
@@ -24,6 +33,24 @@ INPUT_FINGER = 1.0
 OUTPUT_REFERENCES = (150.0, 200.0, 250.0)
 FOLD_REFERENCES = tuple(float(value) for value in range(300, 1001, 25))
 DETAILED = 12
+
+# Krummenacher and sink references (nA), and the fold line's filter: strings of 40 um units and capacitor
+# lengths at 11 um width. The strings stop at three units, because the gate current of eight offset the line by
+# up to 30 mV in the CSA noise study; the references span the tail and sink that the study and the runs of the
+# sizing model's calibration measured
+KRUMMENACHER_REFERENCES = (7.5, 10.0, 15.0, 20.0)
+SINK_REFERENCES = (10.0, 15.0, 22.5, 30.0)
+DEFAULT_LOOP = (10.0, 15.0)
+FOLD_FILTER_SERIES = (1, 2, 3)
+FOLD_FILTER_LENGTHS = (60.0, 90.0, 120.0)
+DEFAULT_FILTER = (3, 90.0)
+
+# Input candidates that the loop references are tried on, and the worst-ENC difference under which two candidates
+# count as equal in noise: the model's ENC lies 2 to 6 % from the noise bench, with most of that shared by every
+# candidate, so 1 % between two candidates is below what it resolves. Among candidates that equal the best that
+# holds every bound, the one with the most peaking-time margin is chosen
+INPUT_SHORTLIST = 24
+ENC_TIE = 0.01
 
 # Wiring on IN, OUT, across the feedback capacitor and on the fold node, in fF, from the extraction of the
 # channel drawn from this sizing
@@ -33,13 +60,13 @@ UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 # Sizes that the template sets by hand, which the search takes as they are, with the reason for each
 HAND_SET = {
-    "column-base filters (fold, cascode and output lines)": "one to three long NMOS in series and a MIM "
-    "capacitor of 1 to 1.5 pF each; the string is short because its gate current offsets the line with the "
-    "square of its length",
-    "Krummenacher tail (4 nA) and pair": "set for linearity and the loop's range; the faster discharge that the "
-    "model would choose is not held to the pulse bench yet",
-    "fixed sink at IN (3 nA, one 0.15 um by 10 um unit)": "set above half the tail so that the compensation "
-    "source stays on without leakage, in a small unit to keep its induced gate noise low",
+    "cascode and output-line filters": "two and one long NMOS and a 1 pF MIM capacitor each; their corners may "
+    "lie higher than the fold line's, because an ideal filter moved from 8 to 80 kHz changed the ENC by under "
+    "0.3 e-",
+    "Krummenacher pair and tail devices (0.45 um by 3.35 um, four 0.3 um by 5 um fingers)": "set for the loop's "
+    "range; the search chooses the tail's reference, not its devices",
+    "fixed sink unit (one 0.15 um by 10 um unit)": "small, to keep its induced gate noise low; the search chooses "
+    "its reference",
     "fold-source unit (1 um by 4 um)": "set long to lower the fold source's gm within the headroom at ss",
     "feedback capacitor, loop capacitor and loop devices": "set by hand with the first layout",
 }
@@ -94,6 +121,9 @@ def render(choice, spec, predicted, fault=None):
     """The sizing file for one choice, with the predicted figures per corner."""
     text = template().format(
         command=spec.command(), cd=spec.cd * 1e15, fold=choice["fold"], output=choice["output"],
+        krummenacher=choice.get("krummenacher", DEFAULT_LOOP[0]), sink=choice.get("sink", DEFAULT_LOOP[1]),
+        fold_series=choice.get("fold_series", DEFAULT_FILTER[0]),
+        fold_cap_l=choice.get("fold_cap_l", DEFAULT_FILTER[1]),
         input_w=choice["input_w"], input_l=choice["input_l"], input_ng=choice["input_ng"],
         wiring_input=WIRING["input"], wiring_output=WIRING["output"], wiring_feedback=WIRING["feedback"],
         wiring_fold=WIRING["fold"])
@@ -126,7 +156,7 @@ def channel(data, corner, tables, leakage=0.0):
 
 def budget_used(data, tables):
     """Channel current at ff with room for mirror error, plus the blocks that follow the CSA."""
-    pixel = channel(data, "ff", tables).supply_current()
+    pixel = model.Bias(data, "ff", tables).supply_current()
     return pixel * (1 + MIRROR_MARGIN) + DISCRIMINATOR_CURRENT + TRIM_CURRENT
 
 
@@ -154,38 +184,80 @@ def worst_enc(data, tables):
     return max(channel(data, corner, tables).enc_terms()["total"] for corner in model.CORNERS)
 
 
+def loop_margin(data, tables):
+    """Least standing current of the compensation source over half the Krummenacher tail, over the corners."""
+    least = math.inf
+    for corner in model.CORNERS:
+        bias = model.Bias(data, corner, tables)
+        least = min(least, bias.op["comp_source"].current / (bias.tail / 2))
+    return least
+
+
+def filter_corner(data, tables):
+    """Highest corner frequency of the fold line's filter over the corners, in kHz. The model's string
+    resistance leaves out body effect, so the figure lies above the filter bench's."""
+    highest = 0.0
+    for corner in model.CORNERS:
+        bias = model.Bias(data, corner, tables)
+        line = model.LineFilter(bias, "fold_filter", bias.vdd - bias.op["fold_diode"].vgs)
+        highest = max(highest, 1 / (2 * math.pi * line.pole()) / 1e3)
+    return highest
+
+
+def choose_filter(choice, spec, tables, report=print):
+    """The fold line's smallest filter, by capacitor area and then string length, whose corner holds the
+    row at every corner; the filter moves the ENC by under 1 e-, so the ENC does not rank it."""
+    tried = []
+    for length in FOLD_FILTER_LENGTHS:
+        for series in FOLD_FILTER_SERIES:
+            found = filter_corner(sizing(dict(choice, fold_series=series, fold_cap_l=length), spec), tables)
+            tried.append((found, series, length))
+            if found <= FILTER_CORNER_LIMIT:
+                report(f"size: fold filter {series} units and 11 um by {length:g} um: corner {found:.1f} kHz, at most "
+                       f"{FILTER_CORNER_LIMIT:g} kHz")
+                return series, length
+    best = min(tried)
+    raise Unreachable(f"fold filter corner: at most {FILTER_CORNER_LIMIT:g} kHz asked, best reachable "
+                      f"{best[0]:.3g} kHz with {best[1]} units and 11 um by {best[2]:g} um")
+
+
 def check(data, spec, tables):
-    """Predicted figures per corner and the first bound that they break, if any."""
+    """Predicted figures per corner and every bound with its figure, limit and margin; a miss has a negative
+    margin."""
     predicted = {corner: channel(data, corner, tables).figures(spec.threshold) for corner in model.CORNERS}
-    misses = []
-    slowest = predicted["ss"]["peaking_time_ns"]
-    if slowest > spec.tp * 1e9:
-        misses.append(("peaking time at ss", slowest, "at most", spec.tp * 1e9, "ns"))
+    rows = []
+    slowest = max(figures["peaking_time_ns"] for figures in predicted.values())
+    rows.append(("peaking time, greatest over the corners", slowest, "at most", spec.tp * 1e9, "ns"))
+    linearity = max(figures["linearity_error_pct"] for figures in predicted.values())
+    rows.append(("linearity error, greatest over the corners", linearity, "at most", LINEARITY_LIMIT, "%"))
     pole = min(figures["fold_pole_ratio"] for figures in predicted.values())
-    if pole < FOLD_POLE_LEAST:
-        misses.append(("fold pole over the closed-loop bandwidth", pole, "at least", FOLD_POLE_LEAST, "times"))
+    rows.append(("fold pole over the closed-loop bandwidth", pole, "at least", FOLD_POLE_LEAST, "times"))
     shift = abs(channel(data, "ss", tables).baseline_shift(spec.leakage)) * 1e3
     predicted["ss"]["baseline_shift_mv"] = shift
-    if shift > BASELINE_LIMIT:
-        misses.append(("baseline shift at ss and 85 C", shift, "at most", BASELINE_LIMIT, "mV"))
-    return predicted, misses
+    rows.append(("baseline shift at ss and 85 C", shift, "at most", BASELINE_LIMIT, "mV"))
+    rows.append(("loop standing current over half the tail", loop_margin(data, tables), "at least",
+                 LOOP_MARGIN_LEAST, "times"))
+    rows.append(("fold filter corner, highest over the corners", filter_corner(data, tables), "at most",
+                 FILTER_CORNER_LIMIT, "kHz"))
+    return predicted, [row + (margin(row),) for row in rows]
 
 
-def search(spec, tables=gmid.DEFAULT_DIR, report=print):
-    """Choose the input transistor and the branch currents; returns (choice, predicted figures)."""
-    report(f"size: {spec.command()}")
-    if not 1e-15 <= spec.cd <= 10e-12:
-        raise SizingError(f"--cd {engineering(spec.cd)}F lies outside 1 fF to 10 pF")
-    if not 100 <= spec.threshold < model.PULSE_CHARGES[-1]:
-        raise SizingError(f"--threshold {spec.threshold:g} lies outside 100 to {model.PULSE_CHARGES[-1]} e-")
+def margin(row):
+    """Margin of a bound's figure as a fraction of its limit, negative when it misses."""
+    _, value, sense, limit, _ = row
+    return (limit - value) / limit if sense == "at most" else (value - limit) / limit
 
-    # Rank every candidate by its worst ENC over the corners
+
+def rank_inputs(spec, tables, report):
+    """Every input transistor and output reference at the default loop, with the largest fold reference that
+    fits the budget, ranked by worst ENC."""
     ranked, least_current = [], math.inf
     for length in INPUT_LENGTHS:
         for width in INPUT_WIDTHS:
             for output in OUTPUT_REFERENCES:
                 choice = {"input_w": width, "input_l": length, "input_ng": round(width / INPUT_FINGER),
-                          "output": output, "fold": FOLD_REFERENCES[0]}
+                          "output": output, "fold": FOLD_REFERENCES[0], "krummenacher": DEFAULT_LOOP[0],
+                          "sink": DEFAULT_LOOP[1], "fold_series": DEFAULT_FILTER[0], "fold_cap_l": DEFAULT_FILTER[1]}
                 try:
                     least_current = min(least_current, budget_used(sizing(choice, spec), tables))
                 except model.ModelError:
@@ -205,26 +277,91 @@ def search(spec, tables=gmid.DEFAULT_DIR, report=print):
                           f"{engineering(least_current)}A at ff with the smallest fold reference, including "
                           f"{engineering(DISCRIMINATOR_CURRENT + TRIM_CURRENT)}A for the discriminator and trim DAC")
     ranked.sort(key=lambda item: item[:4])
+    return ranked
 
-    # Check the bounds on the best candidates, best first
-    missed = {}
-    for enc, length, width, output, choice in ranked[:DETAILED]:
-        data = sizing(choice, spec)
-        predicted, misses = check(data, spec, tables)
-        report(f"size: input {width:g}/{length:g} um, fold {choice['fold']:g} nA, output {output:g} nA: "
-               f"worst ENC {enc:.1f} e-" + ("" if not misses else f", misses the {misses[0][0]}"))
+
+def rank_loops(ranked, spec, tables, report):
+    """The best input candidates again at every Krummenacher and sink reference whose loop keeps its margin,
+    each with the largest fold reference that fits, ranked by worst ENC."""
+    loops, missed = [], []
+    for _, length, width, output, base in ranked[:INPUT_SHORTLIST]:
+        for krummenacher in KRUMMENACHER_REFERENCES:
+            for sink in SINK_REFERENCES:
+                choice = dict(base, krummenacher=krummenacher, sink=sink)
+                try:
+                    found = loop_margin(sizing(choice, spec), tables)
+                except model.ModelError:
+                    found = -math.inf
+                if found < LOOP_MARGIN_LEAST:
+                    missed.append(found)
+                    continue
+                fold = largest_fold(choice, spec, tables)
+                if fold is None:
+                    continue
+                choice["fold"] = fold
+                try:
+                    enc = worst_enc(sizing(choice, spec), tables)
+                except model.ModelError:
+                    continue
+                loops.append((enc, length, width, output, krummenacher, sink, choice))
+    report(f"size: ranked {len(loops)} loop references on the {min(INPUT_SHORTLIST, len(ranked))} best inputs, "
+           f"{len(missed)} left out for a loop margin under {LOOP_MARGIN_LEAST:g}")
+    if not loops:
+        best = max(missed) if missed else -math.inf
+        raise Unreachable(f"loop standing current over half the tail: at least {LOOP_MARGIN_LEAST:g} asked, best "
+                          f"reachable {best:.3g}")
+    loops.sort(key=lambda item: item[:6])
+    return loops
+
+
+def search(spec, tables=gmid.DEFAULT_DIR, report=print):
+    """Choose the input transistor, the branch currents, the loop's references and the fold line's filter;
+    returns (choice, predicted figures, bounds with their margins)."""
+    report(f"size: {spec.command()}")
+    if not 1e-15 <= spec.cd <= 10e-12:
+        raise SizingError(f"--cd {engineering(spec.cd)}F lies outside 1 fF to 10 pF")
+    if not 100 <= spec.threshold < model.PULSE_CHARGES[-1]:
+        raise SizingError(f"--threshold {spec.threshold:g} lies outside 100 to {model.PULSE_CHARGES[-1]} e-")
+
+    # Rank the inputs, then the loop references on the best of them
+    loops = rank_loops(rank_inputs(spec, tables, report), spec, tables, report)
+
+    # Check the bounds on the best candidates, best first, with the smallest filter that holds its row, until the
+    # worst ENC leaves the tie with the first candidate that holds them all
+    missed, held = {}, []
+    for checked, (enc, length, width, output, krummenacher, sink, choice) in enumerate(loops):
+        if held and enc > held[0][0] * (1 + ENC_TIE):
+            break
+        if not held and checked >= DETAILED:
+            break
+        series, cap_l = choose_filter(choice, spec, tables, report=lambda line: None)
+        choice = dict(choice, fold_series=series, fold_cap_l=cap_l)
+        predicted, rows = check(sizing(choice, spec), spec, tables)
+        misses = [row for row in rows if row[-1] < 0]
+        report(f"size: input {width:g}/{length:g} um, fold {choice['fold']:g} nA, output {output:g} nA, Krummenacher "
+               f"{krummenacher:g} nA, sink {sink:g} nA: worst ENC {enc:.1f} e-, peaking-time margin "
+               f"{rows[0][-1] * 100:.1f} %" + ("" if not misses else f", misses the {misses[0][0]}"))
         if not misses:
-            return choice, predicted
-        for name, value, sense, limit, unit in misses:
+            held.append((enc, rows[0][-1], choice, predicted, rows))
+            continue
+        for name, value, sense, limit, unit, _ in misses:
             count, best = missed.get(name, (0, value))[:2]
             closer = value < best if sense == "at most" else value > best
             missed[name] = (count + 1, value if closer else best, sense, limit, unit)
+
+    # Take the most peaking-time margin among the candidates that tie in ENC
+    if held:
+        enc, share, choice, predicted, rows = max(held, key=lambda item: (item[1], -item[0]))
+        report(f"size: {len(held)} candidates hold every bound within {ENC_TIE * 100:g} % of the least worst ENC "
+               f"({held[0][0]:.1f} e-); chose worst ENC {enc:.1f} e- with {share * 100:.1f} % peaking-time margin")
+        choose_filter(choice, spec, tables, report)
+        return choice, predicted, rows
 
     # Name the bound that most candidates miss, with the best figure any of them reached
     name = max(missed, key=lambda key: missed[key][0])
     _, best, sense, limit, unit = missed[name]
     raise Unreachable(f"{name}: {sense} {limit:g} {unit} asked, best reachable {best:.3g} {unit} "
-                      f"in the {min(DETAILED, len(ranked))} candidates of least ENC")
+                      f"in the {min(DETAILED, len(loops))} candidates of least ENC")
 
 
 def mirror_fault(choice, spec, tables):
@@ -240,7 +377,7 @@ def mirror_fault(choice, spec, tables):
 
 
 def write(spec, out, tables=gmid.DEFAULT_DIR, report=print):
-    choice, predicted = search(spec, tables, report)
+    choice, predicted, rows = search(spec, tables, report)
     fault = mirror_fault(choice, spec, tables)
     text = render(choice, spec, predicted, fault)
     out = Path(out)
@@ -255,6 +392,10 @@ def write(spec, out, tables=gmid.DEFAULT_DIR, report=print):
     for corner, figures in fault.items():
         report(f"size: mirror cut to a quarter at {corner}: ENC {figures['enc_e']:.1f} e-, "
                f"peaking time {figures['peaking_time_ns']:.1f} ns")
+
+    # Print every bound with its margin
+    for name, value, sense, limit, unit, share in rows:
+        report(f"size: {name}: {value:.4g} {unit}, {sense} {limit:g} {unit}, margin {share * 100:.1f} %")
 
     # Name what the search left to the template
     for name, reason in HAND_SET.items():

@@ -13,32 +13,39 @@ TABLES = Path(__file__).resolve().parent.parent / "build" / "gmid"
 
 # Model terms and measured groups that describe the same sources, and the largest error allowed
 LIMIT_PCT = 10.0
+PAIR = ("Krummenacher reference", "Krummenacher output")
 PAIRS = {
+    "input transistor": (("input",), ("input transistor",)),
+    "fold source": (("fold",), ("fold source",)),
+    "cascode": (("cascode",), ("cascode",)),
+    "output sink": (("output_sink",), ("output sink",)),
     "filtered fold line": (("fold bias line", "fold_filter string"), ("column fold line", "column fold filter")),
     "fixed sink at IN": (("input_sink",), ("fixed sink at IN",)),
     "column sink line": (("sink bias line",), ("column sink line",)),
     "compensation source": (("comp_source", "compensation gate"), ("compensation source",)),
-    "Krummenacher pair and tail": (("Krummenacher pair",), ("Krummenacher pair", "Krummenacher tail")),
+    "Krummenacher pair": (PAIR, ("Krummenacher pair",)),
+    "Krummenacher tail": (("Krummenacher tail",), ("Krummenacher tail",)),
     "column Krummenacher line": (("Krummenacher bias line",), ("column Krummenacher line",)),
-    "every source at IN": (("input_sink", "sink bias line", "comp_source", "compensation gate", "Krummenacher pair",
-                            "Krummenacher bias line"),
+    "every source at IN": (("input_sink", "sink bias line", "comp_source", "compensation gate", *PAIR,
+                            "Krummenacher tail", "Krummenacher bias line"),
                            ("fixed sink at IN", "column sink line", "compensation source", "Krummenacher pair",
                             "Krummenacher tail", "column Krummenacher line")),
 }
 
-# Comparisons that the model misses today, with the figures of the recorded run; its repair is a later issue
-MISSES = {
-    "filtered fold line": "model 1.97 e- against 2.75 e- measured: the model counts the string's thermal "
-                          "noise alone, and the measured string also carries induced gate noise (30 of its 69 uV)",
-    "fixed sink at IN": "model 40.33 e- against 46.54 e- measured: the model leaves out the injection capacitor "
-                        "at IN and the discriminator on OUT, which the complete channel added",
-    "column sink line": "model 30.3 e- against 15.7 e- measured",
-    "compensation source": "model 28.6 e- against 34.4 e- measured: the model leaves out the induced gate noise",
-    "Krummenacher pair and tail": "model 52.2 e- against 60.7 e- measured: the model leaves out the induced gate "
-                                  "noise, which is most of the pair's output device",
-    "column Krummenacher line": "model 23.2 e- against 14.0 e- measured",
-}
+# Sources of more than 30 e- in the recorded run, which the sizing issue holds within 10 %
+LARGE = ("input transistor", "fold source", "fixed sink at IN", "compensation source", "Krummenacher pair",
+         "Krummenacher tail")
 
+# Comparisons that the model misses, with the figures of the recorded run; each source is under 30 e-
+MISSES = {
+    "cascode": "model 21.54 e- against 19.17 e- measured (+12.4 %): the cascode's noise is injected between the fold "
+               "node and OUT with its channel noise from the tables, and no degeneration of it by the fold node",
+    "filtered fold line": "model 2.31 e- against 3.00 e- measured (-23.0 %): the model counts the string's thermal "
+                          "noise alone, and the measured string also carries induced gate noise",
+    "column sink line": "model 36.19 e- against 16.32 e- measured (+121.7 %): the line's noise is referred through "
+                        "the sink's gm over the diode's, with the diode's own pole only",
+    "column Krummenacher line": "model 24.51 e- against 14.28 e- measured (+71.6 %): as the sink line",
+}
 
 def quadrature(values):
     return math.sqrt(sum(value ** 2 for value in values))
@@ -88,5 +95,5 @@ def test_model_term_against_measured_source(measured, predicted, name, request):
 def test_every_term_is_compared_or_named(predicted):
     print("list the model's terms that no comparison holds")
     compared = {term for terms, _ in PAIRS.values() for term in terms}
-    series = {"input", "fold", "output_sink", "output bias line", "output_filter string", "total"}
+    series = {"output bias line", "output_filter string", "total"}
     assert set(predicted) - compared == series

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ometra import design, enc, gmid, model, size, spice
+from ometra import design, enc, gmid, model, response, size, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
@@ -28,6 +28,13 @@ def committed():
 def channel(corner="tt", data=None, **options):
     need_tables()
     return model.Channel(data or committed(), corner, TABLES, **options)
+
+
+def schematic_channel(corner="tt"):
+    """The model as the schematic stands: no wiring, the tail node's own devices, and no coupling from OUT to the
+    tail node. The three factors are fitted to the extracted channel, whose tail node carries about 11 fF of
+    wiring; the model counts the pair's gate capacitance at its gates."""
+    return channel(corner, data=dict(committed(), wiring={}), tail_factor=1.0, wiring_factor=1.0, coupling_factor=0.0)
 
 
 def schematic_bench(title, cell="channel"):
@@ -84,8 +91,12 @@ def test_fresh_sizing_equals_committed():
 
     # Check that every size left to the template is named with its reason
     hand = [line for line in done.stdout.splitlines() if line.startswith("size: set by hand: ")]
-    for name in ("filters", "Krummenacher tail", "fixed sink at IN", "fold-source unit"):
+    for name in ("filters", "Krummenacher pair and tail devices", "fixed sink unit", "fold-source unit"):
         assert any(name in line for line in hand), f"ometra size does not name {name} as set by hand"
+
+    # Check that the search printed the margin of every bound
+    margins = [line for line in done.stdout.splitlines() if ", margin " in line]
+    assert len(margins) == 6, margins
 
 
 def bench_parameters(text):
@@ -152,16 +163,10 @@ def test_bias_against_operating_point(tmp_path):
     assert pairs["tail"] == pytest.approx(abs(found["tail"]), rel=0.15)
 
 
-@pytest.mark.xfail(reason="listed miss: the model leaves out the discriminator's input on OUT and the injection "
-                   "capacitor at IN, which the complete channel added; at tt the model peaks 13.1 ns after a 200 e- "
-                   "charge and the schematic channel 23.4 ns (gain 28.31 against 28.07 uV/e-, within 10 %)",
-                   strict=True)
 def test_shaping_against_schematic_transient(tmp_path):
-    ours = channel("tt", data=dict(committed(), wiring={}))
-    rise, fall = ours.time_constants()
+    ours = schematic_channel("tt")
     peak, peak_time = ours.pulses([200])
-    print(f"model: rise {rise * 1e9:.2f} ns, fall {fall * 1e9:.1f} ns, gain {peak[0] / 200 * 1e6:.2f} uV/e-, "
-          f"peak {peak_time[0] * 1e9:.1f} ns after the charge")
+    print(f"model: gain {peak[0] / 200 * 1e6:.2f} uV/e-, peak {peak_time[0] * 1e9:.1f} ns after the charge")
 
     # Run the schematic with the same 200 e- pulse
     deck = "\n".join([
@@ -179,41 +184,67 @@ def test_shaping_against_schematic_transient(tmp_path):
     found = spice.figures(spice.run(deck, tmp_path))
     print(f"schematic: gain {found['gain'] * 1e6:.2f} uV/e-, peak {found['delay'] * 1e9:.1f} ns after the charge")
 
-    # Hold the gain tightly and the small-charge peaking time loosely, as the model's rise is one pole
-    assert peak[0] / 200 == pytest.approx(found["gain"], rel=0.1)
-    assert peak_time[0] == pytest.approx(found["delay"], rel=0.4)
+    # Hold the gain within 5 % and the small-charge peaking time within 20 %
+    assert peak[0] / 200 == pytest.approx(found["gain"], rel=0.05)
+    assert peak_time[0] == pytest.approx(found["delay"], rel=0.2)
 
 
-# Pulse model against hand calculations
+# Pulse integration against a second calculation
 
-def test_small_pulse_matches_closed_form():
+def linear_pulse(network, charge, length, window, points=20001):
+    """Output of the linearised network for a rectangular charge, from its eigenvalues: the step response
+    A^-1 (exp(A t) - 1) B, minus the same delayed by the pulse's length."""
+    rates, vectors = np.linalg.eig(np.linalg.solve(network.cap, -network.linear()))
+    drive = np.zeros(len(response.NODES))
+    drive[response.IN] = -charge * model.Q_E / length
+    weights = np.linalg.solve(vectors, np.linalg.solve(network.cap, drive))
+    times = np.linspace(0, window, points)
+
+    def step(t):
+        t = np.clip(t, 0, None)
+        modes = np.expm1(np.outer(t, rates)) / rates * weights
+        return (modes @ vectors.T).real[:, response.OUT]
+
+    return times, step(times) - step(times - length)
+
+
+def test_small_pulse_matches_eigen_solution():
     ours = channel("tt")
-    rise, fall = ours.time_constants()
-    cf = ours.feedback_capacitance()
     peak, peak_time = ours.pulses([10])
-    hand = float(enc.peak_per_charge(rise, fall, cf)) * 10 * model.Q_E
-    print(f"10 e-: model {peak[0] * 1e6:.3f} uV at {peak_time[0] * 1e9:.2f} ns, closed form {hand * 1e6:.3f} uV at "
-          f"{float(enc.peaking_time(rise, fall)) * 1e9:.2f} ns")
+    times, out = linear_pulse(ours.network, 10, model.PULSE_LENGTH, 200e-9)
+    index = int(np.argmax(out))
+    print(f"10 e-: integrated {peak[0] * 1e6:.3f} uV at {peak_time[0] * 1e9:.2f} ns, eigen solution "
+          f"{out[index] * 1e6:.3f} uV at {times[index] * 1e9:.2f} ns")
 
-    # The bench's 1 ns pulse delays the peak by about half a nanosecond
-    assert peak[0] == pytest.approx(hand, rel=0.01)
-    assert peak_time[0] == pytest.approx(float(enc.peaking_time(rise, fall)) + 0.5e-9, rel=0.05)
+    # Hold the fixed-step integration of the nonlinear network to the linear solution, where 10 e- is linear
+    assert peak[0] == pytest.approx(out[index], rel=0.005)
+    assert peak_time[0] == pytest.approx(times[index], abs=0.3e-9)
 
 
-def test_large_pulse_loses_the_saturated_discharge():
+def test_small_pulse_gain_against_feedback_capacitor():
+    ours = channel("tt")
+    peak, _ = ours.pulses([10])
+    ideal = model.Q_E / ours.feedback_capacitance()
+    print(f"10 e-: {peak[0] / 10 * 1e6:.2f} uV/e- against Q/Cf {ideal * 1e6:.2f} uV/e-")
+
+    # The discharge and the open-loop gain take a few percent, never half or more
+    assert 0.8 * ideal < peak[0] / 10 < ideal
+
+
+def test_large_pulse_stays_within_the_tail():
     ours = channel("tt")
     cf = ours.feedback_capacitance()
-    rise, _ = ours.time_constants()
-    peak, peak_time = ours.pulses([40000])
-    lost = 40000 * model.Q_E - peak[0] * cf
-    bound = ours.tail / 2 * (peak_time[0] + rise)
-    print(f"40000 e-: {lost / model.Q_E:.0f} e- lost before the peak, at most {bound / model.Q_E:.0f} e- at half "
-          "the tail")
+    peak, peak_time = ours.pulses([10, 40000])
+    linear = peak[0] / 10 * 40000
+    apart = (peak[1] - linear) * cf
+    bound = ours.tail * peak_time[1]
+    print(f"40000 e-: {peak[1] * 1e3:.1f} mV against {linear * 1e3:.1f} mV scaled from 10 e-, {apart / model.Q_E:+.0f} e- "
+          f"apart; the whole tail over the peaking time is {bound / model.Q_E:.0f} e-")
 
-    # The pair carries at most half its tail away until the peak, when the rise still holds that current times
-    # its time constant
-    assert 0 < lost <= bound * 1.001
-    assert lost > 0.5 * bound
+    # The pair's discharge departs from its small-signal law by no more than its whole tail carries until the
+    # peak, and the output stays below the charge over the feedback capacitor
+    assert abs(apart) <= bound
+    assert peak[1] < 40000 * model.Q_E / cf
 
 
 def test_peak_loss_orders_by_charge():
@@ -340,10 +371,10 @@ def test_enc_terms_add_in_quadrature():
 
 # Listed misses: the model's pulse and loop estimates against the schematic
 
-@pytest.mark.xfail(reason="listed miss: the tanh discharge after a one-pole rise makes the gain grow by about 6 % "
-                          "from 1000 to 10000 e-, where the schematic's grows by under 1 %", strict=False)
+@pytest.mark.xfail(reason="listed miss: the model without the fitted factors gains 3.87 % from 1000 to 10000 e- "
+                          "and the schematic 1.53 % at tt", strict=True)
 def test_gain_growth_against_schematic(tmp_path):
-    ours = channel("tt", data=dict(committed(), wiring={}))
+    ours = schematic_channel("tt")
     peak, _ = ours.pulses([1000, 10000])
     predicted = (peak[1] / 10000) / (peak[0] / 1000) - 1
 
@@ -367,10 +398,11 @@ def test_gain_growth_against_schematic(tmp_path):
     assert predicted == pytest.approx(measured, rel=1.0, abs=0.005)
 
 
-@pytest.mark.xfail(reason="listed miss: the loop's finite gain is taken from single long devices, so the "
-                          "baseline shift is an upper estimate 2 to 7 times the extracted channel's", strict=False)
+@pytest.mark.xfail(reason="listed miss: the model gives 2.56 mV at 10 nA and the schematic 1.32 mV at tt; the "
+                          "tables give the loop mirror's upper device 0.65 nS where ngspice gives 0.2 to 0.3 nS",
+                   strict=True)
 def test_baseline_shift_against_schematic(tmp_path):
-    ours = channel("tt", data=dict(committed(), wiring={}))
+    ours = schematic_channel("tt")
     predicted = abs(ours.baseline_shift(10e-9))
     deck = "\n".join([
         *schematic_bench("baseline with 10 nA of leakage on the schematic"),
