@@ -56,12 +56,14 @@ yet. Figures name the command that produced them.
        constant current, so with a short discharge time constant the 1000 e-
        point lies 40 to 60 % off the least-squares line.
      - High
-     - The discharge time constant is long against the rise (149 ns against
-       6.8 ns at tt in the sizing model). ``ometra size`` predicts the peak
-       loss at the threshold and at 10000 e- (13.4 % and 5.8 % at tt) with the
-       pair's tanh discharge. Its one-pole rise overstates the loss of small
-       pulses, so its linearity figure (9.7 to 12.7 %) is printed and not
-       bounded, and the extracted channel measures 0.39 to 0.79 %.
+     - The discharge time constant is long against the rise (146 ns against
+       7.4 ns at tt in the one-pole hand estimates). The sizing model
+       integrates the pulse through a network with the pair's exponential law
+       and its tail node, calibrated to the extracted ``pulse`` bench at tt,
+       and ``ometra size`` bounds its linearity by the row's 5 %. On the
+       ``signoff run`` of commit 6e8662d it gives 0.05, 0.38 and 0.83 % at
+       tt, ss and ff against 0.96, 0.74 and 0.71 % measured (listed misses at
+       tt and ss in ``tests/test_model_pulse.py``).
      - Row ``linearity`` at all five corners (``pulse`` bench and
        ``benches/pulse_post.py``), and the hand-computed five-point fit in
        ``tests/test_measure.py``.
@@ -78,11 +80,12 @@ yet. Figures name the command that produced them.
        50 ns given to the sizer counts series noise about 2 times too low and
        feedback noise about 2 times too high.
      - Medium
-     - ``ometra.model`` computes the rise from the input gm, the capacitances
-       at ``IN`` and ``OUT`` and the feedback capacitor, and the fall from the
-       pair's gm, and evaluates every noise term at that shaping. At the
-       committed sizing the model gives 123.1, 140.4 and 103.3 e- at tt, ss
-       and ff against 116.1, 131.5 and 98.5 e- measured.
+     - ``ometra.model`` integrates every noise source through the transfer
+       of the CSA's five-node network to ``OUT`` and divides by the network's
+       gain, so the shaping is the network's own. At the committed sizing the
+       model gives 120.2, 138.8 and 99.5 e- at tt, ss and ff against 115.0,
+       130.5 and 97.5 e- measured (``signoff run signoff/channel.toml --only
+       spec`` on commit 6e8662d).
      - Row ``enc_model`` at tt, ss and ff (post script of ``noise``), and
        ``test_shaping_against_schematic_transient`` in ``tests/test_size.py``,
        which compares the gain and the peaking time of a 200 e- pulse with a
@@ -250,13 +253,15 @@ yet. Figures name the command that produced them.
        ``IN`` is one 0.15 um by 10 um unit of a matched column-base diode
        (3 nA), the Krummenacher unit is 0.3 um by 5 um, and the fold unit is
        1 um by 4 um. The extracted channel gives 116.1, 131.5, 98.5, 115.1
-       and 117.0 e- at tt, ss, ff, sf and fs. The model's total is within 7 %
-       (row ``enc_model``), but its terms are not: it counts no induced gate
-       noise, and its sources at ``IN`` agree in sum only because its column
-       lines are too high and its devices at ``IN`` too low.
+       and 117.0 e- at tt, ss, ff, sf and fs. The model's total is within
+       7 % (row ``enc_model``). Since the sizing model's repair, every source
+       above 30 e- lies within 10 % of the measured group at tt; the column
+       sink and Krummenacher lines stay too high (36.2 and 24.5 e- against
+       16.3 and 14.3 e-).
      - Row ``enc`` at five corners; ``tests/test_model_noise.py`` holds each
        model term to the measured group of the recorded tt run within 10 %,
-       with five comparisons listed as expected failures and their figures.
+       with four comparisons of sources under 30 e- listed as expected
+       failures and their figures.
    * - F3. A filter capacitor returned to VSS holds a step of ``VDDA`` across
        the fold source, and the CSA sees about 350 e- per mV.
      - High
@@ -271,11 +276,19 @@ yet. Figures name the command that produced them.
        and integrates the noise of the sources at ``IN`` over too short a
        time, and it cannot choose a faster discharge.
      - Medium
-     - Not repaired here. The Krummenacher tail stays at 4 nA, for which
-       linearity (at most 0.25 %), the loop's range and the shift at 15 nA
-       (at most 1.9 mV) are measured. ``ometra size`` names the tail as set
-       by hand. The model's repair is a later issue.
-     - Rows ``linearity`` and ``baseline_shift`` at five corners.
+     - Repaired. The model's discharge runs through the pair's tail node, and
+       three factors (tail node, wiring, ``OUT`` to tail node) are fitted to
+       the extracted ``pulse`` bench at tt: the gain and peaking time of
+       1000 e-, the peaking time of 10000 e- and the output 150 ns after
+       1000 e-. With the Krummenacher and sink references doubled, the model
+       loses 3.41 % of the 1000 e- gain and the extracted channel 3.11 %. The
+       search now chooses the Krummenacher and sink references among pairs
+       measured at the fast-and-hot crossing, and its linearity is bounded;
+       the shift stays an upper estimate, 1.6 to 2.2 times the measured.
+     - ``tests/test_model_pulse.py`` (gain, peaking time, linearity and shift
+       at tt, ss and ff from the recorded ``signoff run``, the doubled tail),
+       ``tests/test_search.py``, rows ``linearity`` and ``baseline_shift``
+       at five corners.
    * - Changed bias distribution, finding 1. The noise band to 100 GHz would
        fail its own end-decade rule, because a Krummenacher device with its
        gate on a 30 fF node gives flat noise far above its transit frequency

@@ -70,7 +70,7 @@ def main(argv=None):
     # Sizing from a specification
     command = commands.add_parser("size", help="choose the input transistor and branch currents")
     command.add_argument("--cd", default="100f", help="detector capacitance (100f)")
-    command.add_argument("--tp", default="50n", help="longest peaking time at ss (50n)")
+    command.add_argument("--tp", default="50n", help="longest peaking time over the corners (50n)")
     command.add_argument("--current", default="5u", help="analog current of one channel (5u)")
     command.add_argument("--leakage", default="10n", help="sensor leakage that the loop returns (10n)")
     command.add_argument("--threshold", default="1000", help="operating threshold in electrons (1000)")

@@ -187,7 +187,11 @@ class Bias:
         self.cd = float(operating.get("detector_capacitance", 100.0)) * 1e-15
         wiring = data.get("wiring", {})
         self.wiring = {node: float(wiring.get(node, 0.0)) * 1e-15 for node in ("input", "output", "feedback", "fold")}
-        self.references = {name: float(value) * 1e-9 for name, value in data.get("reference", {}).items()}
+        self.references = {}
+        for name, value in data.get("reference", {}).items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise ModelError(f"the reference current {name} is {value!r}, not a positive number of nA")
+            self.references[name] = float(value) * 1e-9
         for name in ("fold", "cascode", "output", "krummenacher", "sink"):
             if name not in self.references:
                 raise ModelError(f"the sizing file has no reference current {name}")

@@ -6,7 +6,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import gmid, model
+from . import gmid, model, response
 
 # Currents kept for the blocks that follow the CSA, and the room for mirror error at ff
 DISCRIMINATOR_CURRENT = 1.4e-6
@@ -34,12 +34,12 @@ OUTPUT_REFERENCES = (150.0, 200.0, 250.0)
 FOLD_REFERENCES = tuple(float(value) for value in range(300, 1001, 25))
 DETAILED = 12
 
-# Krummenacher and sink references (nA), and the fold line's filter: strings of 40 um units and capacitor
-# lengths at 11 um width. The strings stop at three units, because the gate current of eight offset the line by
-# up to 30 mV in the CSA noise study; the references span the tail and sink that the study and the runs of the
-# sizing model's calibration measured
-KRUMMENACHER_REFERENCES = (7.5, 10.0, 15.0, 20.0)
-SINK_REFERENCES = (10.0, 15.0, 22.5, 30.0)
+# Krummenacher and sink references (nA) that the search tries, each pair measured on the extracted channel at
+# fast devices, 85 C and 1.08 V with the baseline inside the row's 20 mV (README, Sizing tool), and the fold
+# line's filter: strings of 40 um units and capacitor lengths at 11 um width. The strings stop at three units,
+# because the gate current of eight offset the line by up to 30 mV in the CSA noise study
+LOOP_REFERENCES = ((7.5, 10.0), (7.5, 15.0), (7.5, 30.0), (10.0, 15.0), (10.0, 30.0), (20.0, 30.0), (30.0, 45.0),
+                   (30.0, 60.0), (40.0, 45.0), (40.0, 60.0))
 DEFAULT_LOOP = (10.0, 15.0)
 FOLD_FILTER_SERIES = (1, 2, 3)
 FOLD_FILTER_LENGTHS = (60.0, 90.0, 120.0)
@@ -51,6 +51,11 @@ DEFAULT_FILTER = (3, 90.0)
 # holds every bound, the one with the most peaking-time margin is chosen
 INPUT_SHORTLIST = 24
 ENC_TIE = 0.01
+
+# Candidates whose small-signal peaking time at ss, from the linearised network, lies more than this share over
+# the asked peaking time are left out before the bounds are checked; the slowest charge of the committed design
+# peaks within 1 % of the small-signal figure in the model
+PEAKING_SCREEN = 0.1
 
 # Wiring on IN, OUT, across the feedback capacitor and on the fold node, in fF, from the extraction of the
 # channel drawn from this sizing
@@ -211,14 +216,24 @@ def choose_filter(choice, spec, tables, report=print):
     for length in FOLD_FILTER_LENGTHS:
         for series in FOLD_FILTER_SERIES:
             found = filter_corner(sizing(dict(choice, fold_series=series, fold_cap_l=length), spec), tables)
-            tried.append((found, series, length))
-            if found <= FILTER_CORNER_LIMIT:
-                report(f"size: fold filter {series} units and 11 um by {length:g} um: corner {found:.1f} kHz, at most "
-                       f"{FILTER_CORNER_LIMIT:g} kHz")
-                return series, length
-    best = min(tried)
-    raise Unreachable(f"fold filter corner: at most {FILTER_CORNER_LIMIT:g} kHz asked, best reachable "
-                      f"{best[0]:.3g} kHz with {best[1]} units and 11 um by {best[2]:g} um")
+            tried.append((length, series, found))
+    held = [item for item in tried if item[2] <= FILTER_CORNER_LIMIT]
+    if not held:
+        _, series, length = min((found, series, length) for length, series, found in tried)
+        raise Unreachable(f"fold filter corner: at most {FILTER_CORNER_LIMIT:g} kHz asked, best reachable "
+                          f"{min(item[2] for item in tried):.3g} kHz with {series} units and 11 um by {length:g} um")
+    length, series, found = min(held)
+    report(f"size: fold filter {series} units and 11 um by {length:g} um: corner {found:.1f} kHz, at most "
+           f"{FILTER_CORNER_LIMIT:g} kHz")
+    return series, length
+
+
+def pick_tied(held):
+    """Among candidates (worst ENC, peaking-time margin, ...) that hold every bound, the one with the most
+    peaking-time margin of those within ENC_TIE of the least worst ENC, the lower ENC on equal margins."""
+    least = min(item[0] for item in held)
+    tied = [item for item in held if item[0] <= least * (1 + ENC_TIE)]
+    return max(tied, key=lambda item: (item[1], -item[0]))
 
 
 def check(data, spec, tables):
@@ -285,25 +300,24 @@ def rank_loops(ranked, spec, tables, report):
     each with the largest fold reference that fits, ranked by worst ENC."""
     loops, missed = [], []
     for _, length, width, output, base in ranked[:INPUT_SHORTLIST]:
-        for krummenacher in KRUMMENACHER_REFERENCES:
-            for sink in SINK_REFERENCES:
-                choice = dict(base, krummenacher=krummenacher, sink=sink)
-                try:
-                    found = loop_margin(sizing(choice, spec), tables)
-                except model.ModelError:
-                    found = -math.inf
-                if found < LOOP_MARGIN_LEAST:
-                    missed.append(found)
-                    continue
-                fold = largest_fold(choice, spec, tables)
-                if fold is None:
-                    continue
-                choice["fold"] = fold
-                try:
-                    enc = worst_enc(sizing(choice, spec), tables)
-                except model.ModelError:
-                    continue
-                loops.append((enc, length, width, output, krummenacher, sink, choice))
+        for krummenacher, sink in LOOP_REFERENCES:
+            choice = dict(base, krummenacher=krummenacher, sink=sink)
+            try:
+                found = loop_margin(sizing(choice, spec), tables)
+            except model.ModelError:
+                found = -math.inf
+            if found < LOOP_MARGIN_LEAST:
+                missed.append(found)
+                continue
+            fold = largest_fold(choice, spec, tables)
+            if fold is None:
+                continue
+            choice["fold"] = fold
+            try:
+                enc = worst_enc(sizing(choice, spec), tables)
+            except model.ModelError:
+                continue
+            loops.append((enc, length, width, output, krummenacher, sink, choice))
     report(f"size: ranked {len(loops)} loop references on the {min(INPUT_SHORTLIST, len(ranked))} best inputs, "
            f"{len(missed)} left out for a loop margin under {LOOP_MARGIN_LEAST:g}")
     if not loops:
@@ -312,6 +326,42 @@ def rank_loops(ranked, spec, tables, report):
                           f"reachable {best:.3g}")
     loops.sort(key=lambda item: item[:6])
     return loops
+
+
+def small_peaking(data, tables):
+    """Peaking time at ss of the fit charge through the linearised network, in s."""
+    channel = model.Channel(data, "ss", tables)
+    try:
+        return channel.network.linear_pulse(model.PULSE_CHARGES[0], model.PULSE_LENGTH, 400e-9)[1]
+    except response.NetworkError as error:
+        raise model.ModelError(f"{error} at ss") from None
+
+
+def fold_pole(data, tables):
+    """Least fold-node pole over the closed-loop bandwidth over the corners."""
+    return min(model.Bias(data, corner, tables).fold_pole_ratio() for corner in model.CORNERS)
+
+
+def screen(loops, spec, tables, report):
+    """The candidates whose small-signal peaking time lies within the screen of the asked one and whose fold
+    pole holds its bound; both are cheap, so the bounds that need the pulse are checked on these alone."""
+    kept, fastest, widest = [], math.inf, 0.0
+    for item in loops:
+        data = sizing(item[-1], spec)
+        found, pole = small_peaking(data, tables), fold_pole(data, tables)
+        fastest, widest = min(fastest, found), max(widest, pole)
+        if found <= spec.tp * (1 + PEAKING_SCREEN) and pole >= FOLD_POLE_LEAST:
+            kept.append(item)
+    report(f"size: {len(kept)} of {len(loops)} candidates peak within {PEAKING_SCREEN * 100:g} % of "
+           f"{spec.tp * 1e9:g} ns at ss in the small-signal network and hold the fold pole")
+    if not kept:
+        if fastest > spec.tp * (1 + PEAKING_SCREEN):
+            raise Unreachable(f"peaking time, greatest over the corners: at most {spec.tp * 1e9:g} ns asked, best "
+                              f"reachable {fastest * 1e9:.3g} ns at ss for the small-signal pulse of "
+                              f"{model.PULSE_CHARGES[0]} e- over {len(loops)} candidates")
+        raise Unreachable(f"fold pole over the closed-loop bandwidth: at least {FOLD_POLE_LEAST:g} times asked, best "
+                          f"reachable {widest:.3g} times among the candidates fast enough")
+    return kept
 
 
 def search(spec, tables=gmid.DEFAULT_DIR, report=print):
@@ -324,7 +374,7 @@ def search(spec, tables=gmid.DEFAULT_DIR, report=print):
         raise SizingError(f"--threshold {spec.threshold:g} lies outside 100 to {model.PULSE_CHARGES[-1]} e-")
 
     # Rank the inputs, then the loop references on the best of them
-    loops = rank_loops(rank_inputs(spec, tables, report), spec, tables, report)
+    loops = screen(rank_loops(rank_inputs(spec, tables, report), spec, tables, report), spec, tables, report)
 
     # Check the bounds on the best candidates, best first, with the smallest filter that holds its row, until the
     # worst ENC leaves the tie with the first candidate that holds them all
@@ -351,7 +401,7 @@ def search(spec, tables=gmid.DEFAULT_DIR, report=print):
 
     # Take the most peaking-time margin among the candidates that tie in ENC
     if held:
-        enc, share, choice, predicted, rows = max(held, key=lambda item: (item[1], -item[0]))
+        enc, share, choice, predicted, rows = pick_tied(held)
         report(f"size: {len(held)} candidates hold every bound within {ENC_TIE * 100:g} % of the least worst ENC "
                f"({held[0][0]:.1f} e-); chose worst ENC {enc:.1f} e- with {share * 100:.1f} % peaking-time margin")
         choose_filter(choice, spec, tables, report)

@@ -38,8 +38,8 @@ LARGE = ("input transistor", "fold source", "fixed sink at IN", "compensation so
 
 # Comparisons that the model misses, with the figures of the recorded run; each source is under 30 e-
 MISSES = {
-    "cascode": "model 21.54 e- against 19.17 e- measured (+12.4 %): the cascode's noise is injected between the fold "
-               "node and OUT with its channel noise from the tables, and no degeneration of it by the fold node",
+    "cascode": "model 21.54 e- against 19.17 e- measured (+12.4 %): the model takes the cascode's channel noise "
+               "from the tables; why it lies high was not found",
     "filtered fold line": "model 2.31 e- against 3.00 e- measured (-23.0 %): the model counts the string's thermal "
                           "noise alone, and the measured string also carries induced gate noise",
     "column sink line": "model 36.19 e- against 16.32 e- measured (+121.7 %): the line's noise is referred through "

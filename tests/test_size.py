@@ -238,8 +238,8 @@ def test_large_pulse_stays_within_the_tail():
     linear = peak[0] / 10 * 40000
     apart = (peak[1] - linear) * cf
     bound = ours.tail * peak_time[1]
-    print(f"40000 e-: {peak[1] * 1e3:.1f} mV against {linear * 1e3:.1f} mV scaled from 10 e-, {apart / model.Q_E:+.0f} e- "
-          f"apart; the whole tail over the peaking time is {bound / model.Q_E:.0f} e-")
+    print(f"40000 e-: {peak[1] * 1e3:.1f} mV against {linear * 1e3:.1f} mV scaled from 10 e-, "
+          f"{apart / model.Q_E:+.0f} e- apart; the whole tail over the peaking time is {bound / model.Q_E:.0f} e-")
 
     # The pair's discharge departs from its small-signal law by no more than its whole tail carries until the
     # peak, and the output stays below the charge over the feedback capacitor

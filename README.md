@@ -499,118 +499,304 @@ one extra pole, the low-pass of a bias line's capacitance. With tau1 = tau2 the
 model reduces to the expression in "Noise - 2" of the lecture "Introduction to
 Radiation Sensors Readout ICs and Measurements". Recomputed from first principles
 at 300 K, the lecture's constants come out as 17.26, 1.40, 38.7 and 2000 against
-its 17.36, 1.45, 40 and 2070.
+its 17.36, 1.45, 40 and 2070. The sizing model no longer uses these closed
+forms for its ENC (see below); they remain the hand check of the first sizing
+and of `doc/figures/plot_enc.py`.
 
-`ometra.model` applies it to the channel at one corner, in steps: `Bias` solves
+`ometra.model` models the channel at one corner, in steps: `Bias` solves
 the operating points, `CompensationLoop` estimates the loop's range and the
-baseline shift, `NoiseReferral` refers the sources to the input, and
-`PulseResponse` integrates the pulse; `Channel` puts them together. It biases every device
-of the CSA and the column base from the reference currents through the gm/ID
-tables, including the drain voltage of each mirror, and refers each device's
-noise to the input.
+baseline shift, `CsaNetwork` builds the CSA's small-signal network,
+`NoiseReferral` injects every noise source into it, and `PulseResponse`
+integrates the pulse through it; `Channel` puts them together. `Bias` biases
+every device of the CSA and the column base from the reference currents through
+the gm/ID tables, including the drain voltage of each mirror.
 
-| Noise source | Where it adds | Reading |
+#### The CSA network
+
+`ometra.response` holds the CSA as five nodes: `IN`, the fold node, `OUT`, the
+Krummenacher tail node and the loop node. Each node carries the capacitance
+that the model counts for it (the tables' gate, gate-drain and junction
+capacitances, the detector, the injection capacitor at `IN`, the discriminator
+pair's gate on `OUT`, the feedback capacitor from `IN` to `OUT`, the input
+transistor's gate-drain capacitance from `IN` to the fold node, the loop
+capacitor), and the output conductances of the devices on it. Four transistors
+carry the signal with a large-signal law, a current times exp(change of VGS
+over its current-to-gm ratio), as in weak inversion: the input transistor, the
+cascode, and the two devices of the Krummenacher pair, whose tail current
+splits between them. The reference device's drain current flows into `IN`, so
+the discharge of the feedback capacitor is the pair's imbalance, delayed by the
+tail node, which must move before the reference device takes more current. The
+compensation loop drives the compensation source at `IN` from the loop node,
+through the degenerated driver and the PMOS mirror.
+
+The pulse is integrated with a fixed fourth-order Runge-Kutta step of a quarter
+of the network's fastest time constant (at most 50 ps), with the bench's 1 ns
+charge. The ENC of every source is the source's output noise integrated from
+1 kHz to 100 GHz, as the noise bench does, through the linearised network's
+transfer from the node it enters to `OUT`, over the peak per electron of a
+200 e- pulse through the linearised network.
+
+| Noise source | Where it enters the network |
+|---|---|
+| input transistor, fold source, filtered column fold line and its string | the fold node |
+| cascode | from the fold node to `OUT` |
+| output sink, filtered column output line and its string | `OUT` |
+| fixed sink, column sink line, compensation source, its gate (diode and degenerated driver) | `IN` |
+| Krummenacher reference device | from the tail node to `IN` |
+| Krummenacher output device | from the tail node to the loop diode, whose mirror takes it from the loop node |
+| Krummenacher tail, column Krummenacher line | the tail node |
+
+A column-base line's noise is the noise of its diode, mirror and reference,
+times the pixel device's gm over the diode's, squared, and low-passed by the
+line's own capacitance or its filter (the string's channel resistance near zero
+drain voltage times the MIM capacitance). The model counts channel and flicker
+noise from the tables, and no induced gate noise. The rise and fall time
+constants that `design/channel.toml` prints are the one-pole hand estimates,
+(Cin Cout + Cin Cf + Cout Cf)/(gm Cf) and Cf times 2/gm of one pair device; the
+network does not use them.
+
+#### The pulse model's calibration
+
+The network leaves three things to a fit: the tail node's capacitance, which
+the devices give as 1.2 fF while the extracted channel adds about 11 fF of
+wiring to that node; the wiring on `IN`, `OUT` and the fold node; and the
+coupling from `OUT` to the tail node. `python3 -m ometra.calibrate
+PULSE_POINTS PULSE_LATE` fits three factors, `TAIL_NODE_FACTOR`,
+`WIRING_FACTOR` and `OUT_TAIL_FACTOR` in `ometra/model.py`, to one run of the
+extracted `pulse` bench at tt, by damped Gauss-Newton steps on the relative
+errors of four figures. The `pulse` deck writes `pulse_late.txt` for the fit,
+the output 150 ns after each charge.
+
+| Figure of the `pulse` bench at tt | Bench | Model after the fit |
 |---|---|---|
-| input transistor, fold source, output sink | fold or output node, like the input transistor's own drain current | series, divided by the input gm squared |
-| column-base fold and output lines (diode, mirror, reference) | the pixel device's current, times its gm over the diode's, squared | series, low-passed by the line's filter (the string's resistance times the MIM capacitance) |
-| filter strings of the fold and output lines | the line's voltage, 4kT times the string's resistance, times the pixel device's gm squared | series, low-passed by the same filter |
-| fixed sink, compensation source, its gate (diode and degenerated driver) | `IN` | parallel |
-| Krummenacher pair and tail | `IN`, a quarter of each device's current noise | parallel |
-| column-base sink and Krummenacher lines | `IN`, through the pixel device they bias | parallel, low-passed |
+| gain at 1000 e- | 25.641 uV/e- | -1.77 % |
+| peaking time at 1000 e- | 37.92 ns | -0.45 % |
+| peaking time at 10000 e- | 37.02 ns | +0.22 % |
+| output 150 ns after 1000 e- | 16.69 uV/e- | +0.11 % |
 
-The rise time constant is (Cin Cout + Cin Cf + Cout Cf)/(gm Cf) and the fall
-time constant is Cf times 2/gm of one pair device. Cin holds the detector, the
-input transistor's gate and the drains at `IN`. The wiring on `IN`, on `OUT`,
-across Cf and on the fold node comes from the extraction of the drawn channel
-and is written into the `[wiring]` table of `design/channel.toml`. Every term
-is integrated from 1 kHz, as the noise bench does. The pulse response is
-integrated in time with the pair's discharge as (IK/2) tanh(V/(Rf IK/2)), which
-gives the peaking time, the peak loss and a linearity figure. The baseline
-shift is estimated from the compensation loop's range and its finite gain.
+The fit gives a tail-node factor of 11.19 (13.7 fF, against 1.2 fF of devices
+and about 11 fF of wiring in the extracted netlist), a wiring factor of 0.412
+and an `OUT`-to-tail coupling of 0.266 times the pair device's gate
+capacitance (1.27 fF). The wiring factor is under 1 because the tables' junction
+capacitance of a single 1 um finger overstates a device of several fingers; the
+fit takes that up, not a wiring that the extraction lacks. The run is
+`tests/cases/model_run/`, from `signoff run signoff/channel.toml --only spec`
+on commit 6e8662d, which is the calibration's input and the held-out cases
+below. `tests/test_model_pulse.py` holds the model to its fitted point within
+the errors above.
+
+#### The model against the extracted channel
+
+`tests/test_model_pulse.py` and `tests/test_model_noise.py` hold the model to
+the recorded runs at points other than the fitted one. The table is written by
+`python3 doc/model_table.py` from `tests/cases/model_run/` (the `signoff run`
+of commit 6e8662d) and the committed sizing.
+
+| Figure | | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| ENC (e- rms) | model | 120.2 | 138.8 | 99.5 | 119.6 | 120.5 |
+| | measured | 115.0 | 130.5 | 97.5 | 114.2 | 115.8 |
+| gain at 1000 e- (uV/e-) | model | 25.19 | 23.09 | 27.60 | 25.22 | 25.19 |
+| | measured | 25.64 | 23.45 | 28.28 | 25.70 | 25.61 |
+| gain at 10000 e- (uV/e-) | model | 25.25 | 23.20 | 27.52 | 25.27 | 25.26 |
+| | measured | 25.83 | 23.59 | 28.48 | 25.89 | 25.79 |
+| peaking time, slowest charge (ns) | model | 37.8 | 46.5 | 29.2 | 37.2 | 38.0 |
+| | measured | 37.9 | 46.5 | 29.1 | 37.4 | 38.0 |
+| linearity error (%) | model | 0.05 | 0.38 | 0.83 | 0.05 | 0.06 |
+| | measured | 0.96 | 0.74 | 0.71 | 0.99 | 0.90 |
+| baseline shift at 10 nA (mV) | model | 2.56 | 3.51 | 1.74 | 2.51 | 2.63 |
+| | measured | 1.32 | 1.57 | 1.08 | 1.20 | 1.47 |
+
+| Comparison (limit) | tt | ss | ff | Held |
+|---|---|---|---|---|
+| gain at 1000 e- (5 %) | fitted | -1.52 % | -2.39 % | yes |
+| gain at 10000 e- (5 %) | -2.26 % | -1.66 % | -3.36 % | yes |
+| peaking time, slowest charge (10 %) | -0.3 % | +0.1 % | +0.3 % | yes |
+| linearity error (0.3 points) | -0.92 | -0.36 | +0.12 | listed misses at tt and ss |
+| baseline shift at 10 nA (30 %) | +94 % | +124 % | +61 % | listed misses |
+| gain at 1000 e- with the Krummenacher and sink references doubled (5 %) | -2.07 % (change -3.41 % against -3.11 %) | | | yes |
+
+The linearity misses come from the model's gain, which hardly grows from 1000
+to 10000 e- where the bench's grows by 0.7 %. The baseline shift is an upper
+estimate: the tables give the loop mirror's upper device (0.15 um by 40 um)
+about twice the output conductance that ngspice's operating point gives, and
+the search bounds the shift at 20 mV, far above either figure.
+
+`tests/test_model_noise.py` holds each source's ENC to the noise bench's
+breakdown at tt (`tests/cases/noise_run_tt`, the run of the CSA noise issue).
+Every source above 30 e- lies within 10 %:
+
+| Sources | Model (e-) | Measured (e-) | Error |
+|---|---|---|---|
+| input transistor | 50.56 | 51.35 | -1.5 % |
+| fold source | 41.18 | 42.06 | -2.1 % |
+| fixed sink at `IN` | 47.58 | 46.54 | +2.2 % |
+| compensation source and its gate | 33.14 | 35.24 | -6.0 % |
+| Krummenacher pair | 50.93 | 51.53 | -1.2 % |
+| Krummenacher tail | 34.93 | 34.42 | +1.5 % |
+| every source at `IN` together | 95.32 | 87.85 | +8.5 % |
+
+Four smaller sources miss and are listed: the cascode (21.54 against 19.17 e-,
++12.4 %), the filtered fold line and its string (2.31 against 3.00 e-, whose
+string also carries induced gate noise), the column sink line (36.19 against
+16.32 e-) and the column Krummenacher line (24.51 against 14.28 e-); the two
+lines are referred through the pixel device's gm over the diode's with the
+diode's own pole alone.
+
+The `noise` bench's post script holds the total to the row `enc_model`
+(within 25 % at tt, ss and ff); the run above gives 4.5 %, 6.4 % and 2.1 %.
+Two tests in `tests/test_size.py` hold the model without its three factors to
+the schematic, and stay listed misses: the gain grows by 3.87 % from 1000 to
+10000 e- in the model and by 1.53 % in the schematic at tt, and the baseline
+shift at 10 nA is 2.56 mV in the model against 1.32 mV in the schematic.
 
 ### Sizing tool
 
 `ometra size --cd 100f --tp 50n --current 5u` chooses the input transistor's
-width and length (fingers of 1 um), the fold reference current and the output
-branch reference. The input transistor is always an NMOS, because the netlister
-and the layout generator draw only the NMOS-input folded cascode, and a PMOS
-input stands in `signoff/pending`. It keeps 1.4 uA for the discriminator and 0.2 uA for the trim
-DAC, and adds 5 % for mirror error to the channel's current at ff. For every
-input transistor and output reference it takes the largest fold reference that
-fits the current budget, and ranks the candidates by their worst ENC over the
-five corners. The twelve best are checked, best first, against these bounds,
-and the first that holds all of them is written.
+width and length (fingers of 1 um), the fold reference current, the output
+branch reference, the Krummenacher and sink references, and the fold line's
+filter. The input transistor is always an NMOS, because the netlister and the
+layout generator draw only the NMOS-input folded cascode, and a PMOS input
+stands in `signoff/pending`. It keeps 1.4 uA for the discriminator and 0.2 uA
+for the trim DAC, and adds 5 % for mirror error to the channel's current at ff.
+It runs in these steps, and prints its progress as it goes:
+
+1. For every input transistor and output reference, at the Krummenacher and
+   sink references of 10 and 15 nA, it takes the largest fold reference that
+   fits the current budget and ranks the candidates by their worst ENC over the
+   five corners.
+2. On the 24 best, it tries every pair of Krummenacher and sink references of
+   the table below whose compensation source keeps at least 0.2 of half the
+   tail at every corner, again with the largest fold reference that fits, and
+   ranks all by their worst ENC.
+3. It leaves out the candidates whose small-signal peaking time at ss (1000 e-
+   through the linearised network) lies more than 10 % over `--tp`, or whose
+   fold pole misses its bound; both are quick to compute.
+4. It checks the rest against the bounds, best ENC first. Candidates within
+   1 % of the least worst ENC that holds every bound count as equal in noise,
+   because the model's ENC lies 2 to 6 % from the noise bench with most of that
+   shared by every candidate; of those it takes the one with the most
+   peaking-time margin.
+5. It chooses the fold line's filter: the smallest capacitor, then the
+   shortest string, whose corner holds the row at every corner. The filter
+   moves the ENC by under 1 e-, so the ENC does not rank it.
 
 | Bound | Value |
 |---|---|
-| peaking time at ss, greatest over 1000 to 10000 e- | at most `--tp` |
+| peaking time, greatest over 1000 to 10000 e- and over the corners | at most `--tp` |
+| linearity error, greatest over the corners | at most 5 % (the specification's row) |
 | fold-node pole over the closed-loop bandwidth, every corner | at least 1 (45 degrees of phase margin) |
 | baseline shift at ss with `--leakage` (10 nA) | at most 20 mV |
+| compensation source's standing current over half the Krummenacher tail, every corner | at least 0.2 |
+| fold line's filter corner, every corner | at most 30 kHz (the row `fold_filter_corner`) |
+
+The tool prints every bound's figure and margin for the written file. The
+model's filter corner lies 23 to 34 % above the `filter` bench's, because its
+string resistance leaves out body effect, so that bound errs on the safe side.
+
+The Krummenacher and sink references (nA) that the search tries are the pairs
+that held the baseline at fast devices, 85 C and 1.08 V on the extracted
+channel (`signoff sim signoff/channel.toml supply --corner ff --at temp=85 --at
+vdd=1.08 --at iref_krum=... --at iref_sink=...`, commit 6e8662d, recorded in
+`tests/cases/model_run/fast_hot_loop.txt`). The benches take the reference
+currents and the detector capacitance as parameters for this.
+
+| Krummenacher | Sink | Baseline at the fast-and-hot crossing (mV) | Tried |
+|---|---|---|---|
+| 7.5 | 10 | -10.07 | yes |
+| 7.5 | 15 | +0.61 | yes |
+| 7.5 | 30 | +4.55 | yes |
+| 10 | 10 | -20.22 | no |
+| 10 | 15 | -5.76 | yes (committed) |
+| 10 | 30 | +3.03 | yes |
+| 20 | 10 | -50.70 | no |
+| 20 | 15 | -34.44 | no |
+| 20 | 30 | -4.04 | yes |
+| 30 | 45 | -3.11 | yes |
+| 30 | 60 | -0.30 | yes |
+| 40 | 45 | -14.93 | yes |
+| 40 | 60 | -2.59 | yes |
+
+The pairs of 30 and 40 nA were also run at ss with the `leakage` and `pulse`
+benches: shifts of 0.82 to 2.14 mV at 10 nA, linearity errors of 2.88 to
+3.70 % and peaking times of 34.8 to 36.9 ns. The loop-margin bound keeps out
+7.5/10 (0.07 in the model) and 40/45, which held the baseline but with little
+room.
+
+The fold line's filter is chosen from strings of one to three 0.15 um by 40 um
+units and capacitors of 11 um by 60, 90 or 120 um. The strings stop at three
+units, because the gate current of eight offset the line by up to 30 mV in the
+CSA noise study.
+
+The committed sizing reproduces: input 6 um by 0.2 um, fold 650 nA, output
+200 nA, Krummenacher 10 nA, sink 15 nA, fold filter three units and 11 um by
+90 um. Three other candidates held every bound within 1 % of the least worst
+ENC (138.1 e-, input 4 um by 0.2 um with an output of 150 nA, 2.8 % of
+peaking-time margin at ss); the committed one has 138.8 e- and 6.9 % of
+peaking-time margin.
 
 The file's first line names the command that wrote it. Its `[predicted]` tables
 give the model's figures per corner and the ENC and peaking time with the
-input mirror cut to a quarter, as the mirror fault plants it. The tool prints
-the same table as it ends. A specification that no candidate meets exits
-with status 1 and names the bound with the best figure reached, for example
-`peaking time at ss: at most 1 ns asked, best reachable 32.6 ns in the 12
-candidates of least ENC` for `--tp 1n`, and `analog current: at most 500nA
-asked, best reachable 3.339uA at ff with the smallest fold reference` for
-`--current 0.5u`. A garbled argument, a missing table or a design outside the
-tables exits with status 2. The ENC is minimised, not bounded, because the
-ENC row is judged after extraction.
+input mirror cut to a quarter, as the mirror fault plants it. A specification
+that no candidate meets exits with status 1 and names the bound with the best
+figure reached, for example `peaking time, greatest over the corners: at most
+25 ns asked, best reachable 25.4 ns in the 12 candidates of least ENC` for `--cd
+50f --tp 25n`, and `analog current: at most 500nA asked, best reachable
+3.339uA at ff with the smallest fold reference` for `--current 0.5u`. A garbled
+argument, a missing table or a design outside the tables exits with status 2.
+The search took 80 to 100 s here.
 
-The committed sizing chose an NMOS of 6 um by 0.2 um and a fold reference of
-650 nA. The fold reference rose from the 625 nA of the previous sizing because
-the longer fold unit copies less current, which left room in the budget at ff.
-When you change the reference currents, change the current sources of the
-benches with them; `test_benches_feed_the_committed_references` compares the
-two.
+When you change the reference currents, change the parameters of the benches
+with them; `test_benches_feed_the_committed_references` compares the two.
 
 The search leaves some sizes to the template, and it prints each with its
-reason as it ends (`size: set by hand: ...`): the column-base filters, the
-Krummenacher tail and pair, the fixed sink at `IN`, the fold-source unit, and
-the feedback capacitor, loop capacitor and loop devices.
+reason as it ends (`size: set by hand: ...`): the cascode and output-line
+filters, the Krummenacher pair and tail devices, the fixed sink's unit, the
+fold-source unit, and the feedback capacitor, loop capacitor and loop devices.
 
-The table compares the model (the `[predicted]` tables of `design/channel.toml`)
-with `signoff run signoff/channel.toml` on the extracted channel.
+### Two other sensors
 
-| Figure | | tt | ss | ff | sf | fs |
+The model was fitted to the 100 fF channel alone. To see how it holds away
+from that point, the tool sized two other sensors, each design was built in a
+clone of the project beside it, and the `noise` and `pulse` benches ran at tt
+on its extracted netlist with the detector and the reference currents of that
+design set as bench parameters:
+
+    python3 -m ometra.cli size --cd 200f --tp 80n --out ../sensor200/design/channel.toml
+    cd ../sensor200 && make build    # gm/ID tables copied from the project's build/gmid
+    signoff sim signoff/channel.toml noise --corner tt --at cdet=200f --at iref_out=150n
+    signoff sim signoff/channel.toml pulse --corner tt --at cdet=200f --at iref_out=150n
+
+    python3 -m ometra.cli size --cd 50f --tp 26n --out ../sensor50/design/channel.toml
+    cd ../sensor50 && make build
+    signoff sim signoff/channel.toml noise --corner tt --at cdet=50f --at iref_out=250n --at iref_krum=40n --at iref_sink=60n
+    signoff sim signoff/channel.toml pulse --corner tt --at cdet=50f --at iref_out=250n --at iref_krum=40n --at iref_sink=60n
+
+`--cd 50f --tp 25n` cannot be met: the search ends with `peaking time,
+greatest over the corners: at most 25 ns asked, best reachable 25.8 ns in the
+3 candidates of least ENC`, because the feedback capacitor and the loop devices
+are set by hand and the fastest loop references are 40 and 60 nA. The table
+gives the design for 26 ns, the nearest that the tool reaches, and the one it
+chose for 27 ns before the fold-pole screen was added (the same file as the
+tool writes now for `--tp 27n`). Every run was made on the tree of commit
+6e8662d with the sizing and the bench parameters above.
+
+| | 200 fF, 80 ns | | 50 fF, 26 ns | | 50 fF, 27 ns | |
 |---|---|---|---|---|---|---|
-| ENC (e- rms) | model | 123.1 | 140.4 | 103.3 | 122.8 | 123.1 |
-| | measured | 116.1 | 131.5 | 98.5 | 115.1 | 117.0 |
-| charge gain (uV/e-) | model | 24.66 | 23.04 | 26.45 | 24.70 | 24.65 |
-| | measured | 25.54 | 23.34 | 28.21 | 25.61 | 25.49 |
-| peaking time (ns) | model | 28.3 | 31.4 | 24.5 | 27.9 | 28.4 |
-| | measured | 28.3 | 35.0 | 21.7 | 27.9 | 28.4 |
-| channel current (uA) | model | 2.960 | 2.749 | 3.206 | 2.953 | 2.966 |
-| | measured | 2.919 | 2.729 | 3.146 | 2.932 | 2.885 |
-| baseline shift at 10 nA (mV) | model | 3.6 | 12.0 | 2.3 | 3.5 | 5.4 |
-| | measured | 1.32 | 1.57 | 1.08 | 1.20 | 1.47 |
-| linearity error (%) | model | 10.7 | 9.4 | 11.1 | 10.6 | 10.7 |
-| | measured | 0.22 | 0.24 | 0.17 | 0.24 | 0.19 |
+| chosen design | input 6 um by 0.2 um, output 150 nA, Krummenacher 10 nA, sink 15 nA | | input 6 um by 0.3 um, output 250 nA, Krummenacher 40 nA, sink 60 nA | | input 6 um by 0.3 um, output 250 nA, Krummenacher 30 nA, sink 45 nA | |
+| figure at tt | model | measured | model | measured | model | measured |
+| ENC (e- rms) | 143.0 | 137.2 | 114.0 | 114.9 | 111.7 | 111.8 |
+| gain of 200 e- (uV/e-) | 23.62 | 24.10 | 24.59 | 25.31 | 25.04 | 25.65 |
+| peaking time, slowest charge (ns) | 59.2 | 70.0 | 21.3 | 20.8 | 22.1 | 21.8 |
+| linearity error (%) | 0.87 | 1.06 | 0.71 | 1.72 | 0.64 | 1.30 |
 
-The ENC, the gain and the current agree within a few percent, and the `noise`
-bench's post script holds the ENC to the row `enc_model` (within 25 % at tt, ss
-and ff). The model counts channel and flicker noise from the tables and no
-induced gate noise, so its total agrees better than its terms:
-`tests/test_model_noise.py` holds each term to the bench's breakdown at tt and
-lists five misses, which the user guide's CSA noise section gives. The model
-low-passes each filtered line with the filter's pole (the string's channel
-resistance near zero drain voltage, without body effect, times the MIM
-capacitance) and adds the string's own thermal noise. The baseline shift is an
-upper estimate. The model's one-pole rise reaches its peak early and then
-creeps, so it loses too much of a small pulse to the discharge. Its linearity
-figure is therefore far above the measured one, and the sizing tool prints it
-without bounding it, leaving the `linearity` row to the `pulse` bench. With the
-input mirror cut to a quarter, the model predicts 155.8 e- at tt and 176.4 e- at
-ss, and the faults check measures 130.9 to 175.6 e- over the five corners.
-
-Two tests in `tests/test_size.py` hold the model's pulse and loop estimates to
-the schematic and are marked as expected failures, because the model misses
-them today. `test_gain_growth_against_schematic` finds the gain growing by
-6.0 % from 1000 to 10000 e- in the model and by 0.67 % in the schematic at tt.
-`test_baseline_shift_against_schematic` finds 3.62 mV at 10 nA in the model
-against 1.32 mV in the schematic. pytest lists both as `xfail`.
+The ENC holds within 4.2 % and the gain within 3 % for all three. The peaking
+time holds within 2.1 % for the fast designs, but the 200 fF design peaks
+15 % later than the model says: its slowest charge is 3000 e- at 70.0 ns,
+against 57.6 ns for 1000 e-, while the model's peaking time barely moves with
+the charge. The model's linearity lies 0.2 to 1.0 points under the bench's,
+as on the fitted design. The designs were run at tt alone, so their
+peaking times at ss, which their `--tp` bounds, were not measured.
 
 ![ENC against detector capacitance](doc/figures/enc_cd.png)
 
@@ -644,7 +830,7 @@ these zero sources as "decks with trnoise".
 | `supply` | `analog_current_ua`, `supply_code`, `analog_current_least_ua`, `baseline_offset_mv` | an operating point at each of the 16 trim codes; the post script reports the code that draws the most, its current and its baseline |
 | `filter` | `fold_filter_khz`, `cascode_filter_khz`, `output_filter_khz`, and each line's offset from its diode node in mV | AC sweep from 0.1 Hz to 100 MHz with a small-signal part on the fold, cascode and output reference currents; the -3 dB point of each line over the diode node that feeds it, then an operating point |
 | `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_part_<group>_e`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` from 1 kHz to 100 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; ngspice's per-device summary split by schematic role and group; the post script evaluates the sizing model for the committed sizing at the run's corner, and leaves it out at a corner crossing, which its tables do not hold |
-| `pulse` | `peaking_time_ns`, `linearity_error_pct`, `gain_mv_per_ke`, `fit_intercept_mv` | ten transients from 1000 to 10000 e- in steps of 1000 e- |
+| `pulse` | `peaking_time_ns`, `linearity_error_pct`, `gain_mv_per_ke`, `fit_intercept_mv` | ten transients from 1000 to 10000 e- in steps of 1000 e-; the deck also writes the output 150 ns after each charge (`pulse_late.txt`), which the sizing model's calibration reads |
 | `leakage` | `baseline_shift_mv`, `baseline_shift_15na_mv` | DC sweep of the leakage drawn out of `DET`, from 0 to 15 nA |
 | `fire` | `fires_1500`, `fires_500`, `hit_at_opening_<charge>_v`, `fire_delay_1500_ns`, `tot_1500_ns` | two transients of 700 ns at trim code 8, 1500 e- and 500 e- arriving at 100 ns; the post script judges `HIT` by the firing rule below |
 | `injection_check` | `injection_error_pct`, `injected_peak_mv`, `ideal_peak_mv` | two transients of 3.2 us with `INJ_EN` closed: 3000 e- through the injection capacitor (`VCAL` rises over 1 us and falls at 3 us by 3000 e- over the typical capacitance), then the same charge as an ideal current pulse at 3 us; the peaks above the baseline compared |
@@ -692,7 +878,12 @@ user guide's CSA noise section gives the groups at every corner.
 
 Every bench holds `VTH` at `VREF` plus 16.6 mV, `INJ_EN` open, `VCAL` at `VSS`
 and the trim code at 8 unless its method says otherwise, and feeds the
-discriminator line with 170 nA and the trim line with 13 nA.
+discriminator line with 170 nA and the trim line with 13 nA. The reference
+currents and the detector capacitance are parameters of every deck
+(`iref_fold`, `iref_cas`, `iref_out`, `iref_krum`, `iref_sink`, `iref_disc`,
+`iref_trim` and `cdet`), so you run another design or a changed tail with
+`signoff sim ... --at iref_krum=20n --at iref_sink=30n` rather than an edited
+copy of the deck.
 
 A pixel has fired when `HIT` is above `VDDA`/2 at any time in a window that
 opens 50 ns after the operating point, before the charge, and closes at the
@@ -1077,11 +1268,11 @@ added 1308 s to the run on two cores (commit c64619e).
 
 | Folder | Contents |
 |---|---|
-| `ometra/` | the Python package: kit access, gm/ID tables, ENC model, channel model, sizing tool and its template, sizing file reader, netlister, layout generators, the guard ring rule, ngspice runner, bench measurements, the noise split by source |
+| `ometra/` | the Python package: kit access, gm/ID tables, ENC model, channel model, the CSA network (`response.py`) and its calibration (`calibrate.py`), sizing tool and its template, sizing file reader, netlister, layout generators, the guard ring rule, ngspice runner, bench measurements, the noise split by source |
 | `design/` | the committed sizing, `channel.toml`, written by `make size` |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `doc/` | the design review table, the user guide's CSA noise section (`csa_noise.md`), the corner crossings, the datasheet's sections written by hand (`doc/datasheet/`), and the user guide's figures with the scripts that draw them and the tables that they read (`doc/figures/`) |
+| `doc/` | the design review table, the user guide's CSA noise section (`csa_noise.md`), the corner crossings, the datasheet's sections written by hand (`doc/datasheet/`), and the user guide's figures with the scripts that draw them and the tables that they read (`doc/figures/`), and `model_table.py`, which writes the sizing model's table of this guide |
 | `tests/` | pytest files, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for fault patches |
 
 Build products go to `build/`, which is never committed.

@@ -168,20 +168,30 @@ current.
 ## What the model misses
 
 `ometra.model` counts channel and flicker noise from the gm/ID tables, and no
-induced gate noise. Its total is within 7 % of the bench at tt, ss and ff (row
-`enc_model`), but its terms are not. `tests/test_model_noise.py` holds each
-term to the measured group of the recorded tt run within 10 %, and lists the
-misses as expected failures:
+induced gate noise. It integrates each source through the CSA's network, whose
+Krummenacher tail node splits the pair's noise between `IN` and the node's own
+capacitance (the user guide's section on sizing a channel). Its total is within
+2 to 7 % of the bench at tt, ss and ff (row `enc_model`). `tests/test_model_noise.py`
+holds each term to the measured group of the recorded tt run (`tests/cases/noise_run_tt`)
+within 10 %, and lists the misses as expected failures:
 
 | Sources | Model (e-) | Measured (e-) | Within 10 % |
 |---|---|---|---|
-| filtered fold line and its string | 1.97 | 2.75 | no |
-| fixed sink at `IN` | 40.3 | 44.5 | yes |
-| column sink line | 30.3 | 15.7 | no |
-| compensation source | 28.6 | 34.4 | no |
-| Krummenacher pair and tail | 52.2 | 60.7 | no |
-| column Krummenacher line | 23.2 | 14.0 | no |
-| every source at `IN` together | 84.2 | 85.6 | yes |
+| input transistor | 50.56 | 51.35 | yes |
+| fold source | 41.18 | 42.06 | yes |
+| cascode | 21.54 | 19.17 | no |
+| output sink | 25.12 | 24.32 | yes |
+| filtered fold line and its string | 2.31 | 3.00 | no |
+| fixed sink at `IN` | 47.58 | 46.54 | yes |
+| column sink line | 36.19 | 16.32 | no |
+| compensation source and its gate | 33.14 | 35.24 | yes |
+| Krummenacher pair | 50.93 | 51.53 | yes |
+| Krummenacher tail | 34.93 | 34.42 | yes |
+| column Krummenacher line | 24.51 | 14.28 | no |
+| every source at `IN` together | 95.32 | 87.85 | yes |
 
-The sources at `IN` agree in sum only because the model's column lines are too
-high and its devices at `IN` too low. The model's repair is a later issue.
+Every source above 30 e- now lies within 10 %. The two column lines stay too
+high: the model refers a line's noise through the pixel device's gm over the
+diode's, with the diode's own pole alone, and they lift the sum at `IN` by
+8.5 %. The figures are those of `python3 -m pytest tests/test_model_noise.py -s`
+on the committed sizing.

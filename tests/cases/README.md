@@ -59,3 +59,20 @@ transient steps that supply.
 | `supply_step_whole.txt` | A = -16 mV, T = 50 ns, `VDDA` and `VCOL` stepped | -64 e- per mV |
 | `supply_step_pixel.txt` | A = 80 mV, T = 56 ns, `VDDA` stepped | 320 e- per mV |
 | `supply_step_setup.txt` | step at 50 ns, window to 350 ns, 200 e-, 10 mV | |
+
+The folder `model_run/` holds figures of `signoff run signoff/channel.toml
+--only spec` on the extracted channel of commit 6e8662d, copied from its run
+folders, which the sizing model is calibrated to and held against
+(`tests/test_model_pulse.py`, `doc/model_table.py`):
+
+| File | Bench | What it holds |
+|---|---|---|
+| `pulse_points_<corner>.txt`, `pulse_late_<corner>.txt` | `pulse` at the five corners | the deck's two tables: each charge's baseline, peak and peak time, and the output 150 ns after it |
+| `pulse_points_tt_tail_doubled.txt`, `pulse_late_tt_tail_doubled.txt` | `pulse` at tt with `--at iref_krum=20n --at iref_sink=30n` | the same with the Krummenacher and sink references doubled, run with `signoff sim` on the same commit |
+| `leakage_<corner>.txt` | `leakage` at the five corners | the lines `baseline_v`, `baseline_shift_mv` and `baseline_shift_15na_mv` of its log |
+| `noise_<corner>.txt` | `noise` at the five corners | the lines `enc_e`, `enc_model_e` and `enc_model_error_pct` of its post script's log |
+| `fast_hot_loop.txt` | `supply` at ff, 85 C and 1.08 V | the baseline without leakage for 13 pairs of Krummenacher and sink references, from `signoff sim` on the same commit; its header names the command |
+
+The fit of `python3 -m ometra.calibrate tests/cases/model_run/pulse_points_tt.txt
+tests/cases/model_run/pulse_late_tt.txt` gives the three factors committed in
+`ometra/model.py`.
