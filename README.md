@@ -567,23 +567,23 @@ extracted `pulse` bench at tt, by damped Gauss-Newton steps on the relative
 errors of four figures. The `pulse` deck writes `pulse_late.txt` for the fit,
 the output 150 ns after each charge.
 
-| Figure of the `pulse` bench at tt | Bench | Model after the fit |
+| Figure of the `pulse` bench at tt | Bench | Model with the committed factors |
 |---|---|---|
 | gain at 1000 e- | 25.641 uV/e- | -1.77 % |
 | peaking time at 1000 e- | 37.92 ns | -0.45 % |
-| peaking time at 10000 e- | 37.02 ns | +0.22 % |
-| output 150 ns after 1000 e- | 16.69 uV/e- | +0.11 % |
+| peaking time at 10000 e- | 37.02 ns | +0.35 % |
+| output 150 ns after 1000 e- | 16.69 uV/e- | +0.12 % |
 
 The fit gives a tail-node factor of 11.19 (13.7 fF, against 1.2 fF of devices
 and about 11 fF of wiring in the extracted netlist), a wiring factor of 0.412
-and an `OUT`-to-tail coupling of 0.266 times the pair device's gate
-capacitance (1.27 fF). The wiring factor is under 1 because the tables' junction
+and a coupling from `OUT` to the tail node of 1.27 fF (0.266 times the gate
+capacitance of the pair device on `OUT`). The wiring factor is under 1 because the tables' junction
 capacitance of a single 1 um finger overstates a device of several fingers; the
 fit takes that up, not a wiring that the extraction lacks. The run is
 `tests/cases/model_run/`, from `signoff run signoff/channel.toml --only spec`
 on commit 6e8662d, which is the calibration's input and the held-out cases
-below. `tests/test_model_pulse.py` holds the model to its fitted point within
-the errors above.
+below. `tests/test_model_pulse.py` holds the model's gain and peaking time at
+1000 e- to the bench within 2 % and 1 %.
 
 #### The model against the extracted channel
 
@@ -613,13 +613,14 @@ of commit 6e8662d) and the committed sizing.
 | gain at 10000 e- (5 %) | -2.26 % | -1.66 % | -3.36 % | yes |
 | peaking time, slowest charge (10 %) | -0.3 % | +0.1 % | +0.3 % | yes |
 | linearity error (0.3 points) | -0.92 | -0.36 | +0.12 | listed misses at tt and ss |
-| baseline shift at 10 nA (30 %) | +94 % | +124 % | +61 % | listed misses |
+| baseline shift at 10 nA (30 %) | +94 % | +123 % | +61 % | listed misses |
 | gain at 1000 e- with the Krummenacher and sink references doubled (5 %) | -2.07 % (change -3.41 % against -3.11 %) | | | yes |
 
 The linearity misses come from the model's gain, which hardly grows from 1000
 to 10000 e- where the bench's grows by 0.7 %. The baseline shift is an upper
 estimate: the tables give the loop mirror's upper device (0.15 um by 40 um)
-about twice the output conductance that ngspice's operating point gives, and
+two to three times the output conductance that ngspice's operating point
+gives (0.65 nS against 0.2 to 0.3 nS at tt), and
 the search bounds the shift at 20 mV, far above either figure.
 
 `tests/test_model_noise.py` holds each source's ENC to the noise bench's
@@ -676,10 +677,13 @@ It runs in these steps, and prints its progress as it goes:
    1 % of the least worst ENC that holds every bound count as equal in noise,
    because the model's ENC lies 2 to 6 % from the noise bench with most of that
    shared by every candidate; of those it takes the one with the most
-   peaking-time margin.
-5. It chooses the fold line's filter: the smallest capacitor, then the
-   shortest string, whose corner holds the row at every corner. The filter
-   moves the ENC by under 1 e-, so the ENC does not rank it.
+   peaking-time margin. The checks stop once the worst ENC leaves that 1 %,
+   or after 12 candidates when none has held every bound.
+
+   Before each check it gives the candidate the fold line's smallest filter
+   (the smallest capacitor, then the shortest string) whose corner holds the
+   row at every corner. The filter moves the ENC by under 1 e-, so the ENC
+   does not rank it.
 
 | Bound | Value |
 |---|---|
@@ -692,7 +696,8 @@ It runs in these steps, and prints its progress as it goes:
 
 The tool prints every bound's figure and margin for the written file. The
 model's filter corner lies 23 to 34 % above the `filter` bench's, because its
-string resistance leaves out body effect, so that bound errs on the safe side.
+string resistance leaves out body effect (against the bench's corners in the
+CSA noise section), so that bound errs on the safe side.
 
 The Krummenacher and sink references (nA) that the search tries are the pairs
 that held the baseline at fast devices, 85 C and 1.08 V on the extracted
@@ -719,7 +724,7 @@ currents and the detector capacitance as parameters for this.
 
 The pairs of 30 and 40 nA were also run at ss with the `leakage` and `pulse`
 benches: shifts of 0.82 to 2.14 mV at 10 nA, linearity errors of 2.88 to
-3.70 % and peaking times of 34.8 to 36.9 ns. The loop-margin bound keeps out
+3.70 % and peaking times of 34.8 to 36.9 ns (`doc/runs/loop_pairs_ss.txt`). The loop-margin bound keeps out
 7.5/10 (0.07 in the model) and 40/45, which held the baseline but with little
 room.
 
@@ -730,19 +735,20 @@ CSA noise study.
 
 The committed sizing reproduces: input 6 um by 0.2 um, fold 650 nA, output
 200 nA, Krummenacher 10 nA, sink 15 nA, fold filter three units and 11 um by
-90 um. Three other candidates held every bound within 1 % of the least worst
-ENC (138.1 e-, input 4 um by 0.2 um with an output of 150 nA, 2.8 % of
-peaking-time margin at ss); the committed one has 138.8 e- and 6.9 % of
-peaking-time margin.
+90 um. Two other candidates held every bound within 1 % of the least worst
+ENC, both with an output of 150 nA: input 4 um by 0.2 um (138.1 e-, 2.8 % of
+peaking-time margin) and 4 um by 0.13 um (139.3 e-, 0.3 %). The committed one
+has 138.8 e- and 6.9 % of peaking-time margin.
 
 The file's first line names the command that wrote it. Its `[predicted]` tables
 give the model's figures per corner and the ENC and peaking time with the
 input mirror cut to a quarter, as the mirror fault plants it. A specification
 that no candidate meets exits with status 1 and names the bound with the best
 figure reached, for example `peaking time, greatest over the corners: at most
-25 ns asked, best reachable 25.4 ns in the 12 candidates of least ENC` for `--cd
+25 ns asked, best reachable 25.8 ns in the 3 candidates of least ENC` for `--cd
 50f --tp 25n`, and `analog current: at most 500nA asked, best reachable
-3.339uA at ff with the smallest fold reference` for `--current 0.5u`. A garbled
+3.311uA at ff with the smallest fold reference, including 1.6uA for the
+discriminator and trim DAC` for `--current 0.5u`. A garbled
 argument, a missing table or a design outside the tables exits with status 2.
 The search took 80 to 100 s here.
 
@@ -778,8 +784,10 @@ greatest over the corners: at most 25 ns asked, best reachable 25.8 ns in the
 are set by hand and the fastest loop references are 40 and 60 nA. The table
 gives the design for 26 ns, the nearest that the tool reaches, and the one it
 chose for 27 ns before the fold-pole screen was added (the same file as the
-tool writes now for `--tp 27n`). Every run was made on the tree of commit
-6e8662d with the sizing and the bench parameters above.
+tool writes now for `--tp 27n`). The designs are those that the tool of commit
+cd94c68 writes, and each was built and run in a clone of commit 6e8662d, whose
+benches, netlister and layout generator are those of cd94c68. The lines that
+the runs printed are in `doc/runs/sensors.txt`.
 
 | | 200 fF, 80 ns | | 50 fF, 26 ns | | 50 fF, 27 ns | |
 |---|---|---|---|---|---|---|
@@ -791,8 +799,8 @@ tool writes now for `--tp 27n`). Every run was made on the tree of commit
 | linearity error (%) | 0.87 | 1.06 | 0.71 | 1.72 | 0.64 | 1.30 |
 
 The ENC holds within 4.2 % and the gain within 3 % for all three. The peaking
-time holds within 2.1 % for the fast designs, but the 200 fF design peaks
-15 % later than the model says: its slowest charge is 3000 e- at 70.0 ns,
+time holds within 2.1 % for the fast designs, but the model's peaking time
+for the 200 fF design is 15 % short: its slowest charge is 3000 e- at 70.0 ns,
 against 57.6 ns for 1000 e-, while the model's peaking time barely moves with
 the charge. The model's linearity lies 0.2 to 1.0 points under the bench's,
 as on the fitted design. The designs were run at tt alone, so their
@@ -1272,7 +1280,7 @@ added 1308 s to the run on two cores (commit c64619e).
 | `design/` | the committed sizing, `channel.toml`, written by `make size` |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `doc/` | the design review table, the user guide's CSA noise section (`csa_noise.md`), the corner crossings, the datasheet's sections written by hand (`doc/datasheet/`), and the user guide's figures with the scripts that draw them and the tables that they read (`doc/figures/`), and `model_table.py`, which writes the sizing model's table of this guide |
+| `doc/` | the design review table, the user guide's CSA noise section (`csa_noise.md`), the corner crossings, the datasheet's sections written by hand (`doc/datasheet/`), and the user guide's figures with the scripts that draw them and the tables that they read (`doc/figures/`), `model_table.py`, which writes the sizing model's table of this guide, and short reports of runs that this guide quotes (`doc/runs/`) |
 | `tests/` | pytest files, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for fault patches |
 
 Build products go to `build/`, which is never committed.

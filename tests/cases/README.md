@@ -71,7 +71,7 @@ folders, which the sizing model is calibrated to and held against
 | `pulse_points_tt_tail_doubled.txt`, `pulse_late_tt_tail_doubled.txt` | `pulse` at tt with `--at iref_krum=20n --at iref_sink=30n` | the same with the Krummenacher and sink references doubled, run with `signoff sim` on the same commit |
 | `leakage_<corner>.txt` | `leakage` at the five corners | the lines `baseline_v`, `baseline_shift_mv` and `baseline_shift_15na_mv` of its log |
 | `noise_<corner>.txt` | `noise` at the five corners | the lines `enc_e`, `enc_model_e` and `enc_model_error_pct` of its post script's log |
-| `fast_hot_loop.txt` | `supply` at ff, 85 C and 1.08 V | the baseline without leakage for 13 pairs of Krummenacher and sink references, from `signoff sim` on the same commit; its header names the command |
+| `fast_hot_loop.txt` | `supply` at ff, 85 C and 1.08 V | the baseline without leakage for 13 pairs of Krummenacher and sink references, from `signoff sim` on the same commit; its header names the command; `tests/test_search.py` requires every pair that the search tries to be in it and within the row |
 
 The fit of `python3 -m ometra.calibrate tests/cases/model_run/pulse_points_tt.txt
 tests/cases/model_run/pulse_late_tt.txt` gives the three factors committed in
