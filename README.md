@@ -1240,8 +1240,9 @@ section on threshold and trim).
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone of commit 3837d31, held to two cores with
-`taskset -c 0,1` and run with an empty `HOME`, took 2415 s, 40.3 minutes. The
+A whole `.ci/run` on a fresh clone of commit c3f6930, held to two cores with
+`taskset -c 0,1` and run with an empty `HOME`, took 2426 s, 40.4 minutes
+(2415 s on commit 3837d31). The
 plan's budget is 60 minutes on two cores, and the 2x2 and 4x4 matrices are
 still to come, which the plan estimates at 4 and 10 minutes. The table gives
 the stages of that run and the simulations in each.
@@ -1249,10 +1250,10 @@ the stages of that run and the simulations in each.
 | Stage | Runs | Two cores |
 |---|---|---|
 | install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 6 cells drawn, 2 layouts checked | about 20 s (the total less the stages below) |
-| pytest | 590 tests, of which the repeat tests run `noise`, `pulse` and `leakage` twice at tt (26 transients) and `timewalk` twice (4 noisy transients of 1.35 us), the hand checks run `supply_step` (3 transients), `fire` (2 transients) and `pileup` (3 transients) at tt, one test runs the noise sources alone in ngspice (200 us of two sources), three tests run `ometra size` whole, and `tests/test_threshold.py` runs the threshold bench 11 times on stub cells | 332 s |
-| `channel` DRC, LVS and extraction | 5 cells | 19 s, beside the spec |
-| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `noise_check` (.noise and a noisy transient of 11 us), `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns), `injection_check` (2 transients of 3.2 us), `timewalk` (2 noisy transients of 1.35 us) and `pileup` (2 noisy transients of 1.5 and 1.6 us, one of 13 us without noise), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V; `threshold` for 40 mismatch samples at tt and the sample without mismatch at the 5 corners, 45 runs | 1247 s |
-| `channel` faults | 5 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule, and `trim_msb_open_dispersion` runs `threshold` for the 40 samples again | 816 s |
+| pytest | 636 tests, of which the repeat tests run `noise`, `pulse` and `leakage` twice at tt (26 transients) and `timewalk` twice (4 noisy transients of 1.35 us), the hand checks run `supply_step` (3 transients), `fire` (2 transients) and `pileup` (3 transients) at tt, one test runs the noise sources alone in ngspice (200 us of two sources), four tests run `ometra size` whole (80 to 100 s for the committed sizing), and `tests/test_threshold.py` runs the threshold bench 11 times on stub cells | 436 s (332 s on commit 3837d31) |
+| `channel` DRC, LVS and extraction | 5 cells | 17 s, beside the spec |
+| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `noise_check` (.noise and a noisy transient of 11 us), `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns), `injection_check` (2 transients of 3.2 us), `timewalk` (2 noisy transients of 1.35 us) and `pileup` (2 noisy transients of 1.5 and 1.6 us, one of 13 us without noise), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V; `threshold` for 40 mismatch samples at tt and the sample without mismatch at the 5 corners, 45 runs | 1179 s |
+| `channel` faults | 5 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule, and `trim_msb_open_dispersion` runs `threshold` for the 40 samples again | 790 s |
 
 The three noisy benches are cheap beside the threshold bench. On one thread at
 tt, `noise_check` took 33.6 s, `timewalk` 12.4 s and `pileup` 28.0 s
