@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import design, gmid, measure, model
+from . import design, gmid, measure, model, response
 
 # The charges of the bench that the model is fitted to: the gain, peaking time and late output of the first,
 # and the peaking time of the second; the late output is read this long after the charge
@@ -72,7 +72,7 @@ def model_point(data, corner, factors, tables=gmid.DEFAULT_DIR):
     channel = model.Channel(data, corner, tables, tail_factor=tail, wiring_factor=wiring, coupling_factor=coupling)
     trace = []
     peak, peak_time = channel.network.pulses([FIT_CHARGE, LARGE_CHARGE], model.PULSE_LENGTH, LATE, trace=trace)
-    late = trace[-1][1][channel.network_out][0] / FIT_CHARGE
+    late = trace[-1][1][response.OUT][0] / FIT_CHARGE
     return float(peak[0]) / FIT_CHARGE, float(peak_time[0]), float(peak_time[1]), float(late)
 
 

@@ -653,7 +653,6 @@ class Channel:
             raise ModelError(f"{error} at {corner}") from None
         self._response = PulseResponse(self.network)
         self._gain = None
-        self.network_out = response.OUT
 
         # Expose the bias's settings and operating point
         self.data, self.corner, self.leakage = bias.data, bias.corner, bias.leakage

@@ -72,6 +72,8 @@ class Network:
                                f"{self.slope:g} V")
         if self.input is None or self.cascode is None:
             raise NetworkError("the network needs its input transistor and its cascode")
+        self._solve_cap = np.linalg.inv(self.cap)
+        self._transfer = None
 
     @property
     def pair_gm(self):
@@ -119,7 +121,6 @@ class Network:
     def pulses(self, charges, length, window, trace=None):
         """Peak output change and its time after the charge's arrival, for a charge drawn out of IN over length;
         a list given as trace receives (time, node voltages) at every step."""
-        self._solve_cap = np.linalg.inv(self.cap)
         step = min(LONGEST_STEP, STEP_FRACTION * self.fastest())
         steps = int(math.ceil(window / step))
         step = window / steps
@@ -180,7 +181,7 @@ class Network:
         """Output noise power over the noise band of a current source injected as the node vector."""
         frequencies = np.logspace(math.log10(NOISE_F_LOW), math.log10(NOISE_F_HIGH),
                                   int(POINTS_PER_DECADE * math.log10(NOISE_F_HIGH / NOISE_F_LOW)) + 1)
-        if getattr(self, "_transfer", None) is None:
+        if self._transfer is None:
             self._transfer = self.transfer(frequencies)
         gain = np.abs(self._transfer @ np.asarray(vector, dtype=float)) ** 2
         density = (white + flicker / frequencies) / (1 + (2 * np.pi * frequencies * pole) ** 2)

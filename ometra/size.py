@@ -189,6 +189,19 @@ def worst_enc(data, tables):
     return max(channel(data, corner, tables).enc_terms()["total"] for corner in model.CORNERS)
 
 
+def rated(choice, spec, tables):
+    """The choice with the largest fold reference that fits the budget, and its worst ENC, or None where no
+    fold reference fits or the model refuses the design."""
+    fold = largest_fold(choice, spec, tables)
+    if fold is None:
+        return None
+    choice = dict(choice, fold=fold)
+    try:
+        return choice, worst_enc(sizing(choice, spec), tables)
+    except model.ModelError:
+        return None
+
+
 def loop_margin(data, tables):
     """Least standing current of the compensation source over half the Krummenacher tail, over the corners."""
     least = math.inf
@@ -209,9 +222,10 @@ def filter_corner(data, tables):
     return highest
 
 
-def choose_filter(choice, spec, tables, report=print):
+def choose_filter(choice, spec, tables):
     """The fold line's smallest filter, by capacitor area and then string length, whose corner holds the
-    row at every corner; the filter moves the ENC by under 1 e-, so the ENC does not rank it."""
+    row at every corner, as (series units, capacitor length, corner in kHz); the filter moves the ENC by under
+    1 e-, so the ENC does not rank it."""
     tried = []
     for length in FOLD_FILTER_LENGTHS:
         for series in FOLD_FILTER_SERIES:
@@ -223,9 +237,7 @@ def choose_filter(choice, spec, tables, report=print):
         raise Unreachable(f"fold filter corner: at most {FILTER_CORNER_LIMIT:g} kHz asked, best reachable "
                           f"{min(item[2] for item in tried):.3g} kHz with {series} units and 11 um by {length:g} um")
     length, series, found = min(held)
-    report(f"size: fold filter {series} units and 11 um by {length:g} um: corner {found:.1f} kHz, at most "
-           f"{FILTER_CORNER_LIMIT:g} kHz")
-    return series, length
+    return series, length, found
 
 
 def pick_tied(held):
@@ -277,15 +289,9 @@ def rank_inputs(spec, tables, report):
                     least_current = min(least_current, budget_used(sizing(choice, spec), tables))
                 except model.ModelError:
                     continue
-                fold = largest_fold(choice, spec, tables)
-                if fold is None:
-                    continue
-                choice["fold"] = fold
-                try:
-                    enc = worst_enc(sizing(choice, spec), tables)
-                except model.ModelError:
-                    continue
-                ranked.append((enc, length, width, output, choice))
+                found = rated(choice, spec, tables)
+                if found is not None:
+                    ranked.append((found[1], length, width, output, found[0]))
         report(f"size: ranked the input lengths up to {length} um ({len(ranked)} candidates)")
     if not ranked:
         raise Unreachable(f"analog current: at most {engineering(spec.current)}A asked, best reachable "
@@ -309,15 +315,9 @@ def rank_loops(ranked, spec, tables, report):
             if found < LOOP_MARGIN_LEAST:
                 missed.append(found)
                 continue
-            fold = largest_fold(choice, spec, tables)
-            if fold is None:
-                continue
-            choice["fold"] = fold
-            try:
-                enc = worst_enc(sizing(choice, spec), tables)
-            except model.ModelError:
-                continue
-            loops.append((enc, length, width, output, krummenacher, sink, choice))
+            found = rated(choice, spec, tables)
+            if found is not None:
+                loops.append((found[1], length, width, output, krummenacher, sink, found[0]))
     report(f"size: ranked {len(loops)} loop references on the {min(INPUT_SHORTLIST, len(ranked))} best inputs, "
            f"{len(missed)} left out for a loop margin under {LOOP_MARGIN_LEAST:g}")
     if not loops:
@@ -384,7 +384,7 @@ def search(spec, tables=gmid.DEFAULT_DIR, report=print):
             break
         if not held and checked >= DETAILED:
             break
-        series, cap_l = choose_filter(choice, spec, tables, report=lambda line: None)
+        series, cap_l, corner = choose_filter(choice, spec, tables)
         choice = dict(choice, fold_series=series, fold_cap_l=cap_l)
         predicted, rows = check(sizing(choice, spec), spec, tables)
         misses = [row for row in rows if row[-1] < 0]
@@ -392,7 +392,7 @@ def search(spec, tables=gmid.DEFAULT_DIR, report=print):
                f"{krummenacher:g} nA, sink {sink:g} nA: worst ENC {enc:.1f} e-, peaking-time margin "
                f"{rows[0][-1] * 100:.1f} %" + ("" if not misses else f", misses the {misses[0][0]}"))
         if not misses:
-            held.append((enc, rows[0][-1], choice, predicted, rows))
+            held.append((enc, rows[0][-1], choice, predicted, rows, corner))
             continue
         for name, value, sense, limit, unit, _ in misses:
             count, best = missed.get(name, (0, value))[:2]
@@ -401,10 +401,11 @@ def search(spec, tables=gmid.DEFAULT_DIR, report=print):
 
     # Take the most peaking-time margin among the candidates that tie in ENC
     if held:
-        enc, share, choice, predicted, rows = pick_tied(held)
+        enc, share, choice, predicted, rows, corner = pick_tied(held)
         report(f"size: {len(held)} candidates hold every bound within {ENC_TIE * 100:g} % of the least worst ENC "
                f"({held[0][0]:.1f} e-); chose worst ENC {enc:.1f} e- with {share * 100:.1f} % peaking-time margin")
-        choose_filter(choice, spec, tables, report)
+        report(f"size: fold filter {choice['fold_series']} units and 11 um by {choice['fold_cap_l']:g} um: corner "
+               f"{corner:.1f} kHz, at most {FILTER_CORNER_LIMIT:g} kHz")
         return choice, predicted, rows
 
     # Name the bound that most candidates miss, with the best figure any of them reached

@@ -102,15 +102,17 @@ def test_filter_is_the_smallest_that_holds_in_both_orders(monkeypatch):
     for lengths, series in (((60.0, 90.0, 120.0), (1, 2, 3)), ((120.0, 90.0, 60.0), (3, 2, 1))):
         monkeypatch.setattr(size, "FOLD_FILTER_LENGTHS", lengths)
         monkeypatch.setattr(size, "FOLD_FILTER_SERIES", series)
-        found.append(size.choose_filter(COMMITTED, SPEC, TABLES, report=print))
-    assert found[0] == found[1] == (3, 90.0)
+        found.append(size.choose_filter(COMMITTED, SPEC, TABLES))
+        print(f"lengths {lengths}, strings {series}: {found[-1]}")
+    assert found[0] == found[1]
+    assert found[0][:2] == (3, 90.0)
 
 
 def test_filter_out_of_reach(monkeypatch):
     need_tables()
     monkeypatch.setattr(size, "FILTER_CORNER_LIMIT", 1.0)
     with pytest.raises(size.Unreachable, match="fold filter corner"):
-        size.choose_filter(COMMITTED, SPEC, TABLES, report=print)
+        size.choose_filter(COMMITTED, SPEC, TABLES)
 
 
 def test_loop_margin_orders_the_references():

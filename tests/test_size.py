@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ometra import design, enc, gmid, model, response, size, spice
+from ometra import design, enc, gmid, model, size, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
@@ -191,34 +191,16 @@ def test_shaping_against_schematic_transient(tmp_path):
 
 # Pulse integration against a second calculation
 
-def linear_pulse(network, charge, length, window, points=20001):
-    """Output of the linearised network for a rectangular charge, from its eigenvalues: the step response
-    A^-1 (exp(A t) - 1) B, minus the same delayed by the pulse's length."""
-    rates, vectors = np.linalg.eig(np.linalg.solve(network.cap, -network.linear()))
-    drive = np.zeros(len(response.NODES))
-    drive[response.IN] = -charge * model.Q_E / length
-    weights = np.linalg.solve(vectors, np.linalg.solve(network.cap, drive))
-    times = np.linspace(0, window, points)
-
-    def step(t):
-        t = np.clip(t, 0, None)
-        modes = np.expm1(np.outer(t, rates)) / rates * weights
-        return (modes @ vectors.T).real[:, response.OUT]
-
-    return times, step(times) - step(times - length)
-
-
 def test_small_pulse_matches_eigen_solution():
     ours = channel("tt")
     peak, peak_time = ours.pulses([10])
-    times, out = linear_pulse(ours.network, 10, model.PULSE_LENGTH, 200e-9)
-    index = int(np.argmax(out))
-    print(f"10 e-: integrated {peak[0] * 1e6:.3f} uV at {peak_time[0] * 1e9:.2f} ns, eigen solution "
-          f"{out[index] * 1e6:.3f} uV at {times[index] * 1e9:.2f} ns")
+    top, when = ours.network.linear_pulse(10, model.PULSE_LENGTH, 200e-9, points=20001)
+    print(f"10 e-: integrated {peak[0] * 1e6:.3f} uV at {peak_time[0] * 1e9:.2f} ns, eigen solution of the "
+          f"linearised network {top * 1e6:.3f} uV at {when * 1e9:.2f} ns")
 
     # Hold the fixed-step integration of the nonlinear network to the linear solution, where 10 e- is linear
-    assert peak[0] == pytest.approx(out[index], rel=0.005)
-    assert peak_time[0] == pytest.approx(times[index], abs=0.3e-9)
+    assert peak[0] == pytest.approx(top, rel=0.005)
+    assert peak_time[0] == pytest.approx(when, abs=0.3e-9)
 
 
 def test_small_pulse_gain_against_feedback_capacitor():
