@@ -4,9 +4,9 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-CONFIGS := signoff/channel.toml
+CONFIGS := signoff/channel.toml signoff/matrix2x2.toml
 # Cells drawn with an input transistor, which the guard ring rule checks
-RINGED := csa channel
+RINGED := csa channel pixel
 
 # Specification that make size sizes the channel for
 SPEC := --cd 100f --tp 50n --current 5u

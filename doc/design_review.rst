@@ -6,8 +6,9 @@ the cases of the second review that held, the findings F1 to F4 of the review
 of the filtered fold line, the findings of the review of the changed bias
 distribution (filters on three lines, small sources at ``IN``, the noise band
 to 100 GHz), the findings of the review of the transient noise sources and
-their benches (marked "Noise review"), and the cases found while building the
-channel. Each row gives the fix made
+their benches (marked "Noise review"), the findings M1, M2, M4 and M5 of the
+review of the pixel and matrix plan (M3 belongs to the tiler, not built yet),
+and the cases found while building the channel. Each row gives the fix made
 or planned and the test or run that covers it, or says that the part is not built
 yet. Figures name the command that produced them.
 
@@ -463,7 +464,9 @@ yet. Figures name the command that produced them.
        1.08 V 50.7 ns (3000 e-), against the 50 ns of the peaking-time row
        (``signoff sim signoff/crossings.toml pulse`` on commit e14c96b). The
        CSA alone peaked there after 37.6 and 36.1 ns. No sign-off corner
-       reaches these cases (ss uses MIM wcs and reads 46.5 ns).
+       reaches these cases (ss uses MIM wcs and reads 46.5 ns). The channel
+       with the pixel's outline reads 54.3 ns (5000 e-) and 52.6 ns
+       (3000 e-) there, and 49.0 ns at ss (commit 4e03b13).
      - High
      - Open. The discriminator's switching during the rise of mid-sized
        pulses delays the peak. On the first gain stage a higher step helped
@@ -626,3 +629,95 @@ yet. Figures name the command that produced them.
        corner with the sources of tt: -7.1 % at ss and +13.8 % at ff, within
        1 % at sf and fs. The benches keep the tt sources at every corner.
      - Stretch row ``trnoise_check_corners`` at five corners.
+   * - M1. A ``VCAL`` step reaches the quiet pixels: about 0.13 fF from
+       ``VCAL`` to ``IN`` fires a quiet pixel at a 40000 e- step, and a target
+       whose hit output is already high at the window's opening would count
+       as fired with a dead ``VCAL`` path.
+     - High
+     - The injection cell holds a disabled plate at ``VSS``. In the pixel,
+       ``VCAL`` runs in the logic column between the ``VDDA`` and ``VSS``
+       lines, and its lead into the channel keeps 0.5 um from the Metal4 and
+       Metal5 of ``IN`` and ``OUT`` and stays out from under the bump pad.
+       The pixel bench writes the configuration with ``VCAL`` low and, with
+       ``INJ_EN`` written to 0, steps ``VCAL`` by 1.2 V: 45.4, 44.1 and
+       45.7 e- per V at tt, ss and ff on the extracted pixel, against 833 e-
+       per V (1000 e- over the 1.2 V step). An earlier lead that ran under the
+       pad gave 1354 e- per V. The bench counts the charged pixel as fired only
+       if ``HIT_OUT`` is low at the opening and rises after the charge.
+       ``signoff run signoff/matrix2x2.toml`` in ``.ci/run`` on commit 4e03b13.
+     - Own rows ``pixel_vcal_coupling`` and ``pixel_fire_1500`` at tt, ss and
+       ff; ``tests/test_pixel_bench.py``. The matrix's injection bench, not
+       built yet, for the window rule on every pixel.
+   * - M2. The pixel's analog part would not be the channel that was signed
+       off: a 65 um channel redrawn into a 55 um pixel puts about 10 fF more
+       on ``IN``, which the channel's rows never see.
+     - High
+     - The ``channel`` cell carries the pixel's outline itself: the leads of
+       its ports to its left edge, the bump pad at the pixel's centre with the
+       strap to ``IN``, and the shield and guard bar under and beside the pad.
+       ``signoff/channel.toml`` judges that cell at every row, and the pixel
+       places it unchanged. The outline adds 5.3 fF to ``IN`` (11.7 to
+       16.9 fF extracted) and the slowest peak at ss moves from 46.5 to
+       49.0 ns. A floorplan with the pixel's lines over the channel moved it
+       to 62 ns and was dropped, so the pixel is 57.41 um by 66.04 um rather
+       than 55 um square (see the user guide's pixel layout).
+     - Every row of ``signoff/channel.toml`` on the outlined channel; the
+       pixel's DRC, LVS and extraction in ``signoff/matrix2x2.toml``;
+       ``tests/test_pixel.py``.
+   * - M4. The column base's filters are signed off with one pixel on their
+       lines. Every fold source of a column draws gate current through the
+       fold string, and the line's offset was estimated to move each pixel's
+       fold current by about 0.4 uA at fast devices, 85 C and 1.08 V, against
+       0.97 uA of margin under the current row.
+     - Medium
+     - The ``supply_column`` bench runs a column of the 4x4 matrix:
+       ``Xdut`` and three more channels on one column base, the others on
+       their own supply, so the current and the baseline are those of
+       ``Xdut``. At fast devices, 85 C and 1.08 V, with 1, 4 and 16 channels,
+       the fold line sits 7.92, 9.50 and 15.55 mV from its diode node, and the
+       offset lifts the PMOS fold gate, so the current falls: 4.029, 3.997 and
+       3.879 uA at the code that draws most. The baseline reads -5.764,
+       -5.775 and -5.817 mV, and the ENC 130.3, 130.4 and 130.8 e- (a scratch
+       run of the ``noise`` deck with the extra rows). The current row loses
+       no margin. The rows with one channel stay, because the loaded line
+       lowers the current. Commit 7552c6a with the column decks added,
+       ``signoff sim signoff/channel.toml supply_column`` and ``column16``
+       with ``--corner ff --at temp=85 --at vdd=1.08``; the four-channel rows
+       gave the same figures on commit 4e03b13.
+     - Own rows ``analog_current_column_fast_hot`` and
+       ``baseline_column_fast_hot``; the ``column16`` bench, which no row
+       reads; ``doc/runs/column_load.md`` and ``tests/test_column_load.py``.
+   * - M5. Mirroring whole pixels breaks the bump grid when the pad sits off
+       the pixel's centre: pads land 30 um and 80 um apart instead of one
+       pitch.
+     - High
+     - The bump pad, an 8 um TopMetal2 square labelled ``IN`` with a 3.8 um
+       passivation opening, sits at the centre of the pixel's outline, which
+       is widened to whole 10 nm so the centre lies on the grid. Mirrored about
+       the centre lines of a 2x2 group, every pad lands on the grid of one
+       pitch.
+     - ``tests/test_pixel.py``, which places the pixel in the four
+       orientations of a group; the tiler's test of every pad, not built yet.
+   * - The output line's filter capacitor cut from 11 um to 2.75 um wide
+       passes every row. Its corner rises from 141 kHz to 483 kHz at tt (75 to
+       262 kHz over the five corners before, 261 to 879 kHz after).
+     - Low
+     - No row of its own, because the rows that the filter serves measure its
+       effect directly and no limit on its corner follows from the
+       specification. With the cut, the ENC rises by 0.3 to 0.4 e- at every
+       corner (130.53 to 130.84 e- at ss), as the output line and its string
+       grow from 2.5 to 7.7 e- in quadrature at tt. With the capacitor drawn
+       at 1.14 um by 1.14 um (corner 1.6 to 4.3 MHz) the ENC is still
+       135.0 e- at ss, under the 150 e- row. The capacitor draws no current,
+       so the line's offset and the channel's current stay the same. A step of
+       the whole analog supply grows from 51.5 to 64.3 e- per mV to 61.5 to
+       73.0 e- per mV with the cut, and to 98.2 to 117.6 e- per mV with the
+       smallest capacitor, which fails ``supply_step_charge`` at four corners.
+       The slowest peak at ss stays at 46.5 ns (46.8 ns with the smallest
+       capacitor). The capacitor's effect on the kick from a saturating
+       neighbour was not measured. Commit 7552c6a with the design file edited
+       in a scratch clone, ``signoff sim signoff/channel.toml`` with
+       ``noise``, ``filter``, ``supply_step`` and ``pulse --corner ss``.
+     - Rows ``enc`` and ``supply_step_charge`` at five corners, and the
+       ``filter`` bench's ``output_filter_khz``; the matrix row
+       ``others_quiet``, not built yet, for the kick.

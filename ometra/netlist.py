@@ -170,10 +170,15 @@ def write_all(out_dir, sizing=design.DEFAULT):
     data = design.load(sizing)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
+    texts = {cell: cell_netlist(data, cell) for cell in PORTS}
+
+    # Add the pixel's logic cells and the pixel itself
+    from . import pixel
+    texts.update(pixel.netlists(texts["channel"]))
     written = []
-    for cell in PORTS:
+    for cell, text in texts.items():
         path = out_dir / f"{cell}.spice"
-        path.write_text(cell_netlist(data, cell))
+        path.write_text(text)
         print(f"netlist: wrote {path}")
         written.append(path)
     return written

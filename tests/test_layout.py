@@ -308,6 +308,8 @@ def test_channel_wires_clear_the_cells(monkeypatch, stack):
     for name in ("csa", "injection"):
         recipe = dataclasses.replace(cells.RECIPES[name], leave_right=("VDDA", "VSS", "IN"))
         monkeypatch.setitem(cells.RECIPES, name, recipe)
+    # Leave out the pixel's lines, which cross the cells on purpose
+    monkeypatch.setattr(cells.outline, "draw", lambda top, ports, wires, switching: None)
     gds = new_layout()
     top = cells.channel(gds, design.load())
 

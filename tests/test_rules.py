@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from ometra import layout, netlist, rules
+from ometra import layout, netlist, pixel, rules
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -344,10 +344,17 @@ def test_generator_layouts_pass(drawn, cell):
     assert f"contacts at most {widest} nm apart" in output
 
 
+def placed_in(cell):
+    """The cells that a cell places, the pixel's read from its written subcircuit."""
+    if cell == "pixel":
+        return [line.split()[-1] for line in pixel.pixel_subckt().splitlines() if line.startswith("X")]
+    return [sub for sub, _ in netlist.SUBCELLS.get(cell, [])]
+
+
 def gate_on_in(cell):
     """Whether a cell, or a cell it places, has a transistor whose gate is on IN."""
     own = any(len(nets) == 4 and nets[1] == "IN" for nets in netlist.CONNECTIONS.get(cell, {}).values())
-    return own or any(gate_on_in(sub) for sub, _ in netlist.SUBCELLS.get(cell, []))
+    return own or any(gate_on_in(sub) for sub in placed_in(cell))
 
 
 def test_make_rules_covers_every_cell_with_an_input():
@@ -356,7 +363,7 @@ def test_make_rules_covers_every_cell_with_an_input():
     found = re.search(r"^RINGED\s*:?=\s*(.*)$", text, re.M)
     assert found, "no RINGED list in the Makefile"
     listed = set(found.group(1).split())
-    wanted = {cell for cell in netlist.PORTS if gate_on_in(cell)}
+    wanted = {cell for cell in [*netlist.PORTS, *pixel.PORTS] if gate_on_in(cell)}
     print(f"listed {sorted(listed)}, with a gate on IN {sorted(wanted)}")
     assert listed == wanted
 

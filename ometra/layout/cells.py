@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import design
-from . import route
+from . import outline, route
 from .primitives import (METAL_SPACE, VIA, VIA_ENDCAP, LayoutError, Pin, label, mim, mirror_pair, mos, new_layout,
                          rect, ringed, snap, tap_strip, via, via_stack)
 
@@ -896,10 +896,17 @@ def _land(top, x, y, metal):
 
 
 def channel(layout, data):
+    """The channel cell alone."""
+    return drawn_channel(layout, data)[0]
+
+
+def drawn_channel(layout, data):
     """The channel: its cells stacked, the exit nets joined on straight Metal4 wires between the rows, the other
     nets between cells on Metal4 wires beside them and on bridges between the tap straps of cells side by
-    side, and every port labelled on Metal2 in the top cell."""
+    side, every port labelled on Metal2 in the top cell, and the pixel's outline drawn over it. Returns the
+    cell and what outline.draw returns."""
     placed = stack(layout, data)
+    metal4 = []
     top = layout.create_cell("channel")
     for p in placed.values():
         top.insert(kdb.CellInstArray(p.cell.cell_index(), p.trans))
@@ -910,6 +917,7 @@ def channel(layout, data):
     for p in placed.values():
         for net, x, low, low_metal, high, high_metal in p.links:
             rect(top, "Metal4", x - route.WIRE // 2, low - overhang, x + route.WIRE // 2, high + overhang)
+            metal4.append((net, x, low - overhang, high + overhang))
             _land(top, x, low, low_metal)
             _land(top, x, high, high_metal)
             linked.add(net)
@@ -951,6 +959,7 @@ def channel(layout, data):
             for net in column.nets:
                 names, low, high = found[net]
                 rect(top, "Metal4", x - BUS_WIRE // 2, low - overhang, x + BUS_WIRE // 2, high + overhang)
+                metal4.append((net, x, low - overhang, high + overhang))
                 for name in names:
                     x0, x1, y = placed[name].ports[net]
                     if side == "left":
@@ -960,17 +969,22 @@ def channel(layout, data):
                     via_stack(top, x, y, "Metal2", "Metal4")
 
     # Label every port once, on the track of the first cell that has it
+    tracks = {}
     for port in PORTS["channel"]:
         owner = next((name for name in LABELLED if port in placed[name].ports), None)
         if owner is None:
             raise LayoutError(f"channel: no cell has a track for the port {port}")
-        x0, x1, y = placed[owner].ports[port]
+        x0, x1, y = tracks[port] = placed[owner].ports[port]
         rect(top, "Metal2", x0, y - route.WIRE // 2, x1, y + route.WIRE // 2)
         label(top, "Metal2", port, snap((x0 + x1) / 2), y)
     width = top.bbox().width()
     if width > WIDTH:
         raise LayoutError(f"channel: {width / 1000:.2f} um wide, more than the {WIDTH / 1000:g} um pitch")
-    return top
+
+    # Draw the pixel's leads and bump pad over the channel
+    drawn = outline.draw(top, tracks, [(x, low, high) for net, x, low, high in metal4 if net == "IN"],
+                         placed["discriminator"].box().bottom)
+    return top, drawn
 
 
 def write_all(out_dir, sizing=design.DEFAULT):
@@ -982,7 +996,7 @@ def write_all(out_dir, sizing=design.DEFAULT):
     for name in (*CELLS, "channel"):
         layout = new_layout()
         if name == "channel":
-            cell = channel(layout, data)
+            cell, drawn = drawn_channel(layout, data)
         else:
             cell = build(layout, name, data)[0]
         path = out_dir / f"{name}.gds"
@@ -990,4 +1004,7 @@ def write_all(out_dir, sizing=design.DEFAULT):
         box = cell.dbbox()
         print(f"layout: wrote {path} ({box.width():.2f} x {box.height():.2f} um)")
         written.append(path)
-    return written
+
+    # Draw the pixel's logic cells and the pixel around the channel just drawn
+    from . import pixel
+    return written + pixel.write(out_dir, layout, cell, drawn)

@@ -26,8 +26,13 @@ LAYERS = {
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "Passiv": (9, 0),
+    "prBoundary": (189, 4),
 }
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
+        "TopMetal2": (134, 25)}
 
 # Metal stack from the bottom, with the via above each metal
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]

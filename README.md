@@ -16,8 +16,10 @@ leakage, supply current and the sizing model's accuracy, and against the
 project's own rows for firing, injection and supply steps. It trims the
 threshold over 40 mismatch samples, and its transient benches carry noise
 sources fitted to .noise. Every one of those binding rows is met at the five
-corners. The pixel, the matrices and the hand-over views are not built yet,
-and every part that is missing stands in `signoff/pending`.
+corners. The pixel places the channel with six configuration latches and a hit
+driver, and is signed off through DRC, LVS, extraction and its own bench in
+`signoff/matrix2x2.toml`. The matrices and the hand-over views are not built
+yet, and every part that is missing stands in `signoff/pending`.
 
 ## Setting up a machine
 
@@ -57,14 +59,15 @@ CI prints at the end of every run.
 | `make gmid` | sweeps the kit's low-voltage transistors into gm/ID tables in `build/gmid/` |
 | `make size` | builds the gm/ID tables and sizes the channel into `design/channel.toml`, which you then commit |
 | `make build` | writes the netlists to `build/netlist/` and the layouts to `build/gds/` from the committed `design/channel.toml` |
-| `make rules` | runs the guard ring rule on every built layout with an input transistor (today `csa` and `channel`) |
-| `make test` | installs, builds the gm/ID tables and the cells, runs the guard ring rule, pytest and `signoff run` on every sign-off configuration (today `signoff/channel.toml`), then prints `signoff/pending` |
+| `make rules` | runs the guard ring rule on every built layout with an input transistor (today `csa`, `channel` and `pixel`) |
+| `make test` | installs, builds the gm/ID tables and the cells, runs the guard ring rule, pytest and `signoff run` on every sign-off configuration (today `signoff/channel.toml` and `signoff/matrix2x2.toml`), then prints `signoff/pending` |
 | `python -m ometra.rules FILE.gds` | checks the guard ring around the input transistor of one or more layouts |
 | `ometra gmid` | writes the gm/ID tables (`--jobs` ngspice runs at once) |
 | `ometra size --cd 100f --tp 50n --current 5u` | sizes the channel for a detector capacitance, a peaking time and a current budget (`--leakage`, `--threshold`, `--out`) |
-| `ometra netlist` | writes the schematic netlists of every cell |
-| `ometra layout` | draws every cell with klayout.db and the kit's PCells |
+| `ometra netlist` | writes the schematic netlists of every cell, the pixel's latch, hit driver and pixel included |
+| `ometra layout` | draws every cell with klayout.db and the kit's PCells, and the pixel |
 | `signoff run signoff/channel.toml` | signs off the channel and its column base |
+| `signoff run signoff/matrix2x2.toml` | signs off the pixel and its logic cells (the matrix rows stand in `signoff/pending`) |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | runs one bench on the extracted netlists while you design (add `--schematic` for the schematic) |
 | `signoff sim signoff/crossings.toml BENCH` | runs one bench at the corner crossings, outside CI |
 | `python3 benches/fit_noise_sources.py` | fits the transient noise sources to the `noise` bench's run at tt and rewrites `benches/noise_sources.inc` |
@@ -332,7 +335,8 @@ The first gain stage also needed a step of 17.2 mV, and at 16.3 mV it delayed
 the CSA's slowest peak at ss to 49.8 ns (48.9 ns at 17.2 mV; `signoff sim
 signoff/channel.toml pulse --corner ss --at vstep=0.0163,0.0172,0.0257` on the
 design of commit c64619e); with the present one and a step of 16.6 mV the
-slowest peak at ss comes after 46.5 ns.
+slowest peak at ss came after 46.5 ns, and after 49.0 ns once the pixel's
+outline was drawn into the channel (commit 4e03b13).
 
 ### How the bench chooses the code
 
@@ -447,6 +451,153 @@ zero charge where its static threshold falls below its baseline. The faults
 check catches it in the same run: the 40 samples spread by 248.9 e- rms about
 a mean of 808.6 e-, from 120 to 1110 e-, and 30 of them chose code 15, which
 acts as code 7. None fired at zero charge.
+
+## The pixel
+
+The pixel is the channel with the configuration it holds and the driver of its
+hit line. Six static CMOS latches hold `TRIM3` to `TRIM0`, `INJ_EN` and `MASK`.
+Each latch passes its column data line while the row strobe `STROBE` is high
+and holds the value through a clocked inverter while it is low, so a write
+never fights the latch's feedback. The hit driver buffers the discriminator's
+`HIT` to the pixel's own hit line `HIT_OUT`, which runs down the column to the
+matrix edge, and holds it low while `MASK` is 1. The latches and the driver
+run from the digital supply `VDDD`, and their PMOS devices sit in n-wells tied
+to `VDDD`, apart from the channel's `VDDA` wells. The channel's `HIT` node
+stays on `VDDA` and only drives the gates of the driver's input inverter, so
+the driver's switching current returns on the `VDDD` and `VSS` wiring of the
+logic column and not on the CSA's.
+
+Both supplies are 1.2 V, so the latch outputs drive the channel without level
+shifting. `TRIM3` to `TRIM0` drive the gates of the trim DAC's NMOS switches,
+whose bulk is `VSS`. `INJ_EN` drives the injection cell's switch and its
+inverter, which runs on `VDDA`, so a `VDDD` above `VDDA` would leave that
+inverter's PMOS slightly on. Keep the two supplies within a few tens of mV of
+each other.
+
+### Pixel ports
+
+Every port but `HIT_OUT` and `IN` runs through the pixel on Metal4 from its
+bottom edge to its top edge, where the tiler abuts it, and is labelled at the
+bottom edge. `HIT_OUT` leaves at the bottom edge. `IN` is the bump pad.
+
+| Port | Direction | Description |
+|---|---|---|
+| `VDDA` | supply | analog supply of the channel |
+| `VDDD` | supply | digital supply of the latches and the hit driver |
+| `VSS` | supply | ground and substrate, one line under the channel and one under the logic, joined at the bottom edge |
+| `IN` | input | sensor bump, a TopMetal2 pad at the pixel's centre |
+| `VREF` | input | baseline reference |
+| `VBP_FOLD` | bias | fold source line |
+| `VBP_CAS` | bias | cascode line |
+| `VBN_OUT` | bias | output sink line |
+| `VBP_KRUM` | bias | Krummenacher tail and loop source line |
+| `VBN_SINK` | bias | input sink line |
+| `VBP_DISC` | bias | discriminator line |
+| `VBP_TRIM` | bias | trim unit line |
+| `VTH` | input | threshold voltage |
+| `VCAL` | input | injection step; stays low while you write the configuration |
+| `D_TRIM3` | input | column data line of `TRIM3`, the MSB |
+| `D_TRIM2` | input | column data line of `TRIM2` |
+| `D_TRIM1` | input | column data line of `TRIM1` |
+| `D_TRIM0` | input | column data line of `TRIM0` |
+| `D_INJ_EN` | input | column data line of `INJ_EN` |
+| `D_MASK` | input | column data line of `MASK` |
+| `STROBE` | input | row strobe, the latches follow their data lines while it is high |
+| `HIT_OUT` | output | the pixel's hit line, low while `MASK` is 1 |
+
+### Pixel layout
+
+The pixel is 57.41 um wide and 66.04 um high, the pitch of the matrices in x
+and in y. It misses the 55 um square that it aims at. The height is the
+channel's, 65.04 um for its three rows (the CSA, 34.65 um, with its six 40 um
+devices of the compensation loop and its 16 um loop capacitor, the
+discriminator and injection row, 15.77 um, and the trim DAC, 14.22 um), with
+a 0.5 um margin at the top and bottom edges. The width is the channel's
+42.6 um, a 14.3 um column for the logic and the lines at its left, and a
+0.5 um margin at the right edge.
+
+| Part | Size | Area |
+|---|---|---|
+| `channel`, placed unchanged | 42.61 um x 65.04 um | 2771.0 um2 (73.1 %) |
+| six latches | 4.78 um x 4.58 um each | 131.3 um2 (3.5 %) |
+| hit driver | 2.74 um x 4.58 um | 12.5 um2 (0.3 %) |
+| wiring and margins | the rest of the logic column and the edges | 876.6 um2 (23.1 %) |
+| pixel | 57.41 um x 66.04 um | 3791.4 um2 |
+
+The channel keeps its own wiring below Metal4, and the pixel's wiring uses the
+channels below.
+
+| Channel | Layer | Where |
+|---|---|---|
+| 22 lines, 0.3 um wide at a 0.55 um pitch | Metal4 | the logic column, over the latches, from the bottom edge to the top edge |
+| 3 jog columns at a 0.55 um pitch | Metal4 | between the latches and the channel, from each latch output to the height of its lead |
+| 18 leads, one a port, their centres about 1 um apart or more | Metal5 | from each port's track in the channel to the channel's left edge |
+| data, strobe and output runs | Metal3 | across the logic cells at each pin's height |
+| bump pad, 8 um with a 3.8 um opening, and a 2 um strap to `IN` | TopMetal2 | the pixel's centre |
+| shield on `VSS` with a guard bar on TopMetal2 | TopMetal1 | under the pad and strap, over the discriminator |
+
+No line runs over the channel. An earlier floorplan ran the eleven DC lines
+over it on Metal4, in a pixel 51.3 um wide. The lines crossed the long devices
+of the compensation loop and ran beside the wiring of `IN` and `OUT`, and the
+slowest peak at ss came 62 to 102 ns after the charge in the runs of that
+floorplan, against 46.5 ns before. The peak at ss is flat to a fraction of a
+mV, so a small kick from the discriminator when it fires, or a few fF more on
+the Krummenacher loop's nodes, moves the maximum past 50 ns. The leads
+therefore run to the channel's edge at heights where they keep 0.5 um from the
+Metal4 and Metal5 of `IN` and `OUT` and stay clear of the ground under the bump
+pad. The pad couples into whatever lies under it, so a grounded TopMetal1
+plate under its part over the discriminator and a grounded TopMetal2 bar 2 um
+beyond its upper edge take that coupling. In scratch runs of the `pulse` deck
+at ss on edited extractions, about 0.09 fF from the discriminator's nodes to
+`IN` under an unshielded pad moved the peak of 5000 e- from 49.5 ns to 62 ns
+after the charge. The extracted channel now carries 16.9 fF of wiring on `IN`
+and 9.1 fF on `OUT`, against 11.7 fF and 8.9 fF without the outline, and the
+slowest peak at ss is 49.0 ns, 2 % inside the row.
+
+Every pad lies on the regular grid of one pitch when the tiler mirrors the
+pixels of a group about its centre lines, because the pad sits at the pixel's
+centre. For the next issues the tiler has TopMetal1 over the logic column free,
+room for four 1.64 um lines at the TopMetal1 pitch, for the hit lines of the
+pixels above.
+
+### Pixel bench
+
+The `pixel` bench in `signoff/matrix2x2.toml` runs the extracted pixel on one
+column base at tt, ss and ff. It starts with the latches transparent and every
+data line at the complement of the configuration, so the write must flip every
+latch, then writes code 8 with `INJ_EN` = 1 and `MASK` = 0 through a strobe
+pulse while `VCAL` stays low. The window opens at 900 ns, the charge arrives at
+1000 ns, and `HIT_OUT` is judged against `VDDD`/2 by the firing rule of the
+channel's `fire` bench. The rows are the project's own.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `pixel_fire_1500`, 1500 e- fires `HIT_OUT` | 1 | 1 | 1 | 1 |
+| `pixel_quiet_500`, 500 e- leaves it low | 0 | 0 | 0 | 0 |
+| `pixel_masked_quiet`, 1500 e- with `MASK` written to 1 | 0 | 0 | 0 | 0 |
+| `pixel_config_written`, latch outputs read back wrong | 0 | 0 | 0 | 0 |
+| `pixel_vcal_coupling`, charge on `IN` from a `VCAL` step with `INJ_EN` = 0 (e- per V) | at most 833 | 45.4 | 44.1 | 45.7 |
+
+The limit of `pixel_vcal_coupling` is the operating threshold, 1000 e-, over
+the 1.2 V step that injects the largest charge. The masked run is the
+bench's planted case: the discriminator fires in it (`masked_hit_fired` = 1),
+so only the hit driver holds `HIT_OUT` low. The bench also prints these
+figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| largest excursion of the CSA output during a configuration write (e-) | 271 | 218 | 272 |
+| CSA baseline after the write against before it (e-) | -17.3 | -25.0 | -11.5 |
+| the same for the write that clears `INJ_EN` (e-) | 268 | 226 | 295 |
+| kick on `OUT` when `HIT_OUT` toggles (mV) | 0.66 | 0.88 | 0.40 |
+| `HIT_OUT` high during a write (`write_fired`) | 0 | 0 | 0 |
+| delay from 1500 e- to `HIT_OUT` (ns) | 110.5 | 123.2 | 94.2 |
+
+A write moves `INJ_EN`, whose gate wiring in the injection cell sits beside
+`IN`. With the outline's first leads the excursion reached 1041 e- at ff and
+fired `HIT_OUT` during the write, so you should not count hits while you write
+a configuration. The figures come from `signoff run signoff/matrix2x2.toml` in
+`.ci/run` on a clean clone of commit 4e03b13.
 
 ## Sizing a channel
 
@@ -836,6 +987,8 @@ these zero sources as "decks with trnoise".
 | Bench | Figures | Method |
 |---|---|---|
 | `supply` | `analog_current_ua`, `supply_code`, `analog_current_least_ua`, `baseline_offset_mv` | an operating point at each of the 16 trim codes; the post script reports the code that draws the most, its current and its baseline |
+| `supply_column` | the figures of `supply` | the `supply` deck with the column base feeding four channels, a column of the 4x4 matrix; the three other channels run from their own supply at code 8, so the figures are those of the measured channel; run at fast devices, 85 C and 1.08 V |
+| `column16` | the figures of `supply` | the same with 16 channels on the column base; no row reads it, so you run it with `signoff sim` |
 | `filter` | `fold_filter_khz`, `cascode_filter_khz`, `output_filter_khz`, and each line's offset from its diode node in mV | AC sweep from 0.1 Hz to 100 MHz with a small-signal part on the fold, cascode and output reference currents; the -3 dB point of each line over the diode node that feeds it, then an operating point |
 | `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_part_<group>_e`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` from 1 kHz to 100 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; ngspice's per-device summary split by schematic role and group; the post script evaluates the sizing model for the committed sizing at the run's corner, and leaves it out at a corner crossing, which its tables do not hold |
 | `pulse` | `peaking_time_ns`, `linearity_error_pct`, `gain_mv_per_ke`, `fit_intercept_mv` | ten transients from 1000 to 10000 e- in steps of 1000 e-; the deck also writes the output 150 ns after each charge (`pulse_late.txt`), which the sizing model's calibration reads |
@@ -847,6 +1000,7 @@ these zero sources as "decks with trnoise".
 | `supply_step` | `supply_step_e_per_mv`, `pixel_step_e_per_mv`, their signed values, `gain_uv_per_e` | three transients of 350 ns: a 200 e- pulse for the gain, then a 10 mV step with a 1 ns edge on `VDDA` and `VCOL` together, then on `VDDA` alone |
 | `noise_check` | `trnoise_error_pct`, its signed value, `transient_rms_mv`, `noise_rms_mv`, `band_low_khz`, `band_high_mhz`, `window_scatter_pct` | .noise at `OUT`, then a transient of 11 us with the noise sources on and no charge; the rms of `OUT` about its mean from 1 to 11 us against .noise integrated from 100 kHz to 250 MHz |
 | `timewalk` | `fire_delay_ns`, `fire_delay_10000_ns`, `time_walk_ns`, `fired_<charge>`, `lead_rms_<charge>_mv` | two transients of 1.35 us with the noise sources on, at trim code 8 and the operating threshold: 1500 e- and 10000 e- arriving at 1 us, judged by the rule of a charged pixel in a window that opens at 0.95 us |
+| `pixel` | `fires_1500`, `fires_500`, `masked_fires_1500`, `config_errors`, `vcal_in_e_per_v`, `latch_write_excursion_e`, `latch_write_shift_e`, `hit_kick_mv`, `write_fired` and more (see the section on the pixel) | `signoff/matrix2x2.toml`: one pixel on one column base; the configuration written through the latches by data and strobe waveforms with `VCAL` low, then three transients of 1.6 to 2.7 us: 1500 e-, 500 e-, and 1500 e- with `MASK` written to 1; the 500 e- run writes `INJ_EN` = 0 afterwards and steps `VCAL` by 1.2 V |
 | `pileup` | `second_hit`, `detect_window_ns`, `isolated_fired`, `isolated_delay_ns`, `first_delay_ns`, `hit_at_second_v`, `lead_rms_mv`, `tot_40000_ns`, `recovery_ns`, `out_peak_v`, `out_baseline_v` | threshold set for 600 e-; with the noise sources on, 800 e- alone at 1 us, then 40000 e- at 1 us and 800 e- 25 ns later (transients of 1.5 us); without noise, 40000 e- alone (13 us) |
 
 The post scripts `benches/noise_post.py`, `benches/pulse_post.py`,
@@ -1139,33 +1293,38 @@ extraction pass for `channel`, `column_bias`, `discriminator`, `trim_dac` and
 `injection`, and every row whose bench exists is met at all five corners, the
 threshold rows over 40 mismatch samples at tt. The rows that stand in
 `signoff/pending` are those whose bench or cell is not built yet. The figures
-below come from that run on commit e14c96b
-(`build/signoff/channel/spec/values.csv` and the post scripts' logs). The run on
-commit 31b4b3f, which changed only the threshold bench's search, gave the same
-figures, and so did the run on commit 3837d31, which added the transient noise
-benches and their rows (`.ci/run` on a clean clone, two cores).
+below come from the run on commit 4e03b13, the first with the pixel's outline
+drawn into the channel (`.ci/run` on a clean clone, held to two cores;
+`build/signoff/channel/spec/values.csv` and the post scripts' logs).
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ENC (e- rms) | at most 150 | 115.0 | 130.5 | 97.5 | 114.2 | 115.8 |
-| peaking time (ns) | at most 50 | 37.9 | 46.5 | 29.1 | 37.4 | 38.0 |
-| linearity error (%) | at most 5 | 0.96 | 0.74 | 0.71 | 0.99 | 0.90 |
+| ENC (e- rms) | at most 150 | 116.7 | 132.3 | 98.9 | 115.8 | 117.4 |
+| peaking time (ns) | at most 50 | 38.9 | 49.0 | 29.8 | 38.4 | 39.0 |
+| linearity error (%) | at most 5 | 1.01 | 0.81 | 0.76 | 1.03 | 0.95 |
 | baseline shift at 10 nA (mV) | at most 20 | 1.32 | 1.57 | 1.08 | 1.20 | 1.47 |
 | analog current at the code that draws most (uA) | at most 5 | 3.711 | 3.492 | 3.978 | 4.094 | 3.678 |
-| sizing model against .noise (%) | at most 25, at tt, ss and ff | 7.04 | 7.56 | 6.03 | | |
-| threshold dispersion after trim (e- rms), 40 samples | at most 70, at tt | 47.4 | | | | |
-| mean threshold (e-), 40 samples | 900 to 1100, at tt | 1003.6 | | | | |
-| fold filter corner (kHz), own row | at most 30 | 14.5 | 10.4 | 20.6 | 11.7 | 17.1 |
-| whole-supply step (e- per mV), own row | at most 100 | 57.6 | 64.3 | 51.5 | 56.5 | 58.3 |
+| sizing model against .noise (%) | at most 25, at tt, ss and ff | 3.06 | 4.95 | 0.62 | | |
+| threshold dispersion after trim (e- rms), 40 samples | at most 70, at tt | 48.0 | | | | |
+| mean threshold (e-), 40 samples | 900 to 1100, at tt | 1015.6 | | | | |
+| fold filter corner (kHz), own row | at most 30 | 14.4 | 10.4 | 20.6 | 11.7 | 17.0 |
+| whole-supply step (e- per mV), own row | at most 100 | 62.2 | 69.1 | 55.8 | 61.0 | 62.8 |
 | 1500 e- fires, own row `fire_1500` | 1 | 1 | 1 | 1 | 1 | 1 |
 | 500 e- stays quiet, own row `quiet_500` | 0 | 0 | 0 | 0 | 0 | 0 |
-| injection against an ideal pulse (%), own row, tt only | -5 to 5 | 4.37 | | | | |
-| threshold of the sample without mismatch (e-), own stretch row | 900 to 1100 | 999.0 | 975.6 | 1004.9 | 1016.6 | 981.4 |
-| transient noise against .noise (%), tt only | at most 20 | 0.29 | | | | |
+| injection against an ideal pulse (%), own row, tt only | -5 to 5 | 4.46 | | | | |
+| threshold of the sample without mismatch (e-), own stretch row | 900 to 1100 | 1010.7 | 981.4 | 1016.6 | 1028.3 | 987.3 |
+| transient noise against .noise (%), tt only | at most 20 | 1.84 | | | | |
 | isolated 800 e- fires at the pile-up setting, own row `pileup_isolated` | 1 | 1 | 1 | 1 | 1 | 1 |
-| 1500 e- to `HIT` with noise (ns), stretch row `fire_delay` | at most 25 | 99.2 | 111.4 | 82.5 | 103.3 | 95.2 |
-| transient noise against .noise (%), stretch row `trnoise_check_corners` | at most 20 | 0.29 | 7.09 | 13.79 | 0.51 | 0.92 |
+| 1500 e- to `HIT` with noise (ns), stretch row `fire_delay` | at most 25 | 103.2 | 116.0 | 86.2 | 107.5 | 99.0 |
+| transient noise against .noise (%), stretch row `trnoise_check_corners` | at most 20 | 1.84 | 8.35 | 11.72 | 1.05 | 2.47 |
 | 800 e- seen 25 ns after 40000 e-, stretch row `pileup` | 1 | 0 | 0 | 0 | 0 | 0 |
+
+Against the channel without the outline (commit e14c96b, the same figures as
+commits 31b4b3f, 3837d31 and 7552c6a), the 5.3 fF that the outline adds to
+`IN` raise the ENC by 1.4 to 1.8 e-, the slowest peak at ss from 46.5 to
+49.0 ns and the linearity error by 0.04 to 0.07 %, and lower the gain by 1.5 %.
+The leads from the ports to the channel's edge raise the whole-supply step from
+51.5 to 64.3 e- per mV to 55.8 to 69.1 e- per mV.
 
 The stretch rows `fire_delay` and `pileup` are missed at every corner (see
 the section on transient noise, time walk and pile-up). The stretch row
@@ -1183,18 +1342,18 @@ The same run prints these figures beside the rows:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| charge gain, 200 e- pulse (uV/e-) | 25.65 | 23.45 | 28.30 | 25.70 | 25.61 |
-| output noise (mV rms) | 2.950 | 3.061 | 2.758 | 2.935 | 2.967 |
-| lowest and highest decade of the noise (%) | 0.45, 0.87 | 0.62, 0.91 | 0.30, 0.79 | 0.45, 0.88 | 0.45, 0.85 |
-| ENC of the discriminator, the injection and the trim DAC (e- rms) | 9.2, 1.1, 0.5 | 10.3, 1.5, 0.6 | 7.7, 0.9, 0.4 | 9.1, 1.1, 0.5 | 9.2, 1.1, 0.5 |
-| ENC predicted by the sizing model (e- rms) | 123.1 | 140.4 | 103.3 | 122.8 | 123.1 |
+| charge gain, 200 e- pulse (uV/e-) | 25.26 | 23.12 | 27.84 | 25.32 | 25.23 |
+| output noise (mV rms) | 2.947 | 3.058 | 2.753 | 2.932 | 2.963 |
+| lowest and highest decade of the noise (%) | 0.45, 0.85 | 0.62, 0.90 | 0.30, 0.77 | 0.45, 0.87 | 0.45, 0.83 |
+| ENC of the discriminator, the injection and the trim DAC (e- rms) | 9.2, 1.1, 0.5 | 10.3, 1.4, 0.6 | 7.8, 0.8, 0.4 | 9.2, 1.1, 0.5 | 9.2, 1.1, 0.5 |
+| ENC predicted by the sizing model (e- rms) | 120.2 | 138.8 | 99.5 | 119.6 | 120.5 |
 | baseline shift at 15 nA (mV) | 1.63 | 1.92 | 1.35 | 1.47 | 1.84 |
 | analog current at the code that draws least (uA) | 3.540 | 3.365 | 3.757 | 3.545 | 3.520 |
 | trim code that draws most | 15 | 15 | 15 | 3 | 15 |
-| delay from the 1500 e- charge to `HIT` (ns) | 96.0 | 106.8 | 80.9 | 100.3 | 91.6 |
-| time over threshold of 1500 e- (ns) | 339.6 | 415.7 | 273.9 | 338.7 | 339.6 |
-| step of `VDDA` alone (e- per mV) | 209.3 | 218.0 | 192.4 | 204.6 | 212.1 |
-| cascode and output filter corners (kHz) | 56, 141 | 37, 75 | 88, 262 | 47, 129 | 64, 152 |
+| delay from the 1500 e- charge to `HIT` (ns) | 100.0 | 111.4 | 84.5 | 104.6 | 95.6 |
+| time over threshold of 1500 e- (ns) | 338.7 | 414.6 | 272.9 | 337.6 | 338.8 |
+| step of `VDDA` alone (e- per mV) | 215.0 | 224.0 | 197.4 | 210.0 | 217.9 |
+| cascode and output filter corners (kHz) | 56, 141 | 37, 75 | 88, 261 | 47, 129 | 64, 152 |
 
 The worst linearity point and the slowest peak are at 1000 e- at every corner.
 At sf the code that draws most, 3, puts the discriminator's static trip point
@@ -1204,7 +1363,7 @@ limit that its pull-up allows. Against the CSA alone (the run of commit
 rise integrates less series noise, and the discriminator adds 8 to 10 e- in
 quadrature), the linearity error from 0.17 to 0.24 % up to 0.71 to 0.99 %, and
 the peaking time from 28.3 to 37.9 ns at tt and from 35.0 to 46.5 ns at ss. The
-peaking time leaves 7 % of margin at ss. The `fire` bench shows that the
+peaking time left 7 % of margin at ss, and leaves 2 % with the pixel's outline. The `fire` bench shows that the
 discriminator is slow: 1500 e- reaches `HIT` 81 to 107 ns after the charge, so
 the stretch row `fire_delay` (25 ns) will be missed when its bench is built.
 
@@ -1218,42 +1377,45 @@ stretch row `threshold_nominal` are in the table above. The corner crossings
 are described in `doc/crossings.md`, run on the complete channel of commit
 e14c96b. Two of them miss the peaking-time row, which no sign-off corner
 reaches: at ss, 85 C and 1.08 V with MIM bcs the slowest peak comes after
-51.4 ns, and at ff, 85 C and 1.08 V after 50.7 ns. `signoff/pending` holds
-them as `ometra:crossing:peaking_hot`.
+51.4 ns, and at ff, 85 C and 1.08 V after 50.7 ns. On the channel with the
+pixel's outline (commit 4e03b13) they read 54.3 ns and 52.6 ns.
+`signoff/pending` holds them as `ometra:crossing:peaking_hot`.
 
 The mirror fault of the specification is planted by
 `tests/faults/mirror_quarter.patch`, which cuts the pixel's fold mirror from
 four units to one in `design/channel.toml`. The faults check catches it twice,
-as `mirror_quarter_enc` (`spec:enc`, 126.9 to 170.7 e-, three corners over 150 e-) and `mirror_quarter_peaking`
-(`spec:peaking_time`, 84.1 to 118.9 ns, all five corners over 50 ns). The fault `guard_ring_deleted` is caught by
+as `mirror_quarter_enc` (`spec:enc`, 129.7 to 174.3 e-, four corners over 150 e-) and `mirror_quarter_peaking`
+(`spec:peaking_time`, 86.8 to 124.5 ns, all five corners over 50 ns, on commit 4e03b13). The fault `guard_ring_deleted` is caught by
 the guard ring rule, which the faults check runs as a command. The fault
 `trim_msb_open_lvs` (`tests/faults/trim_msb_open.patch`) draws the drain of the
 trim DAC's MSB switch on a net of its own in the layout generator only, and
 LVS fails on `trim_dac` and `channel`. The same patch is held to the
-dispersion row as `trim_msb_open_dispersion`, which reads 248.9 e- rms (see the
+dispersion row as `trim_msb_open_dispersion`, which reads 252.7 e- rms on commit 4e03b13 (see the
 section on threshold and trim).
 
 | Cell | Size | Wiring capacitance |
 |---|---|---|
-| `channel` | 42.6 um x 65.0 um | 11.7 fF on `IN`, 8.8 fF on `OUT` |
+| `channel` | 42.6 um x 65.0 um | 16.9 fF on `IN`, 9.1 fF on `OUT` (11.7 fF and 8.8 fF before the pixel's outline) |
+| `pixel` | 57.4 um x 66.0 um | the channel's, and the logic column's own |
 | `column_bias` | 48.1 um x 91.2 um | on bias nets and the filter strings |
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone of commit c3f6930, held to two cores with
-`taskset -c 0,1` and run with an empty `HOME`, took 2426 s, 40.4 minutes
-(2415 s on commit 3837d31). The
-plan's budget is 60 minutes on two cores, and the 2x2 and 4x4 matrices are
-still to come, which the plan estimates at 4 and 10 minutes. The table gives
-the stages of that run and the simulations in each.
+A whole `.ci/run` on a fresh clone of commit 4e03b13, held to two cores with
+`taskset -c 0,1` and run with an empty `HOME`, took 2586 s, 43.1 minutes
+(2426 s on commit c3f6930, before the pixel). The plan's budget is 60 minutes
+on two cores, and the 2x2 and 4x4 matrices are still to come, which the plan
+estimates at 4 and 10 minutes together with the pixel. The table gives the
+stages of that run and the simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
-| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 6 cells drawn, 2 layouts checked | about 20 s (the total less the stages below) |
-| pytest | 636 tests, of which the repeat tests run `noise`, `pulse` and `leakage` twice at tt (26 transients) and `timewalk` twice (4 noisy transients of 1.35 us), the hand checks run `supply_step` (3 transients), `fire` (2 transients) and `pileup` (3 transients) at tt, one test runs the noise sources alone in ngspice (200 us of two sources), four tests run `ometra size` whole (80 to 100 s for the committed sizing), and `tests/test_threshold.py` runs the threshold bench 11 times on stub cells | 436 s (332 s on commit 3837d31) |
-| `channel` DRC, LVS and extraction | 5 cells | 17 s, beside the spec |
-| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `noise_check` (.noise and a noisy transient of 11 us), `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns), `injection_check` (2 transients of 3.2 us), `timewalk` (2 noisy transients of 1.35 us) and `pileup` (2 noisy transients of 1.5 and 1.6 us, one of 13 us without noise), `supply` once more at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V; `threshold` for 40 mismatch samples at tt and the sample without mismatch at the 5 corners, 45 runs | 1179 s |
-| `channel` faults | 5 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule, and `trim_msb_open_dispersion` runs `threshold` for the 40 samples again | 790 s |
+| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 9 cells drawn (the pixel around the channel drawn for `channel.gds`), 3 layouts checked | about 33 s (the total less the stages below) |
+| pytest | 692 tests, of which the repeat tests run `noise`, `pulse` and `leakage` twice at tt (26 transients) and `timewalk` twice (4 noisy transients of 1.35 us), the hand checks run `supply_step` (3 transients), `fire` (2 transients) and `pileup` (3 transients) at tt, one test runs the noise sources alone in ngspice (200 us of two sources), four tests run `ometra size` whole (80 to 100 s for the committed sizing), `tests/test_threshold.py` runs the threshold bench 11 times on stub cells, and the layout tests draw the outlined channel and the pixel several times | 531 s |
+| `channel` DRC, LVS and extraction | 5 cells | 18 s, beside the spec |
+| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `noise_check` (.noise and a noisy transient of 11 us), `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns), `injection_check` (2 transients of 3.2 us), `timewalk` (2 noisy transients of 1.35 us) and `pileup` (2 noisy transients of 1.5 and 1.6 us, one of 13 us without noise), `supply` and `supply_column` (four channels) at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V; `threshold` for 40 mismatch samples at tt and the sample without mismatch at the 5 corners, 45 runs | 1160 s |
+| `channel` faults | 5 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule, and `trim_msb_open_dispersion` runs `threshold` for the 40 samples again | 818 s |
+| `matrix2x2`, the pixel's stage | DRC, LVS and extraction of `pixel`, `latch`, `hit_driver` and `column_bias`; the `pixel` bench at tt, ss and ff, three transients of 1.6 to 2.7 us each on the extracted pixel | 43 s (41 s alone, `taskset -c 0,1 signoff run signoff/matrix2x2.toml`) |
 
 The three noisy benches are cheap beside the threshold bench. On one thread at
 tt, `noise_check` took 33.6 s, `timewalk` 12.4 s and `pileup` 28.0 s
@@ -1277,7 +1439,7 @@ added 1308 s to the run on two cores (commit c64619e).
 
 | Folder | Contents |
 |---|---|
-| `ometra/` | the Python package: kit access, gm/ID tables, ENC model, channel model, the CSA network (`response.py`) and its calibration (`calibrate.py`), sizing tool and its template, sizing file reader, netlister, layout generators, the guard ring rule, ngspice runner, bench measurements, the noise split by source |
+| `ometra/` | the Python package: kit access, gm/ID tables, ENC model, channel model, the CSA network (`response.py`) and its calibration (`calibrate.py`), sizing tool and its template, sizing file reader, netlister, the pixel's netlist (`pixel.py`), layout generators (the pixel's outline over the channel in `layout/outline.py`, its logic cells in `layout/logic.py`, the pixel in `layout/pixel.py`), the guard ring rule, ngspice runner, bench measurements, the noise split by source |
 | `design/` | the committed sizing, `channel.toml`, written by `make size` |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
