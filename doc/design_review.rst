@@ -466,7 +466,7 @@ yet. Figures name the command that produced them.
        CSA alone peaked there after 37.6 and 36.1 ns. No sign-off corner
        reaches these cases (ss uses MIM wcs and reads 46.5 ns). The channel
        with the pixel's outline reads 54.3 ns (5000 e-) and 52.6 ns
-       (3000 e-) there, and 49.0 ns at ss (commit 4e03b13).
+       (3000 e-) there, and 49.0 ns at ss (commit 573020d).
      - High
      - Open. The discriminator's switching during the rise of mid-sized
        pulses delays the peak. On the first gain stage a higher step helped
@@ -644,7 +644,7 @@ yet. Figures name the command that produced them.
        per V (1000 e- over the 1.2 V step). An earlier lead that ran under the
        pad gave 1354 e- per V. The bench counts the charged pixel as fired only
        if ``HIT_OUT`` is low at the opening and rises after the charge.
-       ``signoff run signoff/matrix2x2.toml`` in ``.ci/run`` on commit 4e03b13.
+       ``signoff run signoff/matrix2x2.toml`` in ``.ci/run`` on commit 573020d.
      - Own rows ``pixel_vcal_coupling`` and ``pixel_fire_1500`` at tt, ss and
        ff; ``tests/test_pixel_bench.py``. The matrix's injection bench, not
        built yet, for the window rule on every pixel.
@@ -683,7 +683,7 @@ yet. Figures name the command that produced them.
        lowers the current. Commit 7552c6a with the column decks added,
        ``signoff sim signoff/channel.toml supply_column`` and ``column16``
        with ``--corner ff --at temp=85 --at vdd=1.08``; the four-channel rows
-       gave the same figures on commit 4e03b13.
+       gave the same figures on commit 573020d.
      - Own rows ``analog_current_column_fast_hot`` and
        ``baseline_column_fast_hot``; the ``column16`` bench, which no row
        reads; ``doc/runs/column_load.md`` and ``tests/test_column_load.py``.

@@ -336,7 +336,7 @@ the CSA's slowest peak at ss to 49.8 ns (48.9 ns at 17.2 mV; `signoff sim
 signoff/channel.toml pulse --corner ss --at vstep=0.0163,0.0172,0.0257` on the
 design of commit c64619e); with the present one and a step of 16.6 mV the
 slowest peak at ss came after 46.5 ns, and after 49.0 ns once the pixel's
-outline was drawn into the channel (commit 4e03b13).
+outline was drawn into the channel (commit 573020d).
 
 ### How the bench chooses the code
 
@@ -597,7 +597,7 @@ A write moves `INJ_EN`, whose gate wiring in the injection cell sits beside
 `IN`. With the outline's first leads the excursion reached 1041 e- at ff and
 fired `HIT_OUT` during the write, so you should not count hits while you write
 a configuration. The figures come from `signoff run signoff/matrix2x2.toml` in
-`.ci/run` on a clean clone of commit 4e03b13.
+`.ci/run` on a clean clone of commit 573020d.
 
 ## Sizing a channel
 
@@ -1293,7 +1293,7 @@ extraction pass for `channel`, `column_bias`, `discriminator`, `trim_dac` and
 `injection`, and every row whose bench exists is met at all five corners, the
 threshold rows over 40 mismatch samples at tt. The rows that stand in
 `signoff/pending` are those whose bench or cell is not built yet. The figures
-below come from the run on commit 4e03b13, the first with the pixel's outline
+below come from the run on commit 573020d, the first with the pixel's outline
 drawn into the channel (`.ci/run` on a clean clone, held to two cores;
 `build/signoff/channel/spec/values.csv` and the post scripts' logs).
 
@@ -1330,13 +1330,13 @@ The stretch rows `fire_delay` and `pileup` are missed at every corner (see
 the section on transient noise, time walk and pile-up). The stretch row
 `enc_stretch` (at most 100 e-) is missed at every corner but ff, and the
 stretch row `injection_check_corners`, which holds the injection
-comparison at every corner, is missed at ss (13.9 %) and ff (-5.19 %). The
+comparison at every corner, is missed at ss (14.0 %) and ff (-5.09 %). The
 bench computes its `VCAL` step from the typical MIM capacitance, and the kit's
 MIM corners move the capacitance by 10 % at ss and ff while the CSA's gain moves
 the other way, so only the tt figure is a check of the injection circuit. At tt
-the injected peak is 4.37 % above the ideal one, about the 0.28 fF that the
+the injected peak is 4.46 % above the ideal one, about the 0.28 fF that the
 extraction finds between the plate's wiring and `IN` beside the 6.32 fF
-capacitor.
+capacitor (4.4 %).
 
 The same run prints these figures beside the rows:
 
@@ -1378,19 +1378,19 @@ are described in `doc/crossings.md`, run on the complete channel of commit
 e14c96b. Two of them miss the peaking-time row, which no sign-off corner
 reaches: at ss, 85 C and 1.08 V with MIM bcs the slowest peak comes after
 51.4 ns, and at ff, 85 C and 1.08 V after 50.7 ns. On the channel with the
-pixel's outline (commit 4e03b13) they read 54.3 ns and 52.6 ns.
+pixel's outline (commit 573020d) they read 54.3 ns and 52.6 ns.
 `signoff/pending` holds them as `ometra:crossing:peaking_hot`.
 
 The mirror fault of the specification is planted by
 `tests/faults/mirror_quarter.patch`, which cuts the pixel's fold mirror from
 four units to one in `design/channel.toml`. The faults check catches it twice,
 as `mirror_quarter_enc` (`spec:enc`, 129.7 to 174.3 e-, four corners over 150 e-) and `mirror_quarter_peaking`
-(`spec:peaking_time`, 86.8 to 124.5 ns, all five corners over 50 ns, on commit 4e03b13). The fault `guard_ring_deleted` is caught by
+(`spec:peaking_time`, 86.8 to 124.5 ns, all five corners over 50 ns, on commit 573020d). The fault `guard_ring_deleted` is caught by
 the guard ring rule, which the faults check runs as a command. The fault
 `trim_msb_open_lvs` (`tests/faults/trim_msb_open.patch`) draws the drain of the
 trim DAC's MSB switch on a net of its own in the layout generator only, and
 LVS fails on `trim_dac` and `channel`. The same patch is held to the
-dispersion row as `trim_msb_open_dispersion`, which reads 252.7 e- rms on commit 4e03b13 (see the
+dispersion row as `trim_msb_open_dispersion`, which reads 252.7 e- rms on commit 573020d (see the
 section on threshold and trim).
 
 | Cell | Size | Wiring capacitance |
@@ -1401,21 +1401,23 @@ section on threshold and trim).
 
 ## CI time
 
-A whole `.ci/run` on a fresh clone of commit 4e03b13, held to two cores with
-`taskset -c 0,1` and run with an empty `HOME`, took 2586 s, 43.1 minutes
-(2426 s on commit c3f6930, before the pixel). The plan's budget is 60 minutes
+A whole `.ci/run` on a fresh clone of commit 573020d, held to two cores with
+`taskset -c 0,1` and run with an empty `HOME`, took 2874 s, 47.9 minutes
+(2426 s on commit c3f6930, before the pixel, on an earlier machine). The
+pixel's work took 2586 s on that earlier machine, before four small mends
+whose run here gave the same figures, so this machine is about 10 % slower. The plan's budget is 60 minutes
 on two cores, and the 2x2 and 4x4 matrices are still to come, which the plan
 estimates at 4 and 10 minutes together with the pixel. The table gives the
 stages of that run and the simulations in each.
 
 | Stage | Runs | Two cores |
 |---|---|---|
-| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 9 cells drawn (the pixel around the channel drawn for `channel.gds`), 3 layouts checked | about 33 s (the total less the stages below) |
-| pytest | 692 tests, of which the repeat tests run `noise`, `pulse` and `leakage` twice at tt (26 transients) and `timewalk` twice (4 noisy transients of 1.35 us), the hand checks run `supply_step` (3 transients), `fire` (2 transients) and `pileup` (3 transients) at tt, one test runs the noise sources alone in ngspice (200 us of two sources), four tests run `ometra size` whole (80 to 100 s for the committed sizing), `tests/test_threshold.py` runs the threshold bench 11 times on stub cells, and the layout tests draw the outlined channel and the pixel several times | 531 s |
-| `channel` DRC, LVS and extraction | 5 cells | 18 s, beside the spec |
-| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `noise_check` (.noise and a noisy transient of 11 us), `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns), `injection_check` (2 transients of 3.2 us), `timewalk` (2 noisy transients of 1.35 us) and `pileup` (2 noisy transients of 1.5 and 1.6 us, one of 13 us without noise), `supply` and `supply_column` (four channels) at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V; `threshold` for 40 mismatch samples at tt and the sample without mismatch at the 5 corners, 45 runs | 1160 s |
-| `channel` faults | 5 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule, and `trim_msb_open_dispersion` runs `threshold` for the 40 samples again | 818 s |
-| `matrix2x2`, the pixel's stage | DRC, LVS and extraction of `pixel`, `latch`, `hit_driver` and `column_bias`; the `pixel` bench at tt, ss and ff, three transients of 1.6 to 2.7 us each on the extracted pixel | 43 s (41 s alone, `taskset -c 0,1 signoff run signoff/matrix2x2.toml`) |
+| install, gm/ID tables, build and the guard ring rule | 100 DC sweeps, 9 cells drawn (the pixel around the channel drawn for `channel.gds`), 3 layouts checked | about 34 s (the total less the stages below) |
+| pytest | 692 tests, of which the repeat tests run `noise`, `pulse` and `leakage` twice at tt (26 transients) and `timewalk` twice (4 noisy transients of 1.35 us), the hand checks run `supply_step` (3 transients), `fire` (2 transients) and `pileup` (3 transients) at tt, one test runs the noise sources alone in ngspice (200 us of two sources), four tests run `ometra size` whole (80 to 100 s for the committed sizing), `tests/test_threshold.py` runs the threshold bench 11 times on stub cells, and the layout tests draw the outlined channel and the pixel several times | 620 s |
+| `channel` DRC, LVS and extraction | 5 cells | 17 s, beside the spec |
+| `channel` spec | 5 corners of `supply` (16 operating points), `filter`, `noise`, `noise_check` (.noise and a noisy transient of 11 us), `leakage`, `pulse` (10 transients), `supply_step` (3 transients), `fire` (2 transients of 700 ns), `injection_check` (2 transients of 3.2 us), `timewalk` (2 noisy transients of 1.35 us) and `pileup` (2 noisy transients of 1.5 and 1.6 us, one of 13 us without noise), `supply` and `supply_column` (four channels) at 85 C and 1.08 V and `filter` once more at -40 C and 1.08 V; `threshold` for 40 mismatch samples at tt and the sample without mismatch at the 5 corners, 45 runs | 1231 s |
+| `channel` faults | 5 planted copies, each rebuilt; two are extracted and run `noise` or `pulse` at 5 corners, one runs LVS, one runs the guard ring rule, and `trim_msb_open_dispersion` runs `threshold` for the 40 samples again | 931 s |
+| `matrix2x2`, the pixel's stage | DRC, LVS and extraction of `pixel`, `latch`, `hit_driver` and `column_bias`; the `pixel` bench at tt, ss and ff, three transients of 1.6 to 2.7 us each on the extracted pixel | 57 s (42 s alone, `taskset -c 0,1 signoff run signoff/matrix2x2.toml`) |
 
 The three noisy benches are cheap beside the threshold bench. On one thread at
 tt, `noise_check` took 33.6 s, `timewalk` 12.4 s and `pileup` 28.0 s

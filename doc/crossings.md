@@ -62,7 +62,7 @@ highest decade), under the noise bench's 1 %.
 
 **The peaking-time row is missed at two crossings: 51.4 ns at ss with MIM bcs,
 85 C and 1.08 V (slowest at 6000 e-), and 50.7 ns at ff, 85 C and 1.08 V
-(slowest at 3000 e-)**, against 50 ns. On the channel with the pixel's outline (commit 4e03b13,
+(slowest at 3000 e-)**, against 50 ns. On the channel with the pixel's outline (commit 573020d,
 `signoff sim signoff/crossings.toml pulse`) the same crossings read 54.3 ns
 (slowest at 5000 e-) and 52.6 ns (slowest at 3000 e-). The CSA alone peaked there after 37.6
 and 36.1 ns (this file on commit 1ba5f81, before the discriminator was added).

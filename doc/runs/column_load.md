@@ -50,7 +50,7 @@ The column of one channel is the `supply` and `filter` benches of commit
 offset from `filter`, at code 8). The columns of 4 and 16 channels are commit
 7552c6a with the column decks added, run in a clone. A copy of the one-channel
 run folder with the offset printed after the sweep gave 7.92 mV at code 15 as
-well, so the code does not move the fold line. Commit 4e03b13, which added the pixel,
+well, so the code does not move the fold line. Commit 573020d, which added the pixel,
 changed the channel's outline, and its `signoff run` gave 3.997 uA and
 -5.775 mV for the column of four, the same as here.
 
