@@ -86,8 +86,8 @@ def _place_logic(top, layout, base, leads):
         mirrored = index % 2 == 0
         trans = kdb.Trans(kdb.Trans.M0, x, bottom + height) if mirrored else kdb.Trans(x, bottom)
         top.insert(kdb.CellInstArray(cell.cell_index(), trans))
-        placed[bit] = {port: trans.trans(kdb.Point(*point)).to_v() for port, point in pins.items()}
-        placed[bit] = {port: (v.x, v.y) for port, v in placed[bit].items()}
+        placed[bit] = {port: (trans.trans(kdb.Point(*point)).x, trans.trans(kdb.Point(*point)).y)
+                       for port, point in pins.items()}
 
         # Note each rail by its edge, with its centre inside this cell
         low, high = (("VDDD", logic.VDDD_RAIL), ("VSS", logic.VSS_RAIL)) if mirrored else \
@@ -168,15 +168,13 @@ def _wire_logic(top, placed, rails, lines, drawn, cells_right, outline_box):
     _run(top, *driver["MASK"], columns["MASK"])
     _run(top, *driver["HIT"], columns["HIT"])
 
-    # Meet the channel's leads on Metal5
-    for net in ("TRIM3", "TRIM2", "TRIM1", "TRIM0", "INJ_EN", "HIT"):
+    # Meet the channel's leads on Metal5, from the jogs and from the analog lines
+    starts = {net: columns[net] for net in ("TRIM3", "TRIM2", "TRIM1", "TRIM0", "INJ_EN", "HIT")}
+    starts.update({net: lines[net] for net in ANALOG})
+    for net, x in starts.items():
         y = drawn.leads[net]
-        via(top, "Via4", columns[net], y)
-        rect(top, "Metal5", columns[net] - 250, y - outline.LEAD // 2, base_left + 500, y + outline.LEAD // 2)
-    for net in ANALOG:
-        y = drawn.leads[net]
-        via(top, "Via4", lines[net], y)
-        rect(top, "Metal5", lines[net] - 250, y - outline.LEAD // 2, base_left + 500, y + outline.LEAD // 2)
+        via(top, "Via4", x, y)
+        rect(top, "Metal5", x - 250, y - outline.LEAD // 2, base_left + 500, y + outline.LEAD // 2)
 
 
 def pixel_cell(layout, data, channel=None, drawn=None):
