@@ -721,3 +721,9 @@ yet. Figures name the command that produced them.
      - Rows ``enc`` and ``supply_step_charge`` at five corners, and the
        ``filter`` bench's ``output_filter_khz``; the matrix row
        ``others_quiet``, not built yet, for the kick.
+   * - The user guide gave the trim, the blind time after a hit and the ENC
+       without their conditions.
+     - Low
+     - The guide names them: trim temperature, charges above 40000 e-, sensor
+       leakage.
+     - No row; documents only.

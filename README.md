@@ -410,6 +410,15 @@ signoff sim signoff/channel.toml threshold --corner tt --samples 0 --at fixed_co
 | `threshold_dispersion` | at most 70 e- rms over 40 samples at tt | 47.4 e- |
 | `threshold_mean` | 900 to 1100 e- over the same samples | 1003.6 e- |
 
+The codes hold at the temperature at which you found them. Codes found at
+27 C miss the 70 e- row when the chip runs at 85 C or at -40 C, so you find the
+codes again at the temperature at which the chip runs. At 27 C a supply of
+1.08 V alone leaves the spread within the row. This comes from a case run outside
+the project's benches: the 40 samples on the extracted channel, trimmed at
+1.2 V and 27 C, then run with those codes held. The `threshold` bench finds
+the codes anew in each run, at that run's temperature, so its figure is that
+of a chip trimmed where it runs.
+
 Before trim (code 8 for every sample) the same 40 samples spread by
 284.7 e- rms about a mean of 992.7 e-. The samples chose codes 3 (1 sample),
 5 (2), 6 (5), 7 (7), 8 (12), 9 (5), 10 (4), 11 (3) and 12 (1). The sample
@@ -990,7 +999,7 @@ these zero sources as "decks with trnoise".
 | `supply_column` | the figures of `supply` | the `supply` deck with the column base feeding four channels, a column of the 4x4 matrix; the three other channels run from their own supply at code 8, so the figures are those of the measured channel; run at fast devices, 85 C and 1.08 V |
 | `column16` | the figures of `supply` | the same with 16 channels on the column base; no row reads it, so you run it with `signoff sim` |
 | `filter` | `fold_filter_khz`, `cascode_filter_khz`, `output_filter_khz`, and each line's offset from its diode node in mV | AC sweep from 0.1 Hz to 100 MHz with a small-signal part on the fold, cascode and output reference currents; the -3 dB point of each line over the diode node that feeds it, then an operating point |
-| `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_part_<group>_e`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` from 1 kHz to 100 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; ngspice's per-device summary split by schematic role and group; the post script evaluates the sizing model for the committed sizing at the run's corner, and leaves it out at a corner crossing, which its tables do not hold |
+| `noise` | `enc_e`, `output_noise_mv`, `gain_uv_per_e`, `low_decade_pct`, `high_decade_pct`, `enc_part_<group>_e`, `enc_model_e`, `enc_model_error_pct` | .noise at `OUT` without sensor leakage, from 1 kHz to 100 GHz (40 points a decade), integrated to an rms voltage and divided by the gain of a 200 e- pulse in the same deck; ngspice's per-device summary split by schematic role and group; the post script evaluates the sizing model for the committed sizing at the run's corner, and leaves it out at a corner crossing, which its tables do not hold |
 | `pulse` | `peaking_time_ns`, `linearity_error_pct`, `gain_mv_per_ke`, `fit_intercept_mv` | ten transients from 1000 to 10000 e- in steps of 1000 e-; the deck also writes the output 150 ns after each charge (`pulse_late.txt`), which the sizing model's calibration reads |
 | `leakage` | `baseline_shift_mv`, `baseline_shift_15na_mv` | DC sweep of the leakage drawn out of `DET`, from 0 to 15 nA |
 | `fire` | `fires_1500`, `fires_500`, `hit_at_opening_<charge>_v`, `fire_delay_1500_ns`, `tot_1500_ns` | two transients of 700 ns at trim code 8, 1500 e- and 500 e- arriving at 100 ns; the post script judges `HIT` by the firing rule below |
@@ -1299,13 +1308,13 @@ drawn into the channel (`.ci/run` on a clean clone, held to two cores;
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ENC (e- rms) | at most 150 | 116.7 | 132.3 | 98.9 | 115.8 | 117.4 |
+| ENC without sensor leakage (e- rms) | at most 150 | 116.7 | 132.3 | 98.9 | 115.8 | 117.4 |
 | peaking time (ns) | at most 50 | 38.9 | 49.0 | 29.8 | 38.4 | 39.0 |
 | linearity error (%) | at most 5 | 1.01 | 0.81 | 0.76 | 1.03 | 0.95 |
 | baseline shift at 10 nA (mV) | at most 20 | 1.32 | 1.57 | 1.08 | 1.20 | 1.47 |
 | analog current at the code that draws most (uA) | at most 5 | 3.711 | 3.492 | 3.978 | 4.094 | 3.678 |
 | sizing model against .noise (%) | at most 25, at tt, ss and ff | 3.06 | 4.95 | 0.62 | | |
-| threshold dispersion after trim (e- rms), 40 samples | at most 70, at tt | 48.0 | | | | |
+| threshold dispersion after trim (e- rms), 40 samples, codes found at the temperature of the run | at most 70, at tt | 48.0 | | | | |
 | mean threshold (e-), 40 samples | 900 to 1100, at tt | 1015.6 | | | | |
 | fold filter corner (kHz), own row | at most 30 | 14.4 | 10.4 | 20.6 | 11.7 | 17.0 |
 | whole-supply step (e- per mV), own row | at most 100 | 62.2 | 69.1 | 55.8 | 61.0 | 62.8 |
@@ -1318,6 +1327,11 @@ drawn into the channel (`.ci/run` on a clean clone, held to two cores;
 | 1500 e- to `HIT` with noise (ns), stretch row `fire_delay` | at most 25 | 103.2 | 116.0 | 86.2 | 107.5 | 99.0 |
 | transient noise against .noise (%), stretch row `trnoise_check_corners` | at most 20 | 1.84 | 8.35 | 11.72 | 1.05 | 2.47 |
 | 800 e- seen 25 ns after 40000 e-, stretch row `pileup` | 1 | 0 | 0 | 0 | 0 | 0 |
+
+Sensor leakage raises the ENC. With 10 nA of leakage the channel's own noise
+rises above 150 e- at tt, and the leakage's shot noise adds to that. This
+comes from a case run outside the project's benches, on the extracted channel
+at tt with a noiseless 10 nA source drawn from `IN`.
 
 Against the channel without the outline (commit e14c96b, the same figures as
 commits 31b4b3f, 3837d31 and 7552c6a), the 5.3 fF that the outline adds to

@@ -45,8 +45,16 @@ output branch, and the Krummenacher pair then discharges the feedback
 capacitor at a constant current, about half its 4 nA tail. The time over
 threshold therefore grows by about 72 ns for every 1000 e- above the
 threshold (339.6 ns at 1500 e- and 3099.3 ns at 40000 e- at tt, which is a
-discharge of 2.24 nA), and the pixel is blind for that time after each hit. A
-pixel of this design detects a second hit only once the first has fallen
+discharge of 2.24 nA), and the pixel is blind for at least that time after
+each hit. After `HIT` falls, the CSA output dips below its baseline and
+returns with the slow compensation loop over tens of microseconds, which
+raises the threshold for a following hit. After 200000 e- the dip is deep
+enough that a 1500 e- hit 25 us after the charge is missed at tt, ss and ff.
+This comes from a case run outside the project's benches, with the charge
+drawn out of `IN` as a 1 ns current pulse, at code 8 and the operating
+threshold; the `pileup` bench runs 40000 e- only.
+
+A pixel of this design detects a second hit only once the first has fallen
 below the threshold, about 3 us after 40000 e-. Detecting a hit 25 ns after a
 saturating one needs a front end that returns to its baseline within that
 time, for example a fast reset of the feedback capacitor, which this channel
