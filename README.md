@@ -416,8 +416,7 @@ codes again at the temperature at which the chip runs. At 27 C a supply of
 1.08 V alone leaves the spread within the row. This comes from a case run outside
 the project's benches: the 40 samples on the extracted channel, trimmed at
 1.2 V and 27 C, then run with those codes held. The `threshold` bench finds
-the codes anew in each run, at that run's temperature, so its figure is that
-of a chip trimmed where it runs.
+the codes anew in each run.
 
 Before trim (code 8 for every sample) the same 40 samples spread by
 284.7 e- rms about a mean of 992.7 e-. The samples chose codes 3 (1 sample),
